@@ -8,8 +8,15 @@ DESIGN := benches/design.toml
 CORNER ?= typical
 PYTHON ?= python3
 
+# Drawn cells, each from its Magic script in layout/
+DRAWN := lomrail_fold lomrail_input
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
 .PHONY: all netlists schematics check-schematics test signoff sim trim full \
-	design-input design-pedestal design-switch design-dac thd-untrimmed clean
+	design-input design-pedestal design-switch design-dac thd-untrimmed crossings stress \
+	layout rules layout-plot clean
 
 all: netlists
 
@@ -20,6 +27,25 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*.subckt $* ' $@ || { echo "no subcircuit line in $@"; rm -f $@; exit 1; }
+
+# Draw each cell with batch Magic; a script that stops early writes no GDS
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# Check LU.b and the wide-line spacing on every drawn cell
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
+# Plots of the drawn cells for the documents
+layout-plot: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # Type the hand-written cell sources out as schematics
 schematics:
@@ -38,9 +64,9 @@ signoff: netlists
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# Production trim at one corner
+# Production trim at one corner, through signoff for its models and corner
 trim: netlists
-	$(PYTHON) -m lomrail.trim $(CORNER)
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 
 # Whole circuit at typical
 full: netlists
@@ -48,7 +74,7 @@ full: netlists
 
 # Design benches that no row names, at one corner each
 design-input: netlists
-	signoff sim $(DESIGN) input_gm --corner $(CORNER) --samples 0
+	signoff sim $(DESIGN) input_gm --corner typical,slow,slow_cold,fast --samples 0
 
 design-pedestal: netlists
 	signoff sim $(DESIGN) pedestal --corner $(CORNER) --samples 0
@@ -59,8 +85,16 @@ design-switch: netlists
 design-dac: netlists
 	signoff sim $(CONFIG) trim_dac --corner $(CORNER) --samples 0
 
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlists
+	signoff sim benches/crossings.toml input_gm fold_balance trim_dac acquire loop wake --corner slow_cold,fast_hot_low,slow_bcs,fast_wcs --samples 0
+
 thd-untrimmed: netlists
 	signoff sim $(DESIGN) thd_untrimmed --corner $(CORNER)
+
+# Worst terminal voltages of every device at the fast corner, outside CI
+stress: netlists
+	signoff sim $(DESIGN) stress --corner fast --samples 0
 
 clean:
 	rm -rf build

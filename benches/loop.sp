@@ -26,39 +26,53 @@ iinject 0 j dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Factor with KLU. Faster gmin stepping (noopiter, gminfactor=30) lost the
+* operating point of a mismatch sample at vdd - 0.1 V, so it is not used here.
+option klu
+save v(inn) v(vout) vmeter#branch vinject#branch
 let index = 0
 set volts = ""
 
-* common modes in mV, those above vdd - 0.1 V skipped
-foreach level 100 200 300 400 500 600 700 800 900 1000 1100 1200 1300 1400 1500 1600 1700 1800 1900 2000 2100 2200 2300 2400 2500 2600 2700 2800 2900 3000 3100 3200 3300 3400 3500
-  let cm = $level / 1000
-  let top = @vdd[dc] - 0.05
-  if cm < top
-    alter vsig dc = cm
-    op
-    let nsat = @n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos[vds] - @n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos[vdss]
-    let psat = @n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos[vds] - @n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos[vdss]
-    echo "output margin at $level mV: nmos $&nsat V, pmos $&psat V"
-
-    alter @vinject[acmag] = 1
-    alter @iinject[acmag] = 0
-    ac dec 20 10k 2g
-    let vx = v(inn)
-    let vy = v(vout)
-    set voltage_run = $curplot
-
-    alter @vinject[acmag] = 0
-    alter @iinject[acmag] = 1
-    ac dec 20 10k 2g
-    let ix = i(vmeter)
-    let iy = -i(vinject)
-    let vx = {$voltage_run}.vx
-    let vy = {$voltage_run}.vy
-    set file = "loop_{$&index}.txt"
-    wrdata $file vx vy ix iy
-    set volts = "$volts $&cm"
-    let index = index + 1
+* common modes from 0.1 V in 0.1 V steps, the last one exactly vdd - 0.1 V
+let top = @vdd[dc] - 0.1
+let step = 1
+let last = 0
+while last < 1
+  let cm = 0.1 * step
+  if cm > top - 1e-3
+    let cm = top
+    let last = 1
   end
+  alter vsig dc = cm
+
+  * voltage injection
+  alter @vinject[acmag] = 1
+  alter @iinject[acmag] = 0
+  ac dec 10 10k 1g
+  let vx = v(inn)
+  let vy = v(vout)
+  set voltage_run = $curplot
+
+  * Read the output devices after the AC run, whose own operating point
+  * they hold, so that the common mode costs no third operating point.
+  let nsat = @n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos[vds] - @n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos[vdss]
+  let psat = @n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos[vds] - @n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos[vdss]
+  echo "output margin at $&cm V: nmos $&nsat V, pmos $&psat V"
+
+  * current injection
+  alter @vinject[acmag] = 0
+  alter @iinject[acmag] = 1
+  ac dec 10 10k 1g
+  let ix = i(vmeter)
+  let iy = -i(vinject)
+  let vx = {$voltage_run}.vx
+  let vy = {$voltage_run}.vy
+  set file = "loop_{$&index}.txt"
+  wrdata $file vx vy ix iy
+  set volts = "$volts $&cm"
+  let index = index + 1
+  let step = step + 1
 end
 echo "$volts" > loop_cm.txt
 .endc

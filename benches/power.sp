@@ -9,8 +9,7 @@ vcmp vcmp 0 {vdd}
 
 * a new level every 200 ns, tracked for 100 ns and held for 100 ns, tracking at the start
 vsig vsig 0 pwl(0 0.5 200n 0.5 201n 2.6 400n 2.6 401n 1.2 600n 1.2 601n 3.0 800n 3.0 801n 0.3 1000n 0.3
-+ 1001n 2.2 1200n 2.2 1201n 0.9 1400n 0.9 1401n 2.9 1600n 2.9 1601n 1.6 1800n 1.6 1801n 0.2 2000n 0.2
-+ 2001n 2.4 2200n 2.4 2201n 0.6 2400n 0.6 2401n 2.7 2600n 2.7 2601n 1.0 2800n 1.0 2801n 1.9)
++ 1001n 2.2 1200n 2.2 1201n 0.9 1400n 0.9 1401n 2.9)
 vsample ctl_sample 0 pulse({vddd} 0 100n 0.2n 0.2n 99.8n 200n)
 vpd ctl_pd 0 0
 vcmpclk ctl_cmp 0 pulse(0 {vdd} 101n 0.2n 0.2n 97.8n 200n)
@@ -22,7 +21,7 @@ xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 .control
 set num_threads=1
 save v(vdd) v(vddd) v(vref) i(vdd) i(vddd) i(vref)
-tran 0.2n 3u
+tran 0.5n 1.6u
 let vdd = v(vdd)
 let ivdd = -i(vdd)
 let vddd = v(vddd)

@@ -7,11 +7,12 @@ vddd vddd 0 {vddd}
 vref vref 0 {vdd}
 vcmp vcmp 0 {vdd}
 
-* tracking at the far end, then three releases with the hold node far from the input
-vsig vsig 0 pwl(0 {vdd-0.1} 0.4u {vdd-0.1} 0.401u 0.1 3.1u 0.1 3.101u {vdd-0.1} 5.8u {vdd-0.1} 5.801u {vdd/2})
+* tracking at the far end, then three releases with the hold node far from the input,
+* each held in power-down for 0.5 us and tracked for 1.2 us after its release
+vsig vsig 0 pwl(0 {vdd-0.1} 0.4u {vdd-0.1} 0.401u 0.1 2.1u 0.1 2.101u {vdd-0.1} 3.8u {vdd-0.1} 3.801u {vdd/2})
 vsample ctl_sample 0 {vddd}
-vpd ctl_pd 0 pwl(0 0 0.3u 0 0.3002u {vddd} 1.0u {vddd} 1.0002u 0 3.0u 0 3.0002u {vddd} 3.7u {vddd} 3.7002u 0
-+ 5.7u 0 5.7002u {vddd} 6.4u {vddd} 6.4002u 0)
+vpd ctl_pd 0 pwl(0 0 0.3u 0 0.3002u {vddd} 0.8u {vddd} 0.8002u 0 2.0u 0 2.0002u {vddd} 2.5u {vddd} 2.5002u 0
++ 3.7u 0 3.7002u {vddd} 4.2u {vddd} 4.2002u 0)
 vcmpclk ctl_cmp 0 0
 
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
@@ -21,7 +22,7 @@ xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 .control
 set num_threads=1
 save v(vsig) v(vhold) v(ctl_pd)
-tran 0.5n 8.4u
+tran 1n 5.4u
 let vin = v(vsig)
 let vhold = v(vhold)
 let pd = v(ctl_pd)

@@ -15,7 +15,8 @@ THD_SETTLE = 2e-6
 
 
 def trimmed_codes(setup):
-    p_search, n_search = trim.trim_part(setup)
+    with sampler.OffsetBench(setup, "trim") as bench:
+        p_search, n_search = trim.trim_part(bench, setup.vdd)
     return p_search.code, n_search.code
 
 
@@ -52,17 +53,17 @@ BENCHES = {"thd": thd, "full": full}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lomrail.bench", description="Trim the part, then run a transient bench on it.")
+    parser = argparse.ArgumentParser(prog="python3 -m lomrail.bench",
+                                     description="Trim the part, then run a transient bench on it. Runs under signoff.")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    corners.add_arguments(parser)
     parser.add_argument("--untrimmed", action="store_true", help="thd: skip the trim and print thd_untrimmed_dbc")
     parser.add_argument("--periods", type=int, default=1, help="thd: whole periods analysed after the settle time")
-    arguments = parser.parse_intermixed_args(argv)
+    arguments = parser.parse_args(argv)
     try:
-        setup = corners.resolve(arguments, arguments.bench)
+        setup = corners.from_signoff()
         progress(f"{arguments.bench}: corner {setup.corner}, vdd {setup.vdd:g} V, seed {setup.seed}, in {setup.folder}")
         figures = BENCHES[arguments.bench](setup, arguments)
-    except (SimulationError, measure.MeasurementError, trim.TrimError, OSError, KeyError, ValueError) as error:
+    except (SimulationError, measure.MeasurementError, trim.TrimError, corners.SetupError, OSError, ValueError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

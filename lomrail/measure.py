@@ -1,5 +1,7 @@
 """Waveform measurements."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 
@@ -87,50 +89,51 @@ def thd_dbc(t, v, f0, harmonics=10, periods=None, points=1024):
 
 # Acquisition and wake
 
-def held_errors(t, vin, vhold, sample, min_step=2.3, delay=20e-9, track=2e-6, tolerance=0.1):
-    """Held value after each large input step against the settled track.
+@dataclass(frozen=True)
+class Acquisition:
+    """One input step and the hold node against its settled value."""
 
-    For each input step of at least min_step, the hold node is read delay
-    after the next falling edge of sample and compared with its value at
-    the end of the following track at that level, which must last at least
-    90% of track. Returns a list of (step time, step in V, error in V).
+    begin: float
+    start: float
+    final: float
+    hold: float
+    tracked_error: float
+    held_error: float
+
+
+def acquisition(t, vin, vhold, sample, settled, min_step=2.3, delay=20e-9, tolerance=0.1):
+    """Tracked error at the hold command and held error delay later.
+
+    The record holds one input step of at least min_step, taken from an
+    operating point, and the first falling edge of sample after it is the
+    hold command. settled is the hold node's operating point at the final
+    input with the switch closed, repeated on every row.
     """
-    t, vin, vhold, sample = _record(t, vin, vhold, sample)
+    t, vin, vhold, sample, settled = _record(t, vin, vhold, sample, settled)
+    if np.ptp(settled) != 0:
+        raise MeasurementError("settled value changes within the record")
+    settled = settled[0]
+
+    # find the one step
+    moves = _input_moves(t, vin)
+    if len(moves) != 1:
+        raise MeasurementError(f"{len(moves)} input moves in the record, one expected")
+    [(begin, _, start, final)] = moves
+    if abs(final - start) < min_step:
+        raise MeasurementError(f"input step of {final - start:+.3f} V, at least {min_step} V expected")
+    if abs(settled - final) > tolerance:
+        raise MeasurementError(f"settled hold node at {settled:.3f} V does not follow the input at {final:.3f} V")
+
+    # find the hold command after it
     threshold = _logic_level(sample, "sample")
     falls = crossings(t, sample, threshold, rising=False)
-    rises = crossings(t, sample, threshold, rising=True)
-    moves = _input_moves(t, vin)
-    results = []
-    for number, (begin, end, before, after) in enumerate(moves):
-        step = after - before
-        if abs(step) < min_step:
-            continue
-        following = moves[number + 1][0] if number + 1 < len(moves) else t[-1]
-
-        # find the hold edge at the same level
-        hold = falls[(falls > begin) & (falls < following)]
-        if len(hold) == 0:
-            raise MeasurementError(f"no hold after the step at {begin * 1e9:.1f} ns")
-        read = hold[0] + delay
-        if read > following:
-            raise MeasurementError(f"input moves before the hold read at {read * 1e9:.1f} ns")
-        held = np.interp(read, t, vhold)
-
-        # read the settled value at the end of the next track
-        track_start = rises[(rises > hold[0]) & (rises < following)]
-        if len(track_start) == 0:
-            raise MeasurementError(f"no track after the hold at {hold[0] * 1e9:.1f} ns")
-        later_falls = falls[(falls > track_start[0]) & (falls < following)]
-        track_end = later_falls[0] if len(later_falls) else following
-        if track_end - track_start[0] < 0.9 * track:
-            raise MeasurementError(f"track at {track_start[0] * 1e9:.1f} ns lasts only {(track_end - track_start[0]) * 1e9:.0f} ns")
-        settled = np.interp(track_end - 1e-12, t, vhold)
-        if abs(settled - after) > tolerance:
-            raise MeasurementError(f"hold node at {settled:.3f} V does not follow the input at {after:.3f} V")
-        results.append((begin, step, held - settled))
-    if not results:
-        raise MeasurementError(f"no input step of {min_step} V or more")
-    return results
+    if np.any(falls < begin):
+        raise MeasurementError(f"hold before the step at {begin * 1e9:.1f} ns")
+    if len(falls) == 0:
+        raise MeasurementError(f"no hold after the step at {begin * 1e9:.1f} ns")
+    hold = falls[0]
+    tracked, held = value_at(t, vhold, [hold, hold + delay]) - settled
+    return Acquisition(begin, start, final, hold, float(tracked), float(held))
 
 
 def _input_moves(t, vin, still=1e-6, gap=5e-9, least=0.01):
@@ -339,3 +342,20 @@ def held_values(t, vhold, reads):
     times = np.array([time for time, _ in reads], dtype=float)
     levels = np.array([level for _, level in reads], dtype=float)
     return value_at(t, vhold, times) - levels
+
+
+def half_point(positions, values):
+    """Position where values first fall to half of their value at the first position.
+
+    The values must start positive and fall through half; the crossing is
+    interpolated between the two samples around it.
+    """
+    x, y = _record(positions, values)
+    start = y[0]
+    if not start > 0:
+        raise MeasurementError("half point: the first value is not positive")
+    below = np.nonzero(y <= start / 2)[0]
+    if below.size == 0:
+        raise MeasurementError("half point: the values never fall to half")
+    index = below[0]
+    return float(np.interp(start / 2, [y[index], y[index - 1]], [x[index], x[index - 1]]))

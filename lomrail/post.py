@@ -10,16 +10,22 @@ import numpy as np
 from . import measure
 from .spice import SimulationError, progress, read_wrdata
 
+ACQUIRE_STEPS = 6
 WAKE_BAND = 4.8e-3
 SAMPLE_PERIOD = 200e-9
 
 
 def acquire(folder):
-    data = read_wrdata(folder / "acquire.txt", ["time", "vin", "vhold", "sample"])
-    steps = measure.held_errors(data["time"], data["vin"], data["vhold"], data["sample"])
-    for begin, step, error in steps:
-        progress(f"acquire: step {step:+.2f} V at {begin * 1e9:.0f} ns, held error {error * 1e3:+.3f} mV")
-    return {"held_error_mv": max(abs(error) for _, _, error in steps) * 1e3}
+    tracked, held = [], []
+    for index in range(ACQUIRE_STEPS):
+        data = read_wrdata(folder / f"acquire_{index}.txt", ["time", "vin", "vhold", "sample", "settled"])
+        step = measure.acquisition(data["time"], data["vin"], data["vhold"], data["sample"], data["settled"])
+        progress(f"acquire: {step.start:.2f} V to {step.final:.2f} V, hold command {(step.hold - step.begin) * 1e9:.1f} ns after the step, "
+                 f"tracked error {step.tracked_error * 1e3:+.3f} mV, held error {step.held_error * 1e3:+.3f} mV")
+        tracked.append(step.tracked_error)
+        held.append(step.held_error)
+    return {"held_error_mv": max(abs(error) for error in held) * 1e3,
+            "settle_error_mv": max(abs(error) for error in tracked) * 1e3}
 
 
 def wake(folder):
@@ -61,20 +67,33 @@ def loop(folder):
 
 
 def input_gm(folder):
-    vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
-    if not np.isfinite(vdd):
-        raise SimulationError("input_gm: SIGNOFF_VDD is not set")
-    data = read_wrdata(folder / "input_gm.txt", ["v-sweep", "vin", "shift", "gmn", "gmp"])
-    inside = (data["vin"] >= 0.1 - 1e-6) & (data["vin"] <= vdd - 0.1 + 1e-6)
-    vin = data["vin"][inside]
-    summed = data["gmn"][inside] + data["gmp"][inside]
-    deviation, middle = measure.middle_spread(vin, summed)
-    for level, value in zip(vin[::4], summed[::4]):
-        progress(f"input_gm: {level:.2f} V, summed gm {value * 1e6:.1f} uS")
-    supply = read_wrdata(folder / "input_shift.txt", ["v-sweep", "supply", "shift"])
-    slope = np.polyfit(supply["supply"], supply["shift"], 1)[0]
-    return {"gm_dev_pct": deviation, "gm_mid_us": middle * 1e6,
-            "shift_mid_v": float(np.interp(vdd / 2, vin, data["shift"][inside])), "shift_slope": slope}
+    supplies = read_common_modes(folder / "input_supplies.txt")
+    names = ["v-sweep", "vin", "shift", "gmn", "gmp", "ip", "vbsw", "tail"]
+    figures = {}
+    shifts = {}
+    for index, vdd in enumerate(supplies):
+        data = read_wrdata(folder / f"input_gm_{index}.txt", names)
+        inside = (data["vin"] >= 0.1 - 1e-6) & (data["vin"] <= vdd - 0.1 + 1e-6)
+        vin = data["vin"][inside]
+        separation = data["vbsw"][0] - measure.half_point(data["vin"], data["ip"])
+        tail_margin = float(np.min(data["tail"][inside]))
+        shifts[round(vdd, 3)] = float(np.interp(1.0, data["vin"], data["shift"]))
+        progress(f"input_gm: vdd {vdd:.2f} V, vbsw {data['vbsw'][0]:.3f} V, vbsw - P half point "
+                 f"{separation * 1e3:+.0f} mV, N tail vds - vdsat {tail_margin:+.3f} V")
+        if index == 0:
+            summed = data["gmn"][inside] + data["gmp"][inside]
+            deviation, middle = measure.middle_spread(vin, summed)
+            for level, value in zip(vin[::4], summed[::4]):
+                progress(f"input_gm: {level:.2f} V, summed gm {value * 1e6:.1f} uS")
+            figures.update({"gm_dev_pct": deviation, "gm_mid_us": middle * 1e6,
+                            "shift_mid_v": float(np.interp(vdd / 2, vin, data["shift"][inside])),
+                            "separation_mv": separation * 1e3, "tail_margin_v": tail_margin})
+        else:
+            figures[f"separation_{vdd:.1f}v_mv".replace(".", "p")] = separation * 1e3
+    if 3.0 not in shifts or 3.6 not in shifts:
+        raise SimulationError("input_gm: no sweep at 3.0 and 3.6 V")
+    figures["shift_slope"] = (shifts[3.6] - shifts[3.0]) / 0.6
+    return figures
 
 
 def read_common_modes(path):

@@ -62,44 +62,89 @@ def static_codes(code_p, code_n, vdd):
 
 # Offset readings
 
-def offset_deck(setup, readings):
-    """One operating point per reading, all in one ngspice process.
+def offset_deck(setup):
+    """The sampler tracking at DC, every source a plain value for alter.
 
-    Each reading is a dict with vdd, vin, temp, code_p and code_n. The
-    values go in by alterparam and reset, so the netlist text and with it
-    the mismatch draw stay the same in every process of one sample.
+    Readings change only the sources and the temperature, so the netlist
+    and with it the mismatch draw stay the same for a whole session.
     """
     pins = TRIM_PINS["p"] + TRIM_PINS["n"]
     text = preamble(setup, "lomrail offset readings")
-    text += ".param level_vin=0.1 " + " ".join(f"level_{pin}=0" for pin in pins) + "\n"
+
+    # Every operating point needs gmin stepping here, so skip the plain
+    # Newton attempt and step gmin faster. KLU factors faster than Sparse.
+    text += ".option klu noopiter itl2=20 gminfactor=30\n"
     text += supplies()
-    text += "vsignal vsig 0 dc {level_vin}\n"
+    text += "vsignal vsig 0 dc 0.1\n"
     text += "vsample ctl_sample 0 dc {vddd}\n"
     text += "vpowerdown ctl_pd 0 dc 0\n"
     text += "vclock ctl_cmp 0 dc 0\n"
-    text += "".join(f"v{pin} {pin} 0 dc {{level_{pin}}}\n" for pin in pins)
-    text += ".control\nset num_threads=1\n"
-    for index, reading in enumerate(readings):
-        levels = code_levels(reading["code_p"], reading["code_n"], reading["vdd"])
-        text += f"alterparam vdd={reading['vdd']:.6g}\n"
-        text += f"alterparam level_vin={reading['vin']:.6g}\n"
-        text += "".join(f"alterparam level_{pin}={level:.6g}\n" for pin, level in levels.items())
-        text += "reset\n"
-        # reset restores the deck temperature, so set it after
-        text += f"option temp={reading['temp']:.6g}\n"
-        text += "op\n"
-        text += "let offset = v(vhold) - v(vsig)\n"
-        text += f'echo "offset_{index} = $&offset"\n'
-    text += ".endc\n.end\n"
+    text += "".join(f"v{pin} {pin} 0 dc 0\n" for pin in pins)
+    text += ".control\nset num_threads=1\n.endc\n.end\n"
     return text
 
 
-def read_offsets(setup, readings, name="offset"):
-    """Offsets in volts, in the order of readings."""
-    deck = offset_deck(setup, readings)
-    names = [f"offset_{index}" for index in range(len(readings))]
-    values = spice.run(deck, setup.folder, name, expect=names, timeout=900)
-    return [values[key] for key in names]
+def condition_commands(code_p, code_n, vdd, temp):
+    """Commands that set the codes, the supply and the temperature."""
+    commands = [f"alter {source} dc = {vdd:.6g}" for source in ("vsupply", "vreference", "vcomparator")]
+    commands += [f"alter v{pin} dc = {level:.6g}" for pin, level in code_levels(code_p, code_n, vdd).items()]
+    commands.append(f"option temp = {temp:.6g}")
+    return commands
+
+
+class OffsetBench:
+    """Offset readings (vhold - vin, tracking, at DC) in one ngspice session.
+
+    A single reading is a full operating point. A sweep over evenly spaced
+    inputs is a DC sweep, whose points after the first start from their
+    neighbour's solution and cost a few iterations each.
+    """
+
+    def __init__(self, setup, name="offset", timeout=900):
+        self.folder = setup.folder
+        self.name = name
+        self.sweeps = 0
+        self.session = spice.Session(offset_deck(setup), setup.folder, name, timeout)
+        self.session.run(["set wr_singlescale", "set wr_vecnames"])
+
+    def read(self, vin, code_p, code_n, vdd, temp):
+        commands = condition_commands(code_p, code_n, vdd, temp)
+        commands += [f"alter vsignal dc = {vin:.6g}", "op", "let offset = v(vhold) - v(vsig)", 'echo "offset = $&offset"']
+        return self.session.run(commands, expect=["offset"])["offset"]
+
+    def sweep(self, levels, code_p, code_n, vdd, temp):
+        """Offsets at levels, which must rise in equal steps."""
+        levels = [float(level) for level in levels]
+        if len(levels) < 2:
+            raise ValueError("a sweep needs two levels or more")
+        step = (levels[-1] - levels[0]) / (len(levels) - 1)
+        if step <= 0 or any(abs(level - (levels[0] + index * step)) > 1e-9 for index, level in enumerate(levels)):
+            raise ValueError(f"sweep levels {levels} are not evenly spaced upward")
+
+        # sweep the input and write the offsets
+        self.sweeps += 1
+        file = f"{self.name}_sweep_{self.sweeps}.txt"
+        commands = condition_commands(code_p, code_n, vdd, temp)
+        # stop half a step past the last level, so that rounding neither drops it nor adds one
+        commands += [f"dc vsignal {levels[0]:.9g} {levels[-1] + step / 2:.9g} {step:.9g}",
+                     "let offset = v(vhold) - v(vsig)", f"wrdata {file} offset"]
+        self.session.run(commands)
+
+        # read them back and check the inputs
+        data = spice.read_wrdata(self.folder / file, ["v-sweep", "offset"])
+        swept = data["v-sweep"]
+        if len(swept) != len(levels) or not all(abs(a - b) < 1e-6 for a, b in zip(swept, levels)):
+            raise spice.SimulationError(f"{file}: swept {len(swept)} inputs, {len(levels)} asked from {levels[0]:g} to {levels[-1]:g} V")
+        return [float(value) for value in data["offset"]]
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 # Transient decks

@@ -2,9 +2,12 @@
 
 import math
 import os
+import queue
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +22,7 @@ FAILURE_PATTERNS = (
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"iteration limit reached", re.IGNORECASE),
     re.compile(r"is not a valid .* line", re.IGNORECASE),
+    re.compile(r"no such command", re.IGNORECASE),
 )
 
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
@@ -103,6 +107,109 @@ def run(deck, folder, name, expect=(), timeout=900):
     if missing:
         raise SimulationError(f"{deck_path}: no value for {', '.join(missing)}")
     return values
+
+
+class Session:
+    """One ngspice process that takes control commands batch by batch.
+
+    The deck is loaded once, so each batch costs only its analyses. Every
+    batch ends with an echoed marker, and its output is checked as a whole
+    run's log would be. Use it as a context manager.
+    """
+
+    def __init__(self, deck, folder, name, timeout=900):
+        self.folder = Path(folder)
+        self.name = name
+        self.timeout = timeout
+        self.count = 0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+        self.deck_path = self.folder / f"{name}.sp"
+        self.deck_path.write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.lines = queue.Queue()
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck_path.name],
+            cwd=self.folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+        )
+        threading.Thread(target=self._read, daemon=True).start()
+
+        # load the deck, closing the session if that fails
+        try:
+            self.run(["set noaskquit"])
+        except SimulationError:
+            self.close()
+            raise
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, commands, expect=()):
+        """Send commands, wait for them to finish and return the printed values."""
+        self.count += 1
+        marker = f"batch {self.count} done"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise SimulationError(f"{self.deck_path}: ngspice has exited") from None
+
+        # collect the batch's output up to its marker
+        deadline = time.monotonic() + self.timeout
+        output = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0))
+            except queue.Empty:
+                self.log.write("".join(output))
+                self.close(kill=True)
+                raise SimulationError(f"{self.deck_path}: no result within {self.timeout} s") from None
+            if line is None:
+                text = "".join(output)
+                self.log.write(text)
+                check_log(text, str(self.deck_path))
+                raise SimulationError(f"{self.deck_path}: ngspice exited with {self.process.wait()}")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+
+        check_log(text, str(self.deck_path))
+        values = parse_values(text)
+        missing = [key for key in expect if key not in values]
+        if missing:
+            raise SimulationError(f"{self.deck_path}: no value for {', '.join(missing)}")
+        return values
+
+    def close(self, kill=False):
+        """Quit ngspice, or kill it when it hangs."""
+        if self.process.poll() is None and not kill:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
+                pass
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def _plain_name(name):

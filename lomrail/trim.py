@@ -14,6 +14,7 @@ TRIM_TEMP = 27.0
 CHECK_TEMPS = (-40.0, 27.0, 85.0)
 BATTERY = (3.0, 3.6)
 MARGIN = 0.1
+CONTINUATION_STEP = 0.4
 
 
 class TrimError(RuntimeError):
@@ -87,21 +88,13 @@ def search_code(read, limit=sampler.CODE_MAX):
     return Search(best, readings[best], True, readings)
 
 
-def reading(vin, code_p, code_n, vdd, temp=TRIM_TEMP):
-    return {"vin": vin, "code_p": code_p, "code_n": code_n, "vdd": vdd, "temp": temp}
-
-
-def trim_part(setup):
+def trim_part(bench, vdd):
     """Trim P at the low end, then N at the high end with P kept."""
-    vdd = setup.vdd
     low, high = MARGIN, vdd - MARGIN
-
-    def single(name, entry):
-        return sampler.read_offsets(setup, [entry], name)[0]
 
     # trim P at the low end with N at zero
     def read_p(code):
-        value = single(f"trim_p_{code:+03d}", reading(low, code, 0, vdd))
+        value = bench.read(low, code, 0, vdd, TRIM_TEMP)
         progress(f"trim: P pair at {low:.2f} V, code {code:+d}: {value * 1e3:+.3f} mV")
         return value
 
@@ -110,7 +103,7 @@ def trim_part(setup):
 
     # trim N at the high end with the P code kept
     def read_n(code):
-        value = single(f"trim_n_{code:+03d}", reading(high, p_search.code, code, vdd))
+        value = bench.read(high, p_search.code, code, vdd, TRIM_TEMP)
         progress(f"trim: N pair at {high:.2f} V, code {code:+d}: {value * 1e3:+.3f} mV")
         return value
 
@@ -127,54 +120,78 @@ def report_search(pair, search):
         progress(f"trim: {pair} pair out of trim range, end code {search.code:+d} leaves {search.offset * 1e3:+.3f} mV")
 
 
-def check_part(setup, code_p, code_n):
+def sweep_levels(vdd, step=0.1):
+    """Inputs from MARGIN in steps, and vdd - MARGIN where the steps miss it."""
+    top = vdd - MARGIN
+    count = int(math.floor((top - MARGIN) / step + 1e-6)) + 1
+    grid = [round(MARGIN + step * index, 9) for index in range(count)]
+    extra = [] if abs(grid[-1] - top) < 1e-6 else [top]
+    return grid, extra
+
+
+def check_levels(supply, largest=CONTINUATION_STEP):
+    """Even steps from MARGIN to supply - MARGIN through supply / 2.
+
+    A sweep point 1.5 V from the last one does not converge from it and
+    costs a full operating point, while steps of 0.4 V converge in a few
+    iterations, so the three check inputs come from a sweep with steps of
+    at most largest.
+    """
+    half = supply / 2 - MARGIN
+    count = math.ceil(half / largest - 1e-9)
+    return [MARGIN + half * index / count for index in range(2 * count + 1)]
+
+
+def check_part(bench, vdd, code_p, code_n):
     """Offsets with the codes kept, over temperature, supply and common
     mode, plus the untrimmed part and a common-mode sweep at 27 C."""
-    vdd = setup.vdd
     supplies = sorted({round(value, 6) for value in (vdd, *BATTERY)})
 
-    # list the readings, all for one ngspice process
+    # read 0.1 V, vdd/2 and vdd - 0.1 V at each temperature and supply
     grid = []
     for temp in CHECK_TEMPS:
         for supply in supplies:
-            for vin in (MARGIN, supply / 2, supply - MARGIN):
-                grid.append(reading(vin, code_p, code_n, supply, temp))
-    untrimmed = [reading(vin, 0, 0, vdd) for vin in (MARGIN, vdd / 2, vdd - MARGIN)]
-    count = int(round((vdd - 2 * MARGIN) / 0.1)) + 1
-    sweep = [reading(round(MARGIN + 0.1 * index, 6), code_p, code_n, vdd) for index in range(count)]
+            levels = check_levels(supply)
+            offsets = bench.sweep(levels, code_p, code_n, supply, temp)
+            for place, index in (("low", 0), ("middle", len(levels) // 2), ("high", -1)):
+                progress(f"check: {temp:+.0f} C, vdd {supply:.2f} V, vin {levels[index]:.2f} V: {offsets[index] * 1e3:+.3f} mV")
+                grid.append((temp, supply, place, offsets[index]))
 
+    # read the untrimmed part at the same three inputs
+    levels = check_levels(vdd)
+    offsets = bench.sweep(levels, 0, 0, vdd, TRIM_TEMP)
+    untrimmed = [offsets[index] for index in (0, len(levels) // 2, -1)]
+    for vin, offset in zip((MARGIN, vdd / 2, vdd - MARGIN), untrimmed):
+        progress(f"untrimmed: vin {vin:.2f} V: {offset * 1e3:+.3f} mV")
 
-    # read and split them again
-    offsets = sampler.read_offsets(setup, grid + untrimmed + sweep, "trim_checks")
-    grid_offsets = offsets[: len(grid)]
-    untrimmed_offsets = offsets[len(grid) : len(grid) + len(untrimmed)]
-    sweep_offsets = offsets[len(grid) + len(untrimmed) :]
+    # sweep the trimmed part over the range at 27 C
+    levels, extra = sweep_levels(vdd)
+    swept = bench.sweep(levels, code_p, code_n, vdd, TRIM_TEMP)
+    swept += [bench.read(vin, code_p, code_n, vdd, TRIM_TEMP) for vin in extra]
+    for vin, offset in zip(levels + extra, swept):
+        progress(f"sweep: vin {vin:.2f} V: {offset * 1e3:+.3f} mV")
 
-
-    # report every reading
-    for entry, offset in zip(grid, grid_offsets):
-        progress(f"check: {entry['temp']:+.0f} C, vdd {entry['vdd']:.2f} V, vin {entry['vin']:.2f} V: {offset * 1e3:+.3f} mV")
-    for entry, offset in zip(sweep, sweep_offsets):
-        progress(f"sweep: vin {entry['vin']:.2f} V: {offset * 1e3:+.3f} mV")
-    middle = grid.index(reading(vdd / 2, code_p, code_n, round(vdd, 6)))
+    middle = [offset for temp, supply, place, offset in grid if (temp, supply, place) == (TRIM_TEMP, round(vdd, 6), "middle")]
     return {
-        "offset_max_mv": max(abs(value) for value in grid_offsets) * 1e3,
-        "offset_mid_mv": grid_offsets[middle] * 1e3,
-        "offset_untrimmed_max_mv": max(abs(value) for value in untrimmed_offsets) * 1e3,
-        "offset_sweep_max_mv": max(abs(value) for value in sweep_offsets) * 1e3,
+        "offset_max_mv": max(abs(offset) for *_, offset in grid) * 1e3,
+        "offset_mid_mv": middle[0] * 1e3,
+        "offset_untrimmed_max_mv": max(abs(value) for value in untrimmed) * 1e3,
+        "offset_sweep_max_mv": max(abs(value) for value in swept) * 1e3,
     }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lomrail.trim", description="Trim both input pairs, then read the offset over temperature, supply and common mode.")
-    corners.add_arguments(parser)
-    arguments = parser.parse_intermixed_args(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m lomrail.trim",
+                                     description="Trim both input pairs, then read the offset over temperature, supply and common mode. "
+                                                 "Runs under signoff, e.g. signoff sim signoff/lomrail.toml trim --corner typical --samples 0.")
+    parser.parse_args(argv)
     try:
-        setup = corners.resolve(arguments, "trim")
+        setup = corners.from_signoff()
         progress(f"trim: corner {setup.corner}, vdd {setup.vdd:g} V, seed {setup.seed}, in {setup.folder}")
-        p_search, n_search = trim_part(setup)
-        figures = check_part(setup, p_search.code, n_search.code)
-    except (SimulationError, measure.MeasurementError, TrimError, OSError, KeyError, ValueError) as error:
+        with sampler.OffsetBench(setup, "trim") as bench:
+            p_search, n_search = trim_part(bench, setup.vdd)
+            figures = check_part(bench, setup.vdd, p_search.code, n_search.code)
+    except (SimulationError, measure.MeasurementError, TrimError, corners.SetupError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"code_p = {p_search.code}")

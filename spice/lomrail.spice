@@ -5,9 +5,9 @@
 .subckt lomrail_core vin vout inn vhold vdd vss vddd ibias sample pd
 + trim_p5 trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 
-xbias vdd vss ibias pd_h pd_hb vbn vbp vbpf vbpc vbnc vbps vbsw itp itn lomrail_bias
+xbias vdd vss ibias pd_h pd_hb vbn vbnt vbp vbpf vbpc vbnc vbps vbsw itp itn lomrail_bias
 
-xbuffer vdd vss vin inn vout vbn vbp vbpf vbpc vbnc vbps vbsw itp itn pd_h pd_hb
+xbuffer vdd vss vin inn vout vbn vbnt vbp vbpf vbpc vbnc vbps vbsw itp itn pd_h pd_hb
 + trim_p5 trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n5 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 lomrail_buffer
 
 xctrl vdd vss vddd sample pd phi phi_b phid phid_b pd_h pd_hb lomrail_ctrl

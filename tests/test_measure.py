@@ -124,76 +124,60 @@ def test_thd_rejects_bad_records():
 
 # Acquisition
 
-def acquire_record(levels, held_errors, tau=5e-9, step_every=2.4e-6, hold_at=100e-9, hold_for=100e-9):
-    """Input steps with a hold 100 ns after each, the hold node tracking
-    with time constant tau and holding with a known error."""
-    t = np.arange(0, step_every * len(levels), 0.1e-9)
-    vin = np.full_like(t, levels[0])
-    vhold = np.full_like(t, levels[0])
-    corners = [(0.0, 1.2)]
-    for number in range(1, len(levels)):
-        fall = number * step_every + hold_at
-        rise = fall + hold_for
-        corners += [(fall - 0.1e-9, 1.2), (fall + 0.1e-9, 0.0), (rise - 0.1e-9, 0.0), (rise + 0.1e-9, 1.2)]
-    sample = np.interp(t, *zip(*corners))
-    for number in range(1, len(levels)):
-        start = number * step_every
-        ramp = np.clip((t - start) / 1e-9, 0, 1)
-        during = t >= start
-        vin[during] = levels[number - 1] + (levels[number] - levels[number - 1]) * ramp[during]
-        tracked = levels[number] + (levels[number - 1] - levels[number]) * np.exp(-np.maximum(t - start, 0) / tau)
-        vhold[during] = tracked[during]
-        holding = (t >= start + hold_at) & (t < start + hold_at + hold_for)
-        vhold[holding] = levels[number] + held_errors[number - 1]
-    return t, vin, vhold, sample
+def acquire_record(start, final, pedestal, offset=0.0, tau=12.5e-9, droop=0.0, step_at=5e-9, hold_at=105e-9, stop=127e-9):
+    """One input step from an operating point. The hold node settles to
+    final + offset with time constant tau, takes the pedestal over 0.5 ns
+    once the switch opens, then droops at a known slope."""
+    t = np.arange(0, stop, 0.1e-9)
+    vin = start + (final - start) * np.clip((t - step_at) / 1e-9, 0, 1)
+    settled = final + offset
+    tracked = settled + (start - settled) * np.exp(-np.maximum(t - step_at, 0) / tau)
+    at_hold = settled + (start - settled) * np.exp(-(hold_at - step_at) / tau)
+    after = np.maximum(t - hold_at, 0)
+    held = at_hold + pedestal * np.minimum(after / 0.5e-9, 1) + droop * after
+    vhold = np.where(t <= hold_at, tracked, held)
+    sample = np.interp(t, [0, hold_at - 0.1e-9, hold_at + 0.1e-9, stop], [1.2, 1.2, 0.0, 0.0])
+    return t, vin, vhold, sample, np.full_like(t, settled)
 
 
-@pytest.mark.parametrize("errors", [(1.5e-3, -3.2e-3), (-3.2e-3, 1.5e-3)])
-def test_held_errors_both_directions(errors):
-    print(f"acquire: held errors {errors[0] * 1e3:+.1f} and {errors[1] * 1e3:+.1f} mV")
-    levels = [0.1, 2.5, 0.1]
-    t, vin, vhold, sample = acquire_record(levels, errors)
-    results = measure.held_errors(t, vin, vhold, sample)
-    assert [round(step, 3) for _, step, _ in results] == [2.4, -2.4]
-    assert [error for _, _, error in results] == pytest.approx(list(errors), abs=1e-6)
-    assert max(abs(error) for _, _, error in results) == pytest.approx(3.2e-3, abs=1e-6)
+@pytest.mark.parametrize("start, final", [(0.1, 2.5), (2.5, 0.1), (2.85, 0.45)])
+def test_acquisition_of_a_known_step(start, final):
+    print(f"acquire: {start} V to {final} V, 100 ns of settling at 12.5 ns, pedestal -1.3 mV")
+    t, vin, vhold, sample, settled = acquire_record(start, final, -1.3e-3, offset=2.1e-3)
+    result = measure.acquisition(t, vin, vhold, sample, settled)
+    tracked = (start - final - 2.1e-3) * math.exp(-100 / 12.5)
+    assert (result.start, result.final) == pytest.approx((start, final))
+    assert result.hold - result.begin == pytest.approx(100e-9, abs=0.2e-9)
+    assert result.tracked_error == pytest.approx(tracked, abs=1e-7)
+    assert result.held_error == pytest.approx(tracked - 1.3e-3, abs=1e-7)
+    assert abs(result.tracked_error) == pytest.approx(0.805e-3, rel=0.01)
 
 
-def test_held_error_read_20ns_after_the_falling_edge():
-    print("acquire: the read follows the hold edge, not the track edge")
-    t, vin, vhold, sample = acquire_record([0.1, 2.5], [0.0], tau=20e-9)
-    # the hold node still moves 20 ns into the hold
-    start = 2.4e-6
-    holding = (t >= start + 100e-9) & (t < start + 200e-9)
-    vhold[holding] = 2.5 - 2.4 * np.exp(-(t[holding] - start) / 20e-9)
-    expected = -2.4 * math.exp(-120 / 20)
-    [(_, _, error)] = measure.held_errors(t, vin, vhold, sample)
-    assert error == pytest.approx(expected, rel=1e-3)
+def test_held_value_read_20ns_after_the_hold_command():
+    print("acquire: a drooping hold node read 20 ns after the falling edge")
+    t, vin, vhold, sample, settled = acquire_record(0.1, 2.5, 0.4e-3, droop=-50e3)
+    result = measure.acquisition(t, vin, vhold, sample, settled)
+    assert result.held_error - result.tracked_error == pytest.approx(0.4e-3 - 50e3 * 20e-9, abs=2e-7)
 
 
-def test_held_errors_ignore_small_steps():
-    print("acquire: only steps of 2.3 V or more count")
-    t, vin, vhold, sample = acquire_record([0.1, 2.5, 1.5], [1e-3, 9e-3])
-    results = measure.held_errors(t, vin, vhold, sample)
-    assert len(results) == 1 and results[0][2] == pytest.approx(1e-3, abs=1e-6)
-
-
-def test_held_errors_reject_bad_records():
-    print("acquire: no step, no hold, short track, dead hold node")
-    t, vin, vhold, sample = acquire_record([0.1, 2.5, 0.1], [1e-3, 1e-3])
-    with pytest.raises(MeasurementError):
-        measure.held_errors(t, np.full_like(vin, 1.0), vhold, sample)
-    with pytest.raises(MeasurementError):
-        measure.held_errors(t, vin, vhold, np.full_like(sample, 1.2))
-    with pytest.raises(MeasurementError):
-        measure.held_errors(t, vin, np.full_like(vhold, 0.1), sample)
-    cut = t < 2.4e-6 + 1.0e-6
-    with pytest.raises(MeasurementError):
-        measure.held_errors(t[cut], vin[cut], vhold[cut], sample[cut])
-    broken = vhold.copy()
-    broken[5] = np.inf
-    with pytest.raises(MeasurementError):
-        measure.held_errors(t, vin, broken, sample)
+def test_acquisition_rejects_bad_records():
+    print("acquire: no step, small step, two steps, no hold, short record, moving settled value, dead hold node")
+    t, vin, vhold, sample, settled = acquire_record(0.1, 2.5, 1e-3)
+    measure.acquisition(t, vin, vhold, sample, settled)
+    bad = [
+        (t, np.full_like(vin, 0.1), vhold, sample, settled),
+        (t, 0.1 + (vin - 0.1) / 2, vhold, sample, settled),
+        (t, np.where(t > 60e-9, 0.1, vin), vhold, sample, settled),
+        (t, vin, vhold, np.full_like(sample, 1.2), settled),
+        (t, vin, vhold, np.interp(t, [0, 2e-9, 3e-9, 127e-9], [1.2, 1.2, 0, 0]), settled),
+        (t[t < 115e-9], vin[t < 115e-9], vhold[t < 115e-9], sample[t < 115e-9], settled[t < 115e-9]),
+        (t, vin, vhold, sample, settled + 1e-6 * t / t[-1]),
+        (t, vin, vhold, sample, np.full_like(settled, 0.1)),
+        (t, vin, np.where(t > 50e-9, np.nan, vhold), sample, settled),
+    ]
+    for record in bad:
+        with pytest.raises(MeasurementError):
+            measure.acquisition(*record)
 
 
 def test_settle_time_of_an_exponential():

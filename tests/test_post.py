@@ -14,20 +14,46 @@ def figures_of(capsys):
     return {name.strip(): float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
-def test_acquire_prints_the_worst_held_error(tmp_path, capsys):
-    print("post acquire: three steps, worst of both directions")
-    t, vin, vhold, sample = acquire_record([0.1, 2.5, 0.1, 2.5], [1.1e-3, -2.7e-3, 0.4e-3])
-    write_wrdata(tmp_path / "acquire.txt", {"time": t, "vin": vin, "v(vhold)": vhold, "sample": sample})
+ACQUIRE_STEPS = [(0.1, 2.5), (2.5, 0.1), (0.45, 2.85), (2.85, 0.45), (0.8, 3.2), (3.2, 0.8)]
+
+
+def write_acquire(folder, pedestals, offsets, taus):
+    for index, ((start, final), pedestal, offset, tau) in enumerate(zip(ACQUIRE_STEPS, pedestals, offsets, taus)):
+        t, vin, vhold, sample, settled = acquire_record(start, final, pedestal, offset=offset, tau=tau)
+        columns = {"time": t, "vin": vin, "v(vhold)": vhold, "sample": sample, "settled": settled}
+        write_wrdata(folder / f"acquire_{index}.txt", columns)
+
+
+@pytest.mark.parametrize("order, held_worst", [(1, 2.20), (-1, 3.81)])
+def test_acquire_prints_the_worst_of_six_steps(tmp_path, capsys, order, held_worst):
+    # The slow step gives the worst tracked error (1.90 mV) and another
+    # step the worst held error, whichever way round the lists go.
+    print(f"post acquire: six steps, worst tracked and held errors, order {order:+d}")
+    pedestals = [1.1e-3, -3.0e-3, 0.4e-3, 0.2e-3, 0.3e-3, 0.6e-3][::order]
+    taus = [12.5e-9, 12.5e-9, 12.5e-9, 12.5e-9, 14.0e-9, 12.5e-9][::order]
+    write_acquire(tmp_path, pedestals, [1e-3] * 6, taus)
     assert post.main(["acquire", "--dir", str(tmp_path)]) == 0
-    assert figures_of(capsys) == {"held_error_mv": pytest.approx(2.7, abs=1e-3)}
+    tracked = [(start - final - 1e-3) * np.exp(-100e-9 / tau) for (start, final), tau in zip(ACQUIRE_STEPS, taus)]
+    held = [error + pedestal for error, pedestal in zip(tracked, pedestals)]
+    figures = figures_of(capsys)
+    assert figures["settle_error_mv"] == pytest.approx(max(abs(error) for error in tracked) * 1e3, abs=1e-3)
+    assert figures["held_error_mv"] == pytest.approx(max(abs(error) for error in held) * 1e3, abs=1e-3)
+    assert figures["settle_error_mv"] == pytest.approx(1.90, abs=0.01)
+    assert figures["held_error_mv"] == pytest.approx(held_worst, abs=0.01)
 
 
 def test_acquire_reads_the_signoff_folder(tmp_path, capsys, monkeypatch):
-    t, vin, vhold, sample = acquire_record([0.1, 2.5], [-0.9e-3])
-    write_wrdata(tmp_path / "acquire.txt", {"time": t, "vin": vin, "vhold": vhold, "sample": sample})
+    write_acquire(tmp_path, [-0.9e-3] * 6, [0.0] * 6, [5e-9] * 6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["acquire"]) == 0
     assert figures_of(capsys)["held_error_mv"] == pytest.approx(0.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("missing", [0, 5])
+def test_acquire_fails_on_a_missing_step(tmp_path, missing):
+    write_acquire(tmp_path, [1e-3] * 6, [0.0] * 6, [12.5e-9] * 6)
+    (tmp_path / f"acquire_{missing}.txt").unlink()
+    assert post.main(["acquire", "--dir", str(tmp_path)]) == 1
 
 
 def test_wake_prints_the_slowest_release(tmp_path, capsys):
@@ -100,5 +126,6 @@ def test_loop_fails_on_a_missing_common_mode(tmp_path):
 
 
 def test_garbled_acquire_fails(tmp_path):
-    (tmp_path / "acquire.txt").write_text((CASES / "garbled_acquire.txt").read_text())
+    write_acquire(tmp_path, [1e-3] * 6, [0.0] * 6, [12.5e-9] * 6)
+    (tmp_path / "acquire_3.txt").write_text((CASES / "garbled_acquire.txt").read_text())
     assert post.main(["acquire", "--dir", str(tmp_path)]) == 1

@@ -110,6 +110,46 @@ def test_loop_toy_matches_its_return_ratio(tmp_path):
     assert figures["pm_min_deg"] == pytest.approx(min(margins), abs=1e-6)
 
 
+def test_session_runs_batches_on_one_circuit(tmp_path):
+    print("session: operating points and a DC sweep on a divider")
+    deck = (CASES / "divider_session.sp").read_text()
+    with spice.Session(deck, tmp_path, "divider") as session:
+        pid = session.process.pid
+        for supply in (1.0, 3.3):
+            values = session.run([f"alter vsupply dc = {supply}", "op", "let lower = v(middle)", 'echo "lower = $&lower"'], expect=["lower"])
+            assert values["lower"] == pytest.approx(0.75 * supply)
+        session.run(["set wr_singlescale", "set wr_vecnames", "dc vsupply 0 2 0.5", "wrdata divider_sweep.txt v(middle)"])
+        assert session.process.pid == pid
+    sweep = spice.read_wrdata(tmp_path / "divider_sweep.txt", ["v-sweep", "middle"])
+    assert sweep["middle"] == pytest.approx(0.75 * np.array([0, 0.5, 1, 1.5, 2]))
+    assert session.process.poll() == 0
+    assert "lower = 2.475" in (tmp_path / "divider.log").read_text()
+
+
+@pytest.mark.parametrize("commands", [["op", "let lower = v(nowhere)"], ["opp"], ["op", 'echo "lower = "']],
+                         ids=["missing vector", "unknown command", "empty value"])
+def test_session_raises_on_a_failed_batch(tmp_path, commands):
+    print(f"session: {commands}")
+    with spice.Session((CASES / "divider_session.sp").read_text(), tmp_path, "divider") as session:
+        with pytest.raises(SimulationError):
+            session.run(commands)
+        with pytest.raises(SimulationError):
+            session.run(["op"], expect=["lower"])
+
+
+def test_session_times_out_and_stops_ngspice(tmp_path):
+    print("session: a batch that hangs is stopped")
+    with spice.Session((CASES / "divider_session.sp").read_text(), tmp_path, "divider", timeout=1) as session:
+        with pytest.raises(SimulationError, match="no result within"):
+            session.run(["shell sleep 4"])
+        assert session.process.poll() is not None
+
+
+def test_session_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.Session("* include\n.include /nonexistent/cells.spice\n.end\n", tmp_path, "broken")
+
+
 def test_wrdata_rejects_bad_files(tmp_path):
     print("wrdata: missing file, column, row and value")
     with pytest.raises(SimulationError):

@@ -10,9 +10,18 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "spice2sch.py"
-SOURCES = sorted((ROOT / "xschem" / "src").glob("*.spice"))
+MARKER = "typed out by tools/spice2sch.py"
 XSCHEMRC = "/opt/pdk/ihp-sg13g2/libs.tech/xschem/xschemrc"
 MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
+
+
+def typed_out(source):
+    """Tell whether a source's schematic is typed out by the script or not made yet."""
+    schematic = ROOT / "xschem" / f"{source.stem}.sch"
+    return not schematic.exists() or MARKER in schematic.read_text()
+
+
+SOURCES = [source for source in sorted((ROOT / "xschem" / "src").glob("*.spice")) if typed_out(source)]
 
 EVERY_KIND = """* Every device kind
 .subckt every_kind vdd vss in out
@@ -205,6 +214,26 @@ def test_check_finds_a_stale_schematic(tmp_path):
     assert run_script("--check", "--source-dir", tmp_path, "--output-dir", output).returncode == 0
     source.write_text(EVERY_KIND.replace("w=4u", "w=5u"))
     assert run_script("--check", "--source-dir", tmp_path, "--output-dir", output).returncode != 0
+
+
+def test_hand_drawn_cell_is_left_alone(tmp_path):
+    source = tmp_path / "every_kind.spice"
+    source.write_text(EVERY_KIND)
+    output = tmp_path / "out"
+    output.mkdir()
+    drawn = "v {xschem version=3.4.7 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    typed_symbol = f"v {{xschem version=3.4.7 file_version=1.2\n* {MARKER} from gone.spice\n}}\n"
+    for name, text in [("every_kind.sch", drawn), ("drawn.sch", drawn), ("drawn.sym", typed_symbol)]:
+        (output / name).write_text(text)
+
+    # Type out and check, one drawn cell with a source and one without
+    for mode in [[], ["--check"]]:
+        result = run_script(*mode, "--source-dir", tmp_path, "--output-dir", output)
+        assert result.returncode == 0
+        assert "every_kind is hand-drawn, skipped" in result.stdout
+    assert (output / "every_kind.sch").read_text() == drawn
+    assert not (output / "every_kind.sym").exists()
+    assert (output / "drawn.sym").read_text() == typed_symbol
 
 
 def test_committed_schematics_are_current():

@@ -2,13 +2,12 @@
 
 import math
 import os
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from lomrail import bench, corners, sampler, trim
 from lomrail.spice import SimulationError
 from lomrail.trim import TrimError, search_code
@@ -114,20 +113,40 @@ def fake_setup(folder, vdd=3.3):
                          Path(folder) / "cells.spice", Path(folder), Path(folder))
 
 
-def test_offset_deck_keeps_the_netlist_fixed(tmp_path):
-    print("deck: readings differ only in the control section")
-    setup = fake_setup(tmp_path)
-    first = sampler.offset_deck(setup, [trim.reading(0.1, 5, 0, 3.3)])
-    second = sampler.offset_deck(setup, [trim.reading(3.2, -7, 12, 3.6, -40), trim.reading(1.65, 0, 0, 3.0, 85)])
-    assert first.split(".control")[0] == second.split(".control")[0]
-    control = second.split(".control")[1]
-    assert control.count("reset") == 2 and control.count("\nop\n") == 2
-    # temperature after each reset, since reset restores the deck's own
-    for block in control.split("reset")[1:]:
-        assert block.lstrip().startswith("option temp=")
-    assert 'echo "offset_1 = $&offset"' in control
-    assert "alterparam vdd=3.6" in control and "alterparam level_tn5=3.6" in control and "alterparam level_tn3=3.6" in control
-    assert "xbench " + " ".join(sampler.PORTS) + " bench_sampler" in first
+def test_offset_deck_sets_every_source_by_alter(tmp_path):
+    print("deck: plain DC sources, changed only by alter")
+    deck = sampler.offset_deck(fake_setup(tmp_path))
+    assert "alterparam" not in deck and "reset" not in deck and "\nop\n" not in deck
+    assert "xbench " + " ".join(sampler.PORTS) + " bench_sampler" in deck
+    commands = sampler.condition_commands(-7, 12, 3.6, -40)
+    sources = {command.split()[1] for command in commands if command.startswith("alter ")}
+    for source in sources:
+        assert f"\n{source} " in deck
+    assert {"vsupply", "vreference", "vcomparator", "vtp5", "vtn0"} <= sources and len(sources) == 15
+    assert "alter vtn5 dc = 3.6" in commands and "alter vtn3 dc = 3.6" in commands and "alter vtn4 dc = 0" in commands
+    assert "alter vtp5 dc = 0" in commands and "alter vtp2 dc = 3.6" in commands
+    assert commands[-1] == "option temp = -40"
+
+
+def toy_setup(folder):
+    (folder / "header.spice").write_text(".param vdd=3.3\n.param vddd=1.2\n.temp 27\n")
+    (folder / "cells.spice").write_text("* no cells\n")
+    return corners.Setup("typical", 3.3, 1.2, 27.0, None, folder / "header.spice", folder / "cells.spice",
+                         folder, CASES / "toy_root")
+
+
+def test_offset_bench_reads_a_known_part(tmp_path):
+    # The toy sampler's offset is 0.5 mV per volt of input, 1 mV per volt on
+    # tp0, -2 mV per volt on tn5, 0.1 mV per volt of supply and 10 uV per degree.
+    print("offset bench: operating points and a sweep of a toy sampler in one session")
+    with sampler.OffsetBench(toy_setup(tmp_path), "toy") as bench:
+        assert bench.read(0.1, 1, 0, 3.3, 27) == pytest.approx(0.05e-3 + 3.3e-3 + 0.33e-3, abs=2e-8)
+        assert bench.read(0.1, 0, 1, 3.6, 85) == pytest.approx(0.05e-3 - 7.2e-3 + 0.36e-3 + 0.58e-3, abs=2e-8)
+        swept = bench.sweep([0.1, 0.5, 0.9, 1.3], -1, -31, 3.0, -40)
+        assert swept == pytest.approx([vin * 0.5e-3 + 3e-3 + 0.3e-3 - 0.67e-3 for vin in (0.1, 0.5, 0.9, 1.3)], abs=1e-9)
+        with pytest.raises(ValueError):
+            bench.sweep([0.1, 0.5, 1.3], 0, 0, 3.3, 27)
+    assert bench.session.process.poll() == 0
 
 
 def test_full_schedule():
@@ -170,81 +189,128 @@ def synthetic_part(vin, code_p, code_n, vdd, temp):
     return (1 - mix) * offset_p + mix * offset_n + 2e-3 * (vdd - 3.3) + 10e-6 * (temp - 27)
 
 
-@pytest.fixture
-def fake_simulator(monkeypatch):
-    decks = []
+class FakeBench:
+    """Offset readings of the synthetic part, recorded."""
 
-    def read_offsets(setup, readings, name="offset"):
-        decks.append((name, readings))
-        return [synthetic_part(**reading) for reading in readings]
+    def __init__(self):
+        self.reads = []
+        self.sweeps = []
 
-    monkeypatch.setattr(sampler, "read_offsets", read_offsets)
-    return decks
+    def read(self, vin, code_p, code_n, vdd, temp):
+        self.reads.append(dict(vin=vin, code_p=code_p, code_n=code_n, vdd=vdd, temp=temp))
+        return synthetic_part(vin, code_p, code_n, vdd, temp)
+
+    def sweep(self, levels, code_p, code_n, vdd, temp):
+        steps = np.diff(levels)
+        assert len(levels) >= 2 and np.all(steps > 0) and np.ptp(steps) < 1e-9
+        self.sweeps.append(dict(levels=list(levels), code_p=code_p, code_n=code_n, vdd=vdd, temp=temp))
+        return [synthetic_part(vin, code_p, code_n, vdd, temp) for vin in levels]
 
 
-def test_trim_procedure_order(tmp_path, fake_simulator):
+def test_trim_procedure_order():
     print("trim: P at 0.1 V with N at zero, then N at vdd - 0.1 V with P kept")
-    p_search, n_search = trim.trim_part(fake_setup(tmp_path))
+    fake = FakeBench()
+    p_search, n_search = trim.trim_part(fake, 3.3)
     assert (p_search.code, n_search.code) == (10, 14)
-    p_readings = [readings[0] for name, readings in fake_simulator if name.startswith("trim_p")]
-    n_readings = [readings[0] for name, readings in fake_simulator if name.startswith("trim_n")]
-    assert all(r["vin"] == 0.1 and r["code_n"] == 0 and r["temp"] == 27 and r["vdd"] == 3.3 for r in p_readings)
+    p_readings = [r for r in fake.reads if r["vin"] == 0.1]
+    n_readings = [r for r in fake.reads if r["vin"] != 0.1]
+    assert all(r["code_n"] == 0 and r["temp"] == 27 and r["vdd"] == 3.3 for r in p_readings)
     assert all(r["vin"] == pytest.approx(3.2) and r["code_p"] == 10 and r["temp"] == 27 for r in n_readings)
-    assert len(p_readings) <= 8 and len(n_readings) <= 8
+    assert len(p_readings) <= 8 and len(n_readings) <= 8 and not fake.sweeps
 
 
-def test_checks_see_temperature_supply_and_common_mode(tmp_path, fake_simulator):
+def test_checks_see_temperature_supply_and_common_mode():
     print("trim: checks over -40..85 C, 3.0..3.6 V and three common modes")
-    figures = trim.check_part(fake_setup(tmp_path), 10, 14)
-    [(name, readings)] = fake_simulator
-    assert {r["temp"] for r in readings} == {-40.0, 27.0, 85.0}
-    assert {r["vdd"] for r in readings} == {3.0, 3.3, 3.6}
+    fake = FakeBench()
+    figures = trim.check_part(fake, 3.3, 10, 14)
+    trimmed = [s for s in fake.sweeps if s["code_p"] == 10]
+    assert {s["temp"] for s in trimmed} == {-40.0, 27.0, 85.0}
+    assert {s["vdd"] for s in trimmed} == {3.0, 3.3, 3.6}
+    assert len(fake.sweeps) == 11 and not fake.reads
 
     # worst is the 3.6 V supply at 85 C: 2 mV per volt plus 0.58 mV of drift
     worst = max(abs(synthetic_part(vin, 10, 14, 3.6, 85)) for vin in (0.1, 1.8, 3.5))
     assert figures["offset_max_mv"] == pytest.approx(worst * 1e3)
     assert figures["offset_max_mv"] > 1.2
     assert figures["offset_untrimmed_max_mv"] == pytest.approx(8.3, abs=0.01)
-    sweep = [r for r in readings if r["temp"] == 27 and r["vdd"] == 3.3 and r["code_p"] == 10]
-    vins = sorted({round(r["vin"], 6) for r in sweep})
-    assert vins[0] == 0.1 and vins[-1] == pytest.approx(3.2) and len(vins) >= 32
-    sweep_worst = max(abs(synthetic_part(vin, 10, 14, 3.3, 27)) for vin in vins)
+    [sweep] = [s for s in trimmed if s["levels"][1] - s["levels"][0] < 0.15]
+    assert sweep["temp"] == 27 and sweep["vdd"] == 3.3
+    assert sweep["levels"][0] == 0.1 and sweep["levels"][-1] == pytest.approx(3.2) and len(sweep["levels"]) == 32
+    sweep_worst = max(abs(synthetic_part(vin, 10, 14, 3.3, 27)) for vin in sweep["levels"])
     assert figures["offset_sweep_max_mv"] == pytest.approx(sweep_worst * 1e3)
     assert figures["offset_mid_mv"] == pytest.approx(synthetic_part(1.65, 10, 14, 3.3, 27) * 1e3)
 
 
-# Corners and commands
-
-def test_headers_follow_the_corner_table():
-    table = corners.load_corners(ROOT)
-    slow = corners.header_text(table["slow"])
-    assert "cornerMOShv.lib mos_ss\n" in slow and "res_wcs\n" in slow and "cap_wcs\n" in slow
-    assert ".temp 85\n" in slow and ".param vdd=3\n" in slow and ".param vddd=1.08\n" in slow
-    fast = corners.header_text(table["fast"], seed=4)
-    assert "mos_ff_mismatch\n" in fast and "res_bcs_mismatch\n" in fast and "dio_ff\n" in fast
-    assert ".option seed=4\n" in fast and ".temp -40\n" in fast
+@pytest.mark.parametrize("vdd, last, extra", [(3.3, 3.2, []), (3.0, 2.9, []), (3.6, 3.5, []), (3.25, 3.1, [3.15]), (3.32, 3.2, [3.22])])
+def test_sweep_ends_at_vdd_less_margin(vdd, last, extra):
+    print(f"trim: sweep at {vdd} V ends at {vdd - 0.1:.2f} V")
+    grid, more = trim.sweep_levels(vdd)
+    assert grid[0] == 0.1 and grid[-1] == pytest.approx(last) and np.allclose(np.diff(grid), 0.1)
+    assert more == pytest.approx(extra)
 
 
-def test_cells_from_xschem_netlists(tmp_path):
-    (tmp_path / "build" / "xschem").mkdir(parents=True)
-    with pytest.raises(FileNotFoundError):
-        corners.cells_text(tmp_path)
-    (tmp_path / "build" / "xschem" / "cell.spice").write_text(
-        "** sch_path: cell.sch\n**.subckt cell a b\nXR1 a b vss rppd w=1u l=2u m=1 b=0\n**.ends\n.end\n")
-    text = corners.cells_text(tmp_path)
-    assert ".subckt cell a b\n" in text and ".ends\n" in text
-    assert ".end\n" not in text.replace(".ends\n", "")
+@pytest.mark.parametrize("supply", [3.0, 3.25, 3.3, 3.6])
+def test_check_levels_reach_the_three_inputs(supply):
+    levels = trim.check_levels(supply)
+    assert levels[0] == pytest.approx(0.1) and levels[-1] == pytest.approx(supply - 0.1)
+    assert levels[len(levels) // 2] == pytest.approx(supply / 2)
+    assert np.allclose(np.diff(levels), np.diff(levels)[0]) and 0.3 < np.diff(levels)[0] <= 0.4
 
 
-def test_commands_fail_without_a_circuit(tmp_path, monkeypatch):
-    print("commands: no limits file, then no fixture")
+def test_checks_read_an_off_grid_end():
+    fake = FakeBench()
+    figures = trim.check_part(fake, 3.25, 10, 14)
+    assert [r["vin"] for r in fake.reads] == pytest.approx([3.15])
+    worst = max(abs(synthetic_part(vin, 10, 14, 3.25, 27)) for vin in [*trim.sweep_levels(3.25)[0], 3.15])
+    assert figures["offset_sweep_max_mv"] == pytest.approx(worst * 1e3)
+
+
+# Sign-off environment and commands
+
+def signoff_environment(folder, **changes):
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "3.0", "SIGNOFF_VDDD": "1.08", "SIGNOFF_TEMP": "85",
+                   "SIGNOFF_SEED": "4", "SIGNOFF_HEADER": str(folder / "header.spice"),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder)}
+    environment.update(changes)
+    return {name: value for name, value in environment.items() if value is not None}
+
+
+def test_setup_from_signoff(tmp_path):
+    setup = corners.from_signoff(signoff_environment(tmp_path), root=tmp_path)
+    assert (setup.corner, setup.vdd, setup.vddd, setup.temp, setup.seed) == ("slow", 3.0, 1.08, 85.0, 4)
+    assert setup.header == tmp_path / "header.spice" and setup.folder == tmp_path
+    assert corners.from_signoff(signoff_environment(tmp_path, SIGNOFF_SEED=""), root=tmp_path).seed is None
+
+
+@pytest.mark.parametrize("change", [
+    {"SIGNOFF_HEADER": None}, {"SIGNOFF_VDDD": None}, {"SIGNOFF_SEED": None}, {"SIGNOFF_VDD": "3.0V"},
+    {"SIGNOFF_SEED": "one"}, {"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, {"SIGNOFF_DIR": "/nonexistent"},
+], ids=["no header", "no vddd", "no seed", "garbled vdd", "garbled seed", "missing netlist", "missing folder"])
+def test_setup_fails_on_a_missing_or_garbled_variable(tmp_path, change):
+    print(f"setup: {change}")
+    with pytest.raises(corners.SetupError) as failure:
+        corners.from_signoff(signoff_environment(tmp_path, **change), root=tmp_path)
+    assert list(change)[0] in str(failure.value)
+
+
+def test_commands_fail_outside_signoff(monkeypatch, capsys):
+    print("commands: no sign-off environment")
     for name in list(os.environ):
         if name.startswith("SIGNOFF_"):
             monkeypatch.delenv(name)
-    assert trim.main(["--root", str(tmp_path)]) == 1
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "lomrail.limits.toml", tmp_path / "signoff")
-    (tmp_path / "build" / "xschem").mkdir(parents=True)
-    (tmp_path / "build" / "xschem" / "cell.spice").write_text("**.subckt cell a b\nR1 a b 1k\n**.ends\n")
-    assert trim.main(["typical", "--root", str(tmp_path)]) == 1
-    assert bench.main(["full", "--root", str(tmp_path)]) == 1
+    assert trim.main([]) == 1
+    assert bench.main(["full"]) == 1
+    assert bench.main(["thd", "--untrimmed"]) == 1
+    assert "$SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_commands_fail_on_a_broken_circuit(tmp_path, monkeypatch, capsys):
+    print("commands: a header that ngspice cannot read")
+    for name, value in signoff_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    (tmp_path / "header.spice").write_text(".include /nonexistent/models.lib\n")
+    monkeypatch.chdir(ROOT)
+    assert trim.main([]) == 1
+    assert "trim: " in capsys.readouterr().err and (tmp_path / "trim.log").is_file()

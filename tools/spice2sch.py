@@ -278,6 +278,12 @@ def write_symbol(cell, source_name):
     return text
 
 
+def is_hand_drawn(output_dir, name):
+    """Tell whether a cell has a schematic that this script did not type out."""
+    schematic = output_dir / f"{name}.sch"
+    return schematic.exists() and MARKER not in schematic.read_text()
+
+
 def display_name(path):
     try:
         return str(path.resolve().relative_to(ROOT))
@@ -307,6 +313,12 @@ def main():
     expected = set()
     for source in sources:
         expected.update({f"{source.stem}.sch", f"{source.stem}.sym"})
+
+        # Leave hand-drawn cells alone
+        if is_hand_drawn(arguments.output_dir, source.stem):
+            print(f"spice2sch: {source.stem} is hand-drawn, skipped")
+            continue
+
         try:
             cell = parse_cell(source)
             files = {
@@ -335,6 +347,8 @@ def main():
     if not arguments.cells:
         for path in sorted(arguments.output_dir.glob("*.s[cy][hm]")):
             if path.name in expected or MARKER not in path.read_text():
+                continue
+            if is_hand_drawn(arguments.output_dir, path.stem):
                 continue
             if arguments.check:
                 print(f"spice2sch: {display_name(path)} has no source", file=sys.stderr)

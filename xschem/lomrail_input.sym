@@ -1,5 +1,4 @@
 v {xschem version=3.4.7 file_version=1.2
-* typed out by tools/spice2sch.py from xschem/src/lomrail_input.spice, not edited by hand
 }
 G {}
 K {type=subcircuit
@@ -37,9 +36,9 @@ T {pbot_a} 95 -26 0 1 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=pbot_b dir=out sim_pinnumber=8}
 L 4 100 20 120 20 {}
 T {pbot_b} 95 14 0 1 0.2 0.2 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=vbn dir=in sim_pinnumber=9}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=vbnt dir=in sim_pinnumber=9}
 L 4 -120 -20 -100 -20 {}
-T {vbn} -95 -26 0 0 0.2 0.2 {}
+T {vbnt} -95 -26 0 0 0.2 0.2 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=vbp dir=in sim_pinnumber=10}
 L 4 -120 20 -100 20 {}
 T {vbp} -95 14 0 0 0.2 0.2 {}

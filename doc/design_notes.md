@@ -2,11 +2,19 @@
 
 Each entry is a failure met while designing the sampler, with its cause and the fix. Figures come from ngspice runs of the schematics at the corner named.
 
+Entries marked with a design run (D1 to D9) come from runs of working copies of the cells, made while the corners were closed and not kept: a DC sweep of the whole sampler in unity gain (0 to vdd in 50 mV steps), the loop deck at 13 common modes (0.1, 0.2, 0.4, 0.8, 1.2, 1.4, 1.6, 1.8, 2.0 and 2.4 V and the top three 0.1 V steps), and six single 2.4 V steps at slow with the switch closed (tracked error 100 ns after the step begins against the value 200 ns after it). Figures from the project's own benches name the make target or signoff run instead.
+
 ## Input stage
 
 **Summed gm peaked at 1.8 times its mid value (typical).** The first level shifter used a 10 kohm resistor and a replica stack of small diodes, so the shift was 1.18 V at vdd/2. The P pair still conducted up to 1.4 V while the N pair was on from 0.6 V. The replica stack devices were widened and the shift resistors raised to 15 kohm, which put the P-pair half point near 0.85 V at every corner and gave the shift a slope near 1 against vdd (0.67 before).
 
 **The N pair turned on at a different point at each corner.** Its natural turn-on moved between 0.75 V (fast) and 0.95 V (slow_cold) while the P pair's turn-off stayed near 0.85 V, so the summed gm sagged or peaked by 40 to 70% at the corners. A pair of tail-switch devices (gate at vbsw, drains on the fold's top nodes) was added. It holds the N tail current below the switch point, so the N pair turns on where vbsw sits, and the fold's branch current no longer changes when the N pair turns off. vbsw comes from a diode in the bias block. The switch point still does not track the P pair exactly at slow and slow_cold (see the pending list).
+
+**The switch point missed the P half point by -51 to +142 mV over the corners (review R15).** vbsw came from an NMOS diode, which follows the N threshold, while the P half point moves with the shift and the P threshold. The summed gm then peaked by 20 to 48% at the handover (D1, fast and typical). vbsw now comes from a quarter-scale replica of one P-path half in lomrail_bias: a tail source and a pair device fed from vbp, a follower with its own vbp source, and a shift resistor fed from vbps. The replica pair's drain is vbsw itself, held by a sink at 0.275 of the replica tail, so the loop settles where the replica pair carries that share and the N half point lands 55 to 85 mV above the P half point. `make design-input` prints the separation: 71, 85, 57 and 56 mV at typical, slow, slow_cold and fast, within 1 mV between 3.0 and 3.6 V at each corner.
+
+**The N tail sat 0.15 to 0.19 V in triode below the switch point (review R16).** Below the handover the tail node is one switch Vgs under vbsw, which was 0.97 V at slow_cold, and the 16/2 um tail had a vdsat of 0.25 V. The handover was raised by a smaller shift (replica resistor 50 to about 160 kohm, followers twice as wide), the N pair and tail switches were widened to 16/1 um in four fingers, and the tail now mirrors a wide diode of its own (vbnt, 64/2 um tail at 40 uA). `make design-input` gives a tail margin of +0.114 V at slow_cold, and the handover now lies at 1.15 V (slow_cold) to 1.67 V (fast). The shift current fell to about half (24 uA at typical), which also halves the P-pair offset that moves with the supply.
+
+**Widening the N pair raised its gm by 31% (D2, typical).** The pair runs in moderate inversion, so twice the width gave 31% more gm, and the P region then sat 8 to 33% below the N region. The P pair was widened to 44/0.5 um, about 10% above the N pair in the input stage alone, because the loop measured the P region 10% low at equal pair gm (the P signal reaches the output through the bottom mirror).
 
 **The P trim step is 1.1 mV a code instead of 0.6 mV.** The trim current of the P pair flows through its 15 kohm shift resistor. The range of 31 codes covers about 34 mV, which is wide against the untrimmed budget, and the half-step residue of 0.55 mV stays inside the offset budget.
 
@@ -20,7 +28,15 @@ Each entry is a failure met while designing the sampler, with its cause and the 
 
 **Phase margin fell to 53.5 deg at 0.8 V common mode (typical)** after the output devices were widened to 300/105 um for a smaller saturation voltage. The Miller capacitors were raised to 0.4 pF each and the nulling resistors to 1.2 kohm. The wider output devices were then dropped again (200/70 um at about 130 uA), because their gate load slowed the recovery from the rail in the acquire bench and bought only 10 mV of saturation margin.
 
-**Output devices leave saturation at 0.1 V and vdd - 0.1 V.** At those common modes vds - vdsat of the NMOS (bottom) and PMOS (top) output device is -30 to -50 mV at typical, and the UGF drops by about 20%. Wider output devices move this only a little, because the saturation voltage is already near its weak-inversion floor. This is still open.
+**Output devices leave saturation at 0.1 V and vdd - 0.1 V.** At those common modes vds - vdsat of the NMOS (bottom) and PMOS (top) output device is -30 to -50 mV at typical, and the UGF drops by about 20%. Wider output devices move this only a little, because the saturation voltage is already near its weak-inversion floor. The devices still sit 30 to 60 mV inside triode at the two ends. The loop's sensitivity to it was reduced instead, as the next entries record.
+
+**The UGF fell 15 to 23% at vdd - 0.1 V with Miller compensation (ugf_flatness, D3).** With one output device near triode the output stage's gain falls to about 5, and a Miller capacitor then loads the gain node by Cc/A2 on top of the output gate's own capacitance. The capacitors now return to the fold's cascode sources (cascode compensation), which removes the Cc/A2 term and the nulling resistors. Three further attempts followed, at the quick loop sweep:
+
+1. Cascode compensation with 0.4 pF and 130 uA quiescent: 18.0% at typical and 21.1% at fast, phase margin 61 deg or more (D4).
+2. 0.6 pF: 13.1% at typical and 15.2% at fast, but the 40 uA tail then slews both capacitors at 35 V/us and a 2.4 V rise at slow was still 8 to 11 mV off 100 ns after the step (D5). 0.49 pF left 3.9 mV (D5). Both were dropped.
+3. A 1 um NMOS output device, which flattened the quiescent current from 109 to 159 uA against common mode to 120 to 137 uA, together with a 280 um PMOS: phase margin fell to 55.6 deg at fast and the bottom end dropped 18% (D6). A 0.6 um NMOS alone and a 140 um PMOS alone gave no gain (D6).
+
+The kept design lowers the quiescent current to 90 uA (translinear replicas at one ninth of the output devices), which cuts the top-end drop to 14% at typical and 17% at fast (D7). The stress scan then asked for 0.6 um gates on the NMOS devices whose gate sees the rail in power-down (next entry), which flattened the top end further but cost 3 deg of phase margin (56.8 deg at fast, D8). The capacitors were raised to 0.43 pF to win it back: 11.1% at typical, 12.1% at fast and 13.7% at slow_cold, phase margin 59.5 deg or more, and the worst tracked error 2.04 mV at slow (D9).
 
 ## Bias and power-down
 
