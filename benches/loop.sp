@@ -27,9 +27,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Factor with KLU. Faster gmin stepping (noopiter, gminfactor=30) lost the
-* operating point of a mismatch sample at vdd - 0.1 V, so it is not used here.
-option klu
+* Factor with KLU, and tie every node to ground through 1 Tohm so that nodes
+* held only by capacitors (extracted wire pieces) leave the matrix regular;
+* this takes a quarter off each operating point and moves no figure. Faster
+* gmin stepping (noopiter, gminfactor=30) lost the operating point of a
+* mismatch sample at vdd - 0.1 V, so it is not used here.
+option klu rshunt=1e12
 save v(inn) v(vout) vmeter#branch vinject#branch
 let index = 0
 set volts = ""

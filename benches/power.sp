@@ -17,7 +17,7 @@ vcmpclk ctl_cmp 0 pulse(0 {vdd} 101n 0.2n 0.2n 97.8n 200n)
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 + 0 0 0 0 0 0 0 0 0 0 0 0 bench_sampler
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .control
 set num_threads=1
 save v(vdd) v(vddd) v(vref) i(vdd) i(vddd) i(vref)

@@ -15,13 +15,13 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R1
      - Two cascaded PMOS followers on each P input shift by at least 1.56 V at slow_cold, so the P pair is off above 0.5 V while the N pair starts at 0.77 V, and the summed gm drops to zero in between.
      - serious
-     - One PMOS follower in its own well per P input, with a bypassed 15 kohm resistor whose current comes from a replica stack in lomrail_bias, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below vbsw, which sets where the N pair turns on.
+     - One PMOS follower in its own well per P input, with a bypassed 15 kohm resistor whose current comes from a replica stack in lomrail_bias, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below vbsw, which sets where the N pair turns on, and vbsw comes from a replica of one P-path half (R15).
      - ``make design-input`` (benches/input_gm.sp: shift and summed gm from 0 to 3.6 V, shift against vdd from 3.0 to 3.6 V) at each corner; ``loop.ugf_dev_pct``.
    * - R2
      - With pair overdrives of 0.2 to 0.25 V the slew rate at a 25 MHz UGF is about 35 V/us, so a 2.4 V step takes 70 of the 100 ns.
      - serious
-     - The slew rate is set by the 40 uA tails into 0.8 pF of Miller capacitance (about 50 V/us), and the hold capacitor sits behind the switch, outside the loop.
-     - ``acquire.held_error_mv`` at slow, both directions, all three windows.
+     - The slew rate is set by the 40 uA tails into the two 0.43 pF compensation capacitors (about 45 V/us), and the hold capacitor sits behind the switch, outside the loop.
+     - ``acquire.held_error_mv`` and the project's row ``settle_error`` (``acquire.settle_error_mv``, at most 2.8 mV) at every corner, both directions, all three windows.
    * - R3
      - A trim current that follows a tail replica corrects a quarter of the offset in the overlap region at vdd/2, leaving about 4.2 mV (3 sigma).
      - serious
@@ -36,16 +36,16 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Half-size dummies cancel only a 50/50 charge split. With 1 ns edges 3.8 to 5.6 mV remain at slow and fast near the rails.
      - serious
      - Ron x 2 pF at most 1.9 ns, gate edges under 0.2 ns from lomrail_ctrl, dummies turned on 0.2 to 0.4 ns after the main devices are off, and longer dummy gates to take back the measured share of the channel charge.
-     - ``acquire.held_error_mv`` in the bottom and top windows, with the real buffer driving the switch. ``make design-pedestal`` (pedestal against level with the real control, 0.2 ns and 1 ns edges) drives the switch from a 200 ohm stand-in for the buffer and now reads 1.0 to 5.3 mV, because the dummies are set for the real buffer. The extracted run waits for the layout (pending ``held_value_extracted``).
+     - ``acquire.held_error_mv`` in the bottom and top windows, with the real buffer driving the switch. ``make design-pedestal`` (pedestal against level with the real control, 0.2 ns and 1 ns edges) drives the switch from a 200 ohm stand-in for the buffer and now reads 1.0 to 5.3 mV, because the dummies are set for the real buffer. ``acquire.held_error_mv`` runs with lomrail_input and lomrail_fold extracted.
    * - R6
      - At 0.1 V common mode and slow the phase margin lands at 48 to 54 deg once every pole is counted.
      - serious
-     - One phase-margin budget at the worst common mode: 0.4 pF Miller capacitors with 1.2 kohm nulling resistors, follower and fold poles far above the UGF.
-     - ``loop.pm_min_deg`` over 0.1 V to vdd - 0.1 V at every corner. The extracted run waits for the layout (pending ``phase_margin_extracted``).
+     - One phase-margin budget at the worst common mode: cascode compensation, 0.43 pF from the output into each of the fold's cascode sources with no nulling resistor, follower and fold poles far above the UGF.
+     - ``loop.pm_min_deg`` over 0.1 V to vdd - 0.1 V at every corner and over ten mismatch samples, with lomrail_input and lomrail_fold extracted.
    * - R7
      - With Vdsat of 0.2 to 0.4 V the output devices leave saturation at 0.1 V and vdd - 0.1 V, and UGF drops by 24 to 54%.
      - serious
-     - Output devices sized for a small saturation voltage (300/0.5 um PMOS, 105/0.5 um NMOS at about 117 uA). They still sit 30 to 50 mV inside triode at the two ends (see the design notes).
+     - Output devices of 200/0.5 um (PMOS) and 70/0.6 um (NMOS) at 90 uA. They still sit 30 to 60 mV inside triode at the two ends, so the loop was made less sensitive to it: cascode compensation removes the Miller term that the output stage's low gain there would add (see the design notes).
      - The loop bench prints vds - vdsat of both output devices at each common mode; ``loop.ugf_dev_pct``.
    * - R8
      - Across a change between duty-cycled and continuous sampling, pd stays asserted or the hold edge comes 100 ns after release.
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - At fast and 3.6 V the switch NMOS sees 3.5 V gate to source, and drivers and level shifters 3.6 V.
      - moderate
      - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) on every gate that swings rail to rail, and a caveat in the datasheet.
-     - The scan of worst gate and drain voltages over the acquire and wake runs at fast is not built yet (pending ``stress_scan``).
+     - ``make stress`` (benches/stress.sp, post lomrail/stress.py): worst abs(Vgs), abs(Vgd), abs(Vds) and abs(Vgb) of every device over the wake run and the six acquire steps at fast. It found four 0.5 um NMOS gates above 3.3 V at power-down edges (the NMOS output device, the class-AB NMOS, the fold's floating NMOS and the fold's NMOS cascodes), which are now 0.6 um long. Edges in lomrail_ctrl still overshoot the rails by up to 0.76 V (pending ``stress_scan``).
    * - R10
      - An error in a fold source appears at the input multiplied by I/gm, 2.7 mV sigma, and sizing the sources for matching slows the wake.
      - moderate
@@ -107,3 +107,43 @@ A second reading of the plan gave four more cases.
      - moderate
      - 10 kohm N trim resistor with a 1 pF bypass, so the full scale is 1.9 uA, from weak-inversion sources made 5% wide for the remaining headroom loss.
      - The project's row ``trim_dac_headroom`` (benches/trim_dac.sp, full-code current from vdd/2 to vdd - 0.08 V sourcing, at least 95% at every corner).
+
+Review of the landed design
+---------------------------
+
+The landed design was measured at the four corners and read again against the revised plan. Each case below was shown by a run of the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Shift sources sized for the supply term of the offset (80/4 um) slowed the shifter's recovery from clipping, and the 2.4 V fall into the bottom window missed by 5.2 mV at slow.
+     - serious
+     - The shift current was halved by the smaller shift of R16 (24 uA at typical), which halves the supply term of the offset, and cascode compensation settles the fall well inside the budget. The follower-source clamp of the plan was not built, because neither row needs it now (see the design notes).
+     - ``acquire.settle_error_mv`` at slow; ``trim.offset_max_mv`` at fast with the codes kept at 3.0 and 3.6 V.
+   * - R14
+     - The model's slew-and-tau equations miss the transistors' acquisition time by 22 to 38%.
+     - serious
+     - UGF per common mode, slew rates per region and a fitted tail in the model.
+     - Not built yet (pending ``model``).
+   * - R15
+     - A vbsw replica fed from the shift-current reference runs at a fraction of its density at slow_cold, and vbsw lands 111 to 141 mV above the P half point.
+     - moderate
+     - vbsw from a quarter-scale replica of one P-path half, each element fed from the reference of the device it copies, with the replica pair's drain held by a sink at 0.275 of its tail.
+     - ``make design-input`` prints vbsw minus the P half point at the four corners and at 3.0 and 3.6 V; ``loop.ugf_dev_pct``.
+   * - R16
+     - With the handover near 0.9 V at slow_cold the N tail sits at about 0 V below the switch point.
+     - moderate
+     - Handover raised to 1.15 V at slow_cold by a smaller shift, N pair and tail switches widened, and the tail mirrored from a wide diode of its own (vbnt).
+     - ``make design-input`` prints the N tail's vds - vdsat over the range (+0.114 V at slow_cold).
+   * - R17
+     - .ci/run took 37 minutes and about 300 core-minutes before the layout and the model were added.
+     - moderate
+     - Settled values from the switch-closed operating point at each step's final input, one ngspice process per trim, shorter wake and power transients, and .ci/run measures the CPU time of every step against a budget of 120 core-minutes.
+     - The CPU and wall time that .ci/run prints, recorded in the README.

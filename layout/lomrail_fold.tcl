@@ -39,7 +39,7 @@ set column {-7.5 -4.5 -1.5 1.5 4.5 7.5}
 rect metal1 -16 0 16 2
 rect hvpsubdiff -15.5 0.4 15.5 1.6
 rect hvpsubdiffcont -15.3 0.6 15.3 1.4
-rect metal1 -16 68 16 70
+rect metal1 -16 69.6 16 71.6
 
 # Bottom degeneration XRB1 (A) and XRB2 (B), two 7.5 um halves each
 foreach c $column index {1 2 3 4 5 6} {
@@ -104,25 +104,25 @@ via2 3.0 17.85
 
 # Substrate ties beside the NMOS rows, within 20 um of every N+ area (LU.b)
 foreach side {-1 1} {
-    rect metal1 [expr {$side * 10.1}] 1.5 [expr {$side * 10.9}] 29.4
-    rect hvpsubdiff [expr {$side * 10.0}] 13.0 [expr {$side * 11.0}] 29.4
-    rect hvpsubdiffcont [expr {$side * 10.2}] 13.2 [expr {$side * 10.8}] 29.2
+    rect metal1 [expr {$side * 10.1}] 1.5 [expr {$side * 10.9}] 31.0
+    rect hvpsubdiff [expr {$side * 10.0}] 13.0 [expr {$side * 11.0}] 31.0
+    rect hvpsubdiffcont [expr {$side * 10.2}] 13.2 [expr {$side * 10.8}] 30.8
 }
 
 # NMOS cascodes XMBC1 and XMBC2 with dummies, and XMFN of the floating source
-set cascode [concat {w 8 l 0.5 nf 1} $bottom $fet]
+set cascode [concat {w 9.6 l 0.6 nf 1} $bottom $fet]
 foreach c {-3.0 -1.0 1.0 3.0} name {xmbcd1 xmbc1 xmbc2 xmbcd2} {
-    device $name [expr {$c - 0.59}] 20.8 sg13_hv_nmos {*}$cascode
+    device $name [expr {$c - 0.64}] 20.8 sg13_hv_nmos {*}$cascode
 }
 device xmfn -6.64 20.8 sg13_hv_nmos {*}[concat {w 3.6 l 0.6 nf 1} $bottom $fet]
-rect metal1 -1.44 20.87 1.44 21.03
+rect metal1 -1.49 20.87 1.49 21.03
 
 # Dummies shorted to the substrate ties
 foreach c {-3.0 3.0} {
-    rect metal1 [expr {$c - 0.57}] 20.87 [expr {$c + 0.57}] 21.6
+    rect metal1 [expr {$c - 0.62}] 20.87 [expr {$c + 0.62}] 21.6
 }
-rect metal1 -10.5 28.4 -2.43 28.8
-rect metal1 2.43 28.4 10.5 28.8
+rect metal1 -10.5 30.0 -2.38 30.4
+rect metal1 2.38 30.0 10.5 30.4
 
 # vbnc and vbab_n: gates out to the left edge
 rect metal1 -0.15 19.8 0.15 21.03
@@ -137,9 +137,9 @@ rect metal1 -0.15 18.85 0.15 19.15
 rect metal2 -0.2 18.8 0.2 19.2
 via1 0 19.0
 via2 0 19.0
-rect metal3 -0.15 18.85 0.15 33.45
+rect metal3 -0.15 18.85 0.15 35.05
 rect metal2 -5.8 21.65 0.2 21.95
-via1 -1.44 21.8
+via1 -1.49 21.8
 via1 -5.56 21.8
 via2 0 21.8
 
@@ -147,158 +147,158 @@ via2 0 21.8
 rect metal2 -7.2 22.75 -6.2 23.05
 via1 -6.44 22.9
 via2 -7.0 22.9
-rect metal3 -7.15 22.75 -6.85 32.45
+rect metal3 -7.15 22.75 -6.85 34.05
 
 # pbot_a, pbot_b to the cascode sources; ga_n out to the right edge
 rect metal3 -3.15 16.8 -2.85 25.15
-rect metal2 -3.2 24.85 -0.4 25.15
-via1 -0.56 25.0
+rect metal2 -3.2 24.85 -0.36 25.15
+via1 -0.51 25.0
 via2 -3.0 25.0
 rect metal3 2.85 17.7 3.15 26.15
-rect metal2 0.4 25.85 3.2 26.15
-via1 0.56 26.0
+rect metal2 0.36 25.85 3.2 26.15
+via1 0.51 26.0
 via2 3.0 26.0
 rect metal2 1.2 27.35 16 27.65
-via1 1.44 27.5
+via1 1.49 27.5
 
 # N-well of both PMOS rows, with taps on both sides
-rect nwell -13.7 30.3 13.7 54.8
+rect nwell -13.7 31.9 13.7 56.4
 foreach side {-1 1} {
-    rect metal1 [expr {$side * 12.1}] 31.0 [expr {$side * 12.9}] 68.5
-    rect hvnsubdiff [expr {$side * 12.0}] 31.0 [expr {$side * 13.0}] 54.0
-    rect hvnsubdiffcont [expr {$side * 12.2}] 31.2 [expr {$side * 12.8}] 53.8
+    rect metal1 [expr {$side * 12.1}] 32.6 [expr {$side * 12.9}] 70.1
+    rect hvnsubdiff [expr {$side * 12.0}] 32.6 [expr {$side * 13.0}] 55.6
+    rect hvnsubdiffcont [expr {$side * 12.2}] 32.8 [expr {$side * 12.8}] 55.4
 }
 
 # PMOS cascodes XMTC1 and XMTC2 with dummies, and XMFP of the floating source
 set cascode [concat {w 10 l 0.5} $top $fet]
-device xmtc1 -3.25 31.0 sg13_hv_pmos {*}$cascode nf 2
-device xmtc2 -0.05 31.0 sg13_hv_pmos {*}$cascode nf 2
-device xmtcd1 -5.21 31.0 sg13_hv_pmos {*}$cascode nf 1
-device xmtcd2 2.79 31.0 sg13_hv_pmos {*}$cascode nf 1
-device xmfp -11.03 31.0 sg13_hv_pmos {*}[concat {w 8 l 0.5 nf 4} $top $fet]
-rect metal1 -2.48 41.76 2.48 41.92
+device xmtc1 -3.25 32.6 sg13_hv_pmos {*}$cascode nf 2
+device xmtc2 -0.05 32.6 sg13_hv_pmos {*}$cascode nf 2
+device xmtcd1 -5.21 32.6 sg13_hv_pmos {*}$cascode nf 1
+device xmtcd2 2.79 32.6 sg13_hv_pmos {*}$cascode nf 1
+device xmfp -11.03 32.6 sg13_hv_pmos {*}[concat {w 8 l 0.5 nf 4} $top $fet]
+rect metal1 -2.48 43.36 2.48 43.52
 
 # Dummies shorted to the n-well taps
 foreach c {-4.0 4.0} {
-    rect metal1 [expr {$c - 0.57}] 41.3 [expr {$c + 0.57}] 41.92
+    rect metal1 [expr {$c - 0.57}] 42.9 [expr {$c + 0.57}] 43.52
 }
-rect metal1 -12.2 40.6 -4.31 41.0
-rect metal1 4.31 38.4 12.2 38.8
+rect metal1 -12.2 42.2 -4.31 42.6
+rect metal1 4.31 40.0 12.2 40.4
 
 # fla: cascode drain to the floating source
-rect metal2 -9.6 32.15 -0.5 32.45
-foreach x {-2.48 -0.72 -9.38 -7.62} { via1 $x 32.3 }
-via2 -7.0 32.3
+rect metal2 -9.6 33.75 -0.5 34.05
+foreach x {-2.48 -0.72 -9.38 -7.62} { via1 $x 33.9 }
+via2 -7.0 33.9
 
 # flb: floating source to the NMOS side
-rect metal2 -10.5 33.15 0.2 33.45
-foreach x {-10.26 -8.5 -6.74} { via1 $x 33.3 }
-via2 0 33.3
+rect metal2 -10.5 34.75 0.2 35.05
+foreach x {-10.26 -8.5 -6.74} { via1 $x 34.9 }
+via2 0 34.9
 
 # ntop_a, ntop_b: cascode sources; ga_p out to the right edge
-rect metal2 -3.2 34.65 -1.4 34.95
-via1 -1.6 34.8
-via2 -3.0 34.8
-rect metal3 -3.15 34.65 -2.85 44.95
-rect metal2 1.4 35.65 3.2 35.95
-via1 1.6 35.8
-via2 3.0 35.8
-rect metal3 2.85 35.65 3.15 45.95
-rect metal2 0.5 37.15 16 37.45
-via1 0.72 37.3
-via1 2.48 37.3
+rect metal2 -3.2 36.25 -1.4 36.55
+via1 -1.6 36.4
+via2 -3.0 36.4
+rect metal3 -3.15 36.25 -2.85 46.55
+rect metal2 1.4 37.25 3.2 37.55
+via1 1.6 37.4
+via2 3.0 37.4
+rect metal3 2.85 37.25 3.15 47.55
+rect metal2 0.5 38.75 16 39.05
+via1 0.72 38.9
+via1 2.48 38.9
 
 # vbab_p and vbpc: gates out to the left edge
-rect metal1 -10.3 39.76 -10.0 40.06
-via1 -10.15 39.91
-rect metal2 -16 39.76 -10.0 40.06
-rect metal1 -0.15 41.76 0.15 42.06
-via1 0 41.91
-rect metal2 -16 41.76 0.15 42.06
+rect metal1 -10.3 41.36 -10.0 41.66
+via1 -10.15 41.51
+rect metal2 -16 41.36 -10.0 41.66
+rect metal1 -0.15 43.36 0.15 43.66
+via1 0 43.51
+rect metal2 -16 43.36 0.15 43.66
 
 # Top sources XMT1 (A) and XMT2 (B), 10 um units with drains on the outer side
 set unit [concat {w 10 l 1 nf 1} $bottom $fet]
 foreach c $column index {1 2 3 4 5 6} {
-    device xmt$index [expr {$c - 1.46}] 43.5 sg13_hv_pmos {*}$unit
+    device xmt$index [expr {$c - 1.46}] 45.1 sg13_hv_pmos {*}$unit
 }
 
 # vbpf gate bar, out to the left edge
-rect metal1 -6.0 43.82 5.19 43.98
-rect metal1 -6.0 43.68 -5.7 43.98
-via1 -5.85 43.83
-rect metal2 -16 43.68 -5.7 43.98
+rect metal1 -6.0 45.42 5.19 45.58
+rect metal1 -6.0 45.28 -5.7 45.58
+via1 -5.85 45.43
+rect metal2 -16 45.28 -5.7 45.58
 
 # Dummies shorted to the n-well taps
 foreach c {-7.5 7.5} {
-    rect metal1 [expr {$c - 0.82}] 43.82 [expr {$c + 0.82}] 44.6
+    rect metal1 [expr {$c - 0.82}] 45.42 [expr {$c + 0.82}] 46.2
 }
-rect metal1 -12.2 48.0 -8.06 48.4
-rect metal1 8.06 48.0 12.2 48.4
+rect metal1 -12.2 49.6 -8.06 50.0
+rect metal1 8.06 49.6 12.2 50.0
 
 # ntop_a, ntop_b: drains, out to the left edge
-rect metal2 -16 44.65 5.4 44.95
-via1 -5.19 44.8
-via1 5.19 44.8
-via2 -3.0 44.8
-rect metal2 -16 45.65 3.2 45.95
-via1 -2.19 45.8
-via1 2.19 45.8
-via2 3.0 45.8
+rect metal2 -16 46.25 5.4 46.55
+via1 -5.19 46.4
+via1 5.19 46.4
+via2 -3.0 46.4
+rect metal2 -16 47.25 3.2 47.55
+via1 -2.19 47.4
+via1 2.19 47.4
+via2 3.0 47.4
 
 # nta, ntb: sources to the resistor ends
-rect metal2 -1.7 50.15 1.0 50.45
-via1 -0.81 50.3
-via1 0.81 50.3
-via2 -1.5 50.3
-rect metal3 -1.65 50.15 -1.35 66.82
-rect metal2 -4.0 51.15 4.7 51.45
-via1 -3.81 51.3
-via1 3.81 51.3
-via2 4.5 51.3
-rect metal3 4.35 51.15 4.65 66.82
+rect metal2 -1.7 51.75 1.0 52.05
+via1 -0.81 51.9
+via1 0.81 51.9
+via2 -1.5 51.9
+rect metal3 -1.65 51.75 -1.35 68.42
+rect metal2 -4.0 52.75 4.7 53.05
+via1 -3.81 52.9
+via1 3.81 52.9
+via2 4.5 52.9
+rect metal3 4.35 52.75 4.65 68.42
 
 # Top degeneration XRT1 (A) and XRT2 (B), two 9.5 um halves each
 foreach c $column index {1 2 3 4 5 6} {
-    device xrt$index [expr {$c - 0.5}] 56.5 rppd {*}$res l 9.5
+    device xrt$index [expr {$c - 0.5}] 58.1 rppd {*}$res l 9.5
 }
 
 # vdd ends of A, B and the dummies up to the rail; the nta and ntb ends come down on Metal3
 foreach c {-7.5 -4.5 1.5 7.5} {
-    rect metal1 [expr {$c - 0.48}] 66.525 [expr {$c + 0.48}] 68.5
+    rect metal1 [expr {$c - 0.48}] 68.125 [expr {$c + 0.48}] 70.1
 }
-via2 -1.5 66.67
-via2 4.5 66.67
+via2 -1.5 68.27
+via2 4.5 68.27
 
 # Links between the halves
-rect metal2 -1.93 56.505 1.93 56.875
-rect metal2 -4.65 55.5 -4.35 56.6
-rect metal2 4.35 55.5 4.65 56.6
-rect metal2 -4.65 55.5 4.65 55.8
+rect metal2 -1.93 58.105 1.93 58.475
+rect metal2 -4.65 57.1 -4.35 58.2
+rect metal2 4.35 57.1 4.65 58.2
+rect metal2 -4.65 57.1 4.65 57.4
 
 # Dummies shorted end to end
 foreach c {-7.5 7.5} {
-    via2 $c 56.69
-    via2 $c 66.67
-    rect metal3 [expr {$c - 0.15}] 56.54 [expr {$c + 0.15}] 66.82
+    via2 $c 58.29
+    via2 $c 68.27
+    rect metal3 [expr {$c - 0.15}] 58.14 [expr {$c + 0.15}] 68.42
 }
 
 # Ports in the schematic's order
-pin vdd 1 metal1 -16 68 -15 70
+pin vdd 1 metal1 -16 69.6 -15 71.6
 pin vss 2 metal1 -16 0 -15 2
-pin ntop_a 3 metal2 -16 44.65 -15.7 44.95
-pin ntop_b 4 metal2 -16 45.65 -15.7 45.95
+pin ntop_a 3 metal2 -16 46.25 -15.7 46.55
+pin ntop_b 4 metal2 -16 47.25 -15.7 47.55
 pin pbot_a 5 metal2 -16 16.8 -15.7 17.1
 pin pbot_b 6 metal2 -16 17.7 -15.7 18.0
-pin ga_p 7 metal2 15.7 37.15 16 37.45
+pin ga_p 7 metal2 15.7 38.75 16 39.05
 pin ga_n 8 metal2 15.7 27.35 16 27.65
-pin vbpf 9 metal2 -16 43.68 -15.7 43.98
-pin vbpc 10 metal2 -16 41.76 -15.7 42.06
+pin vbpf 9 metal2 -16 45.28 -15.7 45.58
+pin vbpc 10 metal2 -16 43.36 -15.7 43.66
 pin vbnc 11 metal2 -16 19.8 -15.7 20.1
-pin vbab_p 12 metal2 -16 39.76 -15.7 40.06
+pin vbab_p 12 metal2 -16 41.36 -15.7 41.66
 pin vbab_n 13 metal2 -16 20.4 -15.7 20.7
 
 # Magic writes no EXTBlock over rppd, so give each resistor array one as a mask hint
-property MASKHINTS_EXTBLOCK "-8.18 2.82 8.18 11.54 -8.18 56.32 8.18 67.04"
+property MASKHINTS_EXTBLOCK "-8.18 2.82 8.18 11.54 -8.18 57.92 8.18 68.64"
 
 gds write lomrail_fold
 quit -noprompt

@@ -11,7 +11,7 @@ from .spice import SimulationError, progress, read_wrdata, run
 THD_FREQUENCY = 100e3
 THD_AMPLITUDE = 1.3
 THD_HARMONICS = 10
-THD_SETTLE = 2e-6
+THD_SETTLE = 1e-6
 
 
 def trimmed_codes(setup):

@@ -62,32 +62,61 @@ def static_codes(code_p, code_n, vdd):
 
 # Offset readings
 
-def offset_deck(setup):
-    """The sampler tracking at DC, every source a plain value for alter.
+FAST_OPTIONS = "option noopiter itl2=20 gminfactor=30"
+PLAIN_OPTIONS = "option noopiter=0 itl2=50 gminfactor=10"
+
+
+def path_table(values):
+    return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
+
+
+def offset_deck(setup, path=()):
+    """The sampler tracking at DC, every setting a plain value for alter.
 
     Readings change only the sources and the temperature, so the netlist
-    and with it the mismatch draw stay the same for a whole session.
+    and with it the mismatch draw stay the same for a whole session. The
+    reference, the comparator supply and the trim pins copy vdd. With a
+    path of (vdd, vin) points, sources in series with vsupply and vsignal
+    move both along it as vpath runs from 0 to the last point's index, so
+    that one DC sweep walks the whole path.
     """
     pins = TRIM_PINS["p"] + TRIM_PINS["n"]
     text = preamble(setup, "lomrail offset readings")
 
     # Every operating point needs gmin stepping here, so skip the plain
     # Newton attempt and step gmin faster. KLU factors faster than Sparse.
-    text += ".option klu noopiter itl2=20 gminfactor=30\n"
-    text += supplies()
-    text += "vsignal vsig 0 dc 0.1\n"
+    text += f".{FAST_OPTIONS} klu\n"
+
+    # shift the supply and the input along the path
+    if len(path) >= 2:
+        supply_shift = path_table([vdd - path[0][0] for vdd, _ in path])
+        signal_shift = path_table([vin - path[0][1] for _, vin in path])
+        text += "vpath path 0 dc 0\n"
+        text += "vsupply vdd supply_shift dc {vdd}\n"
+        text += f"bsupply_shift supply_shift 0 v = pwl(v(path), {supply_shift})\n"
+        text += "vsignal vsig signal_shift dc 0.1\n"
+        text += f"bsignal_shift signal_shift 0 v = pwl(v(path), {signal_shift})\n"
+    else:
+        text += "vsupply vdd 0 dc {vdd}\n"
+        text += "vsignal vsig 0 dc 0.1\n"
+    text += "ereference vref 0 vdd 0 1\n"
+    text += "ecomparator vcmp 0 vdd 0 1\n"
+    text += "vdigital vddd 0 dc {vddd}\n"
+
+    # hold the controls, copy vdd to the trim pins
     text += "vsample ctl_sample 0 dc {vddd}\n"
     text += "vpowerdown ctl_pd 0 dc 0\n"
     text += "vclock ctl_cmp 0 dc 0\n"
-    text += "".join(f"v{pin} {pin} 0 dc 0\n" for pin in pins)
+    text += "".join(f"e{pin} {pin} 0 vdd 0 0\n" for pin in pins)
     text += ".control\nset num_threads=1\n.endc\n.end\n"
     return text
 
 
 def condition_commands(code_p, code_n, vdd, temp):
     """Commands that set the codes, the supply and the temperature."""
-    commands = [f"alter {source} dc = {vdd:.6g}" for source in ("vsupply", "vreference", "vcomparator")]
-    commands += [f"alter v{pin} dc = {level:.6g}" for pin, level in code_levels(code_p, code_n, vdd).items()]
+    commands = [f"alter vsupply dc = {vdd:.6g}"]
+    for pair, code in (("p", code_p), ("n", code_n)):
+        commands += [f"alter e{pin} gain = {bit}" for pin, bit in zip(TRIM_PINS[pair], code_bits(code))]
     commands.append(f"option temp = {temp:.6g}")
     return commands
 
@@ -96,21 +125,38 @@ class OffsetBench:
     """Offset readings (vhold - vin, tracking, at DC) in one ngspice session.
 
     A single reading is a full operating point. A sweep over evenly spaced
-    inputs is a DC sweep, whose points after the first start from their
-    neighbour's solution and cost a few iterations each.
+    inputs and a walk along the deck's path are DC sweeps, whose points
+    after the first start from their neighbour's solution and cost a few
+    iterations each.
     """
 
-    def __init__(self, setup, name="offset", timeout=900):
+    def __init__(self, setup, name="offset", path=(), timeout=900):
         self.folder = setup.folder
         self.name = name
+        self.path = [(float(vdd), float(vin)) for vdd, vin in path]
         self.sweeps = 0
-        self.session = spice.Session(offset_deck(setup), setup.folder, name, timeout)
+        self.session = spice.Session(offset_deck(setup, self.path), setup.folder, name, timeout)
         self.session.run(["set wr_singlescale", "set wr_vecnames"])
+
+    def run(self, commands, expect=()):
+        """Run a batch, once more with ngspice's plain settings if it fails.
+
+        The fast gmin stepping of the deck has lost operating points that
+        the plain settings find, so a failed batch is repeated with them
+        before the bench fails.
+        """
+        try:
+            return self.session.run(commands, expect)
+        except spice.SimulationError as failure:
+            if self.session.process.poll() is not None:
+                raise
+            spice.progress(f"{self.name}: {failure}, repeated with plain settings")
+        return self.session.run([PLAIN_OPTIONS, *commands, FAST_OPTIONS], expect)
 
     def read(self, vin, code_p, code_n, vdd, temp):
         commands = condition_commands(code_p, code_n, vdd, temp)
         commands += [f"alter vsignal dc = {vin:.6g}", "op", "let offset = v(vhold) - v(vsig)", 'echo "offset = $&offset"']
-        return self.session.run(commands, expect=["offset"])["offset"]
+        return self.run(commands, expect=["offset"])["offset"]
 
     def sweep(self, levels, code_p, code_n, vdd, temp):
         """Offsets at levels, which must rise in equal steps."""
@@ -128,13 +174,34 @@ class OffsetBench:
         # stop half a step past the last level, so that rounding neither drops it nor adds one
         commands += [f"dc vsignal {levels[0]:.9g} {levels[-1] + step / 2:.9g} {step:.9g}",
                      "let offset = v(vhold) - v(vsig)", f"wrdata {file} offset"]
-        self.session.run(commands)
+        self.run(commands)
 
         # read them back and check the inputs
         data = spice.read_wrdata(self.folder / file, ["v-sweep", "offset"])
         swept = data["v-sweep"]
         if len(swept) != len(levels) or not all(abs(a - b) < 1e-6 for a, b in zip(swept, levels)):
             raise spice.SimulationError(f"{file}: swept {len(swept)} inputs, {len(levels)} asked from {levels[0]:g} to {levels[-1]:g} V")
+        return [float(value) for value in data["offset"]]
+
+    def walk(self, path, code_p, code_n, temp):
+        """Offsets at every (vdd, vin) point of path, the deck's own path."""
+        path = [(float(vdd), float(vin)) for vdd, vin in path]
+        if len(path) < 2 or path != self.path:
+            raise ValueError("a walk follows the path that the deck was made with")
+
+        # sweep vpath over the points and write supply, input and offset
+        self.sweeps += 1
+        file = f"{self.name}_walk_{self.sweeps}.txt"
+        commands = condition_commands(code_p, code_n, path[0][0], temp)
+        commands += [f"alter vsignal dc = {path[0][1]:.9g}", f"dc vpath 0 {len(path) - 0.5} 1",
+                     "let offset = v(vhold) - v(vsig)", f"wrdata {file} v(vdd) v(vsig) offset"]
+        self.run(commands)
+
+        # read them back and check every point
+        data = spice.read_wrdata(self.folder / file, ["vdd", "vsig", "offset"])
+        walked = list(zip(data["vdd"], data["vsig"]))
+        if len(walked) != len(path) or any(abs(a - c) > 1e-6 or abs(b - d) > 1e-6 for (a, b), (c, d) in zip(walked, path)):
+            raise spice.SimulationError(f"{file}: walked {len(walked)} points, not the {len(path)} of the path")
         return [float(value) for value in data["offset"]]
 
     def close(self):

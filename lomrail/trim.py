@@ -15,6 +15,8 @@ CHECK_TEMPS = (-40.0, 27.0, 85.0)
 BATTERY = (3.0, 3.6)
 MARGIN = 0.1
 CONTINUATION_STEP = 0.4
+PROBE_STEP = 4
+SUPPLY_STEP = 0.15
 
 
 class TrimError(RuntimeError):
@@ -29,15 +31,16 @@ class Search:
     readings: dict = field(default_factory=dict)
 
 
-def search_code(read, limit=sampler.CODE_MAX):
+def search_code(read, limit=sampler.CODE_MAX, probe=PROBE_STEP):
     """Code in -limit..limit that brings the offset nearest zero.
 
-    read(code) returns the offset in volts. The offset must be monotonic
-    in the code, with either slope sign. The end that a positive slope
-    would need is read first, the other end only when the first does not
-    bracket zero. Bisection then ends on two neighbouring codes, both read,
-    and the better one is kept. Takes 7 readings, or 8 when the slope is
-    the other way round.
+    read(code) returns the offset in volts, which must be monotonic in
+    the code with either slope sign. Code 0 is read first, then a probe
+    code on the side that the designed (negative) slope would need. The
+    zero crossing is then predicted by secant, by extrapolation until two
+    readings bracket zero and by interpolation within the bracket, until
+    two neighbouring codes bracket it. The better of those two is kept.
+    A nearly linear part takes 3 or 4 readings.
     """
     readings = {}
 
@@ -57,35 +60,41 @@ def search_code(read, limit=sampler.CODE_MAX):
     start = offset_at(0)
     if start == 0:
         return Search(0, 0.0, True, readings)
-
-    # find an end that brackets zero
-    first_end = limit if start > 0 else -limit
-    first_value = offset_at(first_end)
-    if first_value == start:
+    if offset_at(probe if start > 0 else -probe) == start:
         raise TrimError("the trim code does not move the offset")
-    if sign(first_value) != sign(start):
-        low, high = sorted((0, first_end))
-    elif abs(first_value) < abs(start):
-        return Search(first_end, first_value, False, readings)
-    else:
-        second_end = -first_end
-        second_value = offset_at(second_end)
-        if sign(second_value) == sign(start):
-            return Search(second_end, second_value, False, readings)
-        low, high = sorted((0, second_end))
 
-    # bisect down to two neighbours
-    while high - low > 1:
-        middle = (low + high) // 2
-        value = offset_at(middle)
-        if value == 0:
-            return Search(middle, 0.0, True, readings)
-        if sign(value) == sign(offset_at(low)):
-            low = middle
+    widths = []
+    while True:
+        codes = sorted(readings)
+        zeros = [code for code in codes if readings[code] == 0]
+        if zeros:
+            return Search(zeros[0], 0.0, True, readings)
+        brackets = [(low, high) for low, high in zip(codes, codes[1:]) if sign(readings[low]) != sign(readings[high])]
+
+        # interpolate within the bracket, bisecting when it shrinks slowly
+        if brackets:
+            low, high = brackets[0]
+            if high - low == 1:
+                best = min((low, high), key=lambda code: abs(readings[code]))
+                return Search(best, readings[best], True, readings)
+            widths.append(high - low)
+            if len(widths) >= 3 and 2 * widths[-1] > widths[-3]:
+                guess = (low + high) / 2
+            else:
+                guess = low + (high - low) * readings[low] / (readings[low] - readings[high])
+            offset_at(min(max(round(guess), low + 1), high - 1))
+            continue
+
+        # extrapolate beyond the end reading nearer zero
+        edge, other = (codes[-1], codes[-2]) if abs(readings[codes[-1]]) < abs(readings[codes[0]]) else (codes[0], codes[1])
+        direction = 1 if edge > other else -1
+        if edge == direction * limit:
+            return Search(edge, readings[edge], False, readings)
+        if readings[other] == readings[edge]:
+            step = 2 * limit
         else:
-            high = middle
-    best = min((low, high), key=lambda code: abs(readings[code]))
-    return Search(best, readings[best], True, readings)
+            step = max(round((edge - other) * readings[edge] / (readings[other] - readings[edge]) * direction), 1)
+        offset_at(min(max(edge + direction * step, -limit), limit))
 
 
 def trim_part(bench, vdd):
@@ -142,32 +151,74 @@ def check_levels(supply, largest=CONTINUATION_STEP):
     return [MARGIN + half * index / count for index in range(2 * count + 1)]
 
 
+def check_supplies(vdd):
+    return sorted({round(value, 6) for value in (vdd, *BATTERY)})
+
+
+def check_path(vdd):
+    """The (supply, input) points of one walk, in order.
+
+    The walk crosses the input range at each supply, upward and downward
+    in turn, and moves to the next supply at the end of the range that it
+    has reached. It begins at the corner's own supply with the upward
+    0.1 V steps of the common-mode sweep.
+    """
+    corner = round(vdd, 6)
+    points = []
+    for index, supply in enumerate([corner, *(value for value in check_supplies(vdd) if value != corner)]):
+        levels = check_levels(supply)
+        if supply == corner:
+            grid, extra = sweep_levels(vdd)
+            levels = sorted({round(level, 9) for level in (*grid, *extra, supply / 2)})
+        if index % 2:
+            levels = levels[::-1]
+
+        # move to the next supply at the end of the range reached
+        if points:
+            last_supply, last_input = points[-1]
+            count = math.ceil(abs(supply - last_supply) / SUPPLY_STEP - 1e-9)
+            for step in range(1, count):
+                share = step / count
+                points.append((last_supply + (supply - last_supply) * share, last_input + (levels[0] - last_input) * share))
+        points += [(supply, level) for level in levels]
+    return points
+
+
+def point_index(points, supply, vin):
+    for index, (point_supply, point_input) in enumerate(points):
+        if abs(point_supply - supply) < 1e-6 and abs(point_input - vin) < 1e-6:
+            return index
+    raise ValueError(f"no point at vdd {supply:g} V, vin {vin:g} V on the check path")
+
+
 def check_part(bench, vdd, code_p, code_n):
     """Offsets with the codes kept, over temperature, supply and common
     mode, plus the untrimmed part and a common-mode sweep at 27 C."""
-    supplies = sorted({round(value, 6) for value in (vdd, *BATTERY)})
+    points = check_path(vdd)
 
-    # read 0.1 V, vdd/2 and vdd - 0.1 V at each temperature and supply
+    # A nested DC sweep restarts from scratch at every outer step, so each
+    # temperature gets one walk over every supply and input instead.
     grid = []
+    swept = []
+    levels, extra = sweep_levels(vdd)
     for temp in CHECK_TEMPS:
-        for supply in supplies:
-            levels = check_levels(supply)
-            offsets = bench.sweep(levels, code_p, code_n, supply, temp)
-            for place, index in (("low", 0), ("middle", len(levels) // 2), ("high", -1)):
-                progress(f"check: {temp:+.0f} C, vdd {supply:.2f} V, vin {levels[index]:.2f} V: {offsets[index] * 1e3:+.3f} mV")
-                grid.append((temp, supply, place, offsets[index]))
+        offsets = bench.walk(points, code_p, code_n, temp)
+        for supply in check_supplies(vdd):
+            for place, vin in (("low", MARGIN), ("middle", supply / 2), ("high", supply - MARGIN)):
+                offset = offsets[point_index(points, supply, vin)]
+                progress(f"check: {temp:+.0f} C, vdd {supply:.2f} V, vin {vin:.2f} V: {offset * 1e3:+.3f} mV")
+                grid.append((temp, supply, place, offset))
+        if temp == TRIM_TEMP:
+            swept = [offsets[point_index(points, round(vdd, 6), vin)] for vin in levels + extra]
 
     # read the untrimmed part at the same three inputs
-    levels = check_levels(vdd)
-    offsets = bench.sweep(levels, 0, 0, vdd, TRIM_TEMP)
-    untrimmed = [offsets[index] for index in (0, len(levels) // 2, -1)]
+    inputs = check_levels(vdd)
+    offsets = bench.sweep(inputs, 0, 0, vdd, TRIM_TEMP)
+    untrimmed = [offsets[index] for index in (0, len(inputs) // 2, -1)]
     for vin, offset in zip((MARGIN, vdd / 2, vdd - MARGIN), untrimmed):
         progress(f"untrimmed: vin {vin:.2f} V: {offset * 1e3:+.3f} mV")
 
-    # sweep the trimmed part over the range at 27 C
-    levels, extra = sweep_levels(vdd)
-    swept = bench.sweep(levels, code_p, code_n, vdd, TRIM_TEMP)
-    swept += [bench.read(vin, code_p, code_n, vdd, TRIM_TEMP) for vin in extra]
+    # report the trimmed part over the range at 27 C
     for vin, offset in zip(levels + extra, swept):
         progress(f"sweep: vin {vin:.2f} V: {offset * 1e3:+.3f} mV")
 
@@ -188,7 +239,7 @@ def main(argv=None):
     try:
         setup = corners.from_signoff()
         progress(f"trim: corner {setup.corner}, vdd {setup.vdd:g} V, seed {setup.seed}, in {setup.folder}")
-        with sampler.OffsetBench(setup, "trim") as bench:
+        with sampler.OffsetBench(setup, "trim", check_path(setup.vdd)) as bench:
             p_search, n_search = trim_part(bench, setup.vdd)
             figures = check_part(bench, setup.vdd, p_search.code, n_search.code)
     except (SimulationError, measure.MeasurementError, TrimError, corners.SetupError, OSError, ValueError) as error:

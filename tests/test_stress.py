@@ -22,6 +22,10 @@ def toy(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     folder = tmp_path / "run"
     shutil.copytree(TOY, folder)
+
+    # rename the ASCII cases to the names that the deck writes
+    for case in folder.glob("stress_*.txt"):
+        case.rename(case.with_suffix(".raw"))
     return folder
 
 

@@ -25,50 +25,94 @@ def counting(curve):
 
 # Code search
 
+def linear(start, slope):
+    return lambda code: start + slope * code
+
+
+def bent(start, slope, bend):
+    """Slope at either end bend times the one in the middle."""
+    return lambda code: start + slope * (code + (bend - 1) * code * abs(code) / 62)
+
+
 @pytest.mark.parametrize("slope", [-0.6e-3, 0.6e-3])
 @pytest.mark.parametrize("start", [7.3e-3, -4.1e-3])
 def test_search_finds_the_known_code(slope, start):
     expected = -round(start / slope)
     print(f"search: {start * 1e3:+.1f} mV at code 0, {slope * 1e3:+.1f} mV per code, expect {expected:+d}")
-    read, calls = counting(lambda code: start + slope * code)
+    read, calls = counting(linear(start, slope))
     result = search_code(read)
     assert result.code == expected and result.in_range
     assert abs(result.offset) == pytest.approx(0.1e-3)
-    assert len(calls) == len(set(calls)) <= 8
+    assert len(calls) == len(set(calls)) <= 4
 
 
 @pytest.mark.parametrize("start, best", [(7.45e-3, 12), (7.55e-3, 13)])
 def test_search_keeps_the_better_neighbour(start, best):
     print(f"search: neighbours 0.25 and 0.35 mV in either order, expect {best}")
-    result = search_code(lambda code: start - 0.6e-3 * code)
+    result = search_code(linear(start, -0.6e-3))
     assert result.code == best
     assert abs(result.offset) == pytest.approx(0.25e-3)
 
 
-def test_search_uses_seven_readings_when_the_slope_is_as_designed():
-    read, calls = counting(lambda code: 7.3e-3 - 0.6e-3 * code)
-    search_code(read)
-    assert len(calls) == 7
+@pytest.mark.parametrize("slope", [-0.6e-3, -1.1e-3, 0.7e-3])
+def test_search_takes_four_readings_on_a_linear_curve(slope):
+    print(f"search: {slope * 1e3:+.1f} mV per code, every zero from code -30 to 30, at most 4 readings")
+    for zero in np.arange(-30.3, 30.3, 0.37):
+        read, calls = counting(linear(-slope * zero, slope))
+        result = search_code(read)
+        assert result.code == round(zero) and len(calls) <= 4
+
+
+@pytest.mark.parametrize("bend", [0.5, 0.7, 1.5, 2.0, 3.0])
+def test_search_takes_six_readings_on_a_bent_curve(bend):
+    print(f"search: slope {bend:g} times the middle one at the ends, every zero from code -30 to 30, at most 6 readings")
+    counts = []
+    for zero in np.arange(-30.3, 30.3, 0.37):
+        curve = bent(0.0, -0.6e-3, bend)
+        shifted = bent(-curve(zero), -0.6e-3, bend)
+        read, calls = counting(shifted)
+        result = search_code(read)
+        assert result.code == min(range(-31, 32), key=lambda code: abs(shifted(code)))
+        counts.append(len(calls))
+    print(f"search: {np.mean(counts):.2f} readings on average, {max(counts)} at most")
+    assert max(counts) <= 6
+
+
+def random_curves(generator, count):
+    """Monotonic curves of random shape, either slope sign."""
+    codes = np.arange(-31, 32)
+    for index in range(count):
+        kind = index % 4
+        if kind == 0:
+            steps = generator.uniform(0.2e-3, 1.0e-3, 62)
+        elif kind == 1:
+            steps = generator.uniform(0.01e-3, 2.0e-3, 62) ** 2 / 1e-3
+        elif kind == 2:
+            steps = 0.6e-3 * np.exp(generator.uniform(1, 3) * (codes[:-1] + 0.5) / 31)
+        else:
+            centre, width = generator.uniform(-25, 25), generator.uniform(0.5, 3)
+            steps = 0.05e-3 + 20e-3 * np.diff(np.tanh((codes - centre) / width))
+        curve = np.concatenate(([0.0], np.cumsum(steps))) * generator.choice([-1, 1])
+        curve -= generator.uniform(curve.min() - 5e-3, curve.max() + 5e-3)
+        yield dict(zip(range(-31, 32), curve))
 
 
 def test_search_matches_brute_force_on_random_curves():
-    print("search: 400 random monotonic curves against every code")
+    print("search: 800 random monotonic curves, some strongly bent, against every code")
     generator = np.random.default_rng(7)
-    for _ in range(400):
-        steps = generator.uniform(0.2e-3, 1.0e-3, 62) * generator.choice([-1, 1])
-        curve = np.concatenate(([0.0], np.cumsum(steps)))
-        curve -= generator.uniform(curve.min() - 5e-3, curve.max() + 5e-3)
-        table = dict(zip(range(-31, 32), curve))
-        result = search_code(lambda code: float(table[code]))
+    for table in random_curves(generator, 800):
+        read, calls = counting(lambda code: float(table[code]))
+        result = search_code(read)
         best = min(table, key=lambda code: abs(table[code]))
         assert result.code == best
-        assert result.in_range == (min(curve) < 0 < max(curve))
+        assert result.in_range == (min(table.values()) < 0 < max(table.values()))
+        assert len(calls) == len(set(calls))
 
 
 @pytest.mark.parametrize("slope", [-0.6e-3, 0.6e-3])
 def test_search_reports_an_untrimmable_part(slope):
     print(f"search: 30 mV offset, {slope * 1e3:+.1f} mV per code")
-    result = search_code(lambda code: 30e-3 + slope * code)
+    result = search_code(linear(30e-3, slope))
     expected = 31 if slope < 0 else -31
     assert not result.in_range
     assert result.code == expected
@@ -76,10 +120,11 @@ def test_search_reports_an_untrimmable_part(slope):
 
 
 @pytest.mark.parametrize("bad", [None, "1.2e-3", math.nan, math.inf, True])
-def test_search_rejects_garbled_readings(bad):
-    print(f"search: reading {bad!r}")
+@pytest.mark.parametrize("first", [True, False], ids=["at code 0", "after code 0"])
+def test_search_rejects_garbled_readings(bad, first):
+    print(f"search: reading {bad!r} {'at code 0' if first else 'after code 0'}")
     with pytest.raises(TrimError):
-        search_code(lambda code: bad if code == 31 else 5e-3 - 0.6e-3 * code)
+        search_code(lambda code: bad if (code == 0) == first else 5e-3 - 0.6e-3 * code)
 
 
 def test_search_rejects_a_dead_trim_and_passes_on_failures():
@@ -118,14 +163,25 @@ def test_offset_deck_sets_every_source_by_alter(tmp_path):
     deck = sampler.offset_deck(fake_setup(tmp_path))
     assert "alterparam" not in deck and "reset" not in deck and "\nop\n" not in deck
     assert "xbench " + " ".join(sampler.PORTS) + " bench_sampler" in deck
+    assert "\nvsupply vdd 0 dc {vdd}\n" in deck and "\nvsignal vsig 0 dc 0.1\n" in deck and "vpath" not in deck
     commands = sampler.condition_commands(-7, 12, 3.6, -40)
     sources = {command.split()[1] for command in commands if command.startswith("alter ")}
     for source in sources:
         assert f"\n{source} " in deck
-    assert {"vsupply", "vreference", "vcomparator", "vtp5", "vtn0"} <= sources and len(sources) == 15
-    assert "alter vtn5 dc = 3.6" in commands and "alter vtn3 dc = 3.6" in commands and "alter vtn4 dc = 0" in commands
-    assert "alter vtp5 dc = 0" in commands and "alter vtp2 dc = 3.6" in commands
+    assert {"vsupply", "etp5", "etn0"} <= sources and len(sources) == 13
+    assert "alter vsupply dc = 3.6" in commands
+    assert "alter etn5 gain = 1" in commands and "alter etn3 gain = 1" in commands and "alter etn4 gain = 0" in commands
+    assert "alter etp5 gain = 0" in commands and "alter etp2 gain = 1" in commands
     assert commands[-1] == "option temp = -40"
+
+
+def test_offset_deck_shifts_supply_and_input_along_a_path(tmp_path):
+    print("deck: supply and input shifted by the path, relative to its first point")
+    deck = sampler.offset_deck(fake_setup(tmp_path), [(3.0, 0.1), (3.0, 0.5), (3.3, 0.8)])
+    assert "\nvpath path 0 dc 0\n" in deck
+    assert "\nvsupply vdd supply_shift dc {vdd}\n" in deck and "\nvsignal vsig signal_shift dc 0.1\n" in deck
+    assert "bsupply_shift supply_shift 0 v = pwl(v(path), 0, 0, 1, 0, 2, 0.3)" in deck
+    assert "bsignal_shift signal_shift 0 v = pwl(v(path), 0, 0, 1, 0.4, 2, 0.7)" in deck
 
 
 def toy_setup(folder):
@@ -147,6 +203,48 @@ def test_offset_bench_reads_a_known_part(tmp_path):
         with pytest.raises(ValueError):
             bench.sweep([0.1, 0.5, 1.3], 0, 0, 3.3, 27)
     assert bench.session.process.poll() == 0
+
+
+def toy_offset(vdd, vin, code_p, code_n, temp):
+    levels = sampler.code_levels(code_p, code_n, vdd)
+    return vin * 0.5e-3 + 1e-3 * levels["tp0"] - 2e-3 * levels["tn5"] + 1e-4 * vdd + 1e-5 * (temp - 27)
+
+
+def test_offset_bench_walks_a_path(tmp_path):
+    print("offset bench: one DC sweep over supplies and inputs, then plain readings again")
+    path = [(3.0, 0.1), (3.0, 0.5), (3.0, 2.9), (3.15, 3.05), (3.3, 3.2), (3.3, 1.65), (3.6, 0.1)]
+    with sampler.OffsetBench(toy_setup(tmp_path), "toy", path) as bench:
+        walked = bench.walk(path, 1, 1, 85)
+        assert walked == pytest.approx([toy_offset(vdd, vin, 1, 1, 85) for vdd, vin in path], abs=1e-9)
+        assert bench.read(0.1, 0, 1, 3.6, 85) == pytest.approx(toy_offset(3.6, 0.1, 0, 1, 85), abs=2e-8)
+        assert bench.sweep([0.1, 0.5], 1, 0, 3.3, 27) == pytest.approx([toy_offset(3.3, vin, 1, 0, 27) for vin in (0.1, 0.5)], abs=1e-9)
+        with pytest.raises(ValueError):
+            bench.walk(path[:-1], 1, 1, 27)
+
+
+def test_offset_bench_repeats_a_failed_batch_once_with_plain_settings(tmp_path, monkeypatch):
+    print("offset bench: a failed operating point is read again with plain settings, a second failure fails")
+    with sampler.OffsetBench(toy_setup(tmp_path), "toy") as bench:
+        run = bench.session.run
+        batches = []
+
+        def failing(count):
+            def attempt(commands, expect=()):
+                batches.append(list(commands))
+                if len(batches) <= count:
+                    raise SimulationError("ngspice: Error: Transient op failed, timestep too small")
+                return run(commands, expect)
+            return attempt
+
+        monkeypatch.setattr(bench.session, "run", failing(1))
+        assert bench.read(0.1, 1, 0, 3.3, 27) == pytest.approx(toy_offset(3.3, 0.1, 1, 0, 27), abs=2e-8)
+        assert len(batches) == 2 and batches[1] == [sampler.PLAIN_OPTIONS, *batches[0], sampler.FAST_OPTIONS]
+
+        batches.clear()
+        monkeypatch.setattr(bench.session, "run", failing(2))
+        with pytest.raises(SimulationError):
+            bench.read(0.1, 1, 0, 3.3, 27)
+        assert len(batches) == 2
 
 
 def test_full_schedule():
@@ -195,6 +293,7 @@ class FakeBench:
     def __init__(self):
         self.reads = []
         self.sweeps = []
+        self.walks = []
 
     def read(self, vin, code_p, code_n, vdd, temp):
         self.reads.append(dict(vin=vin, code_p=code_p, code_n=code_n, vdd=vdd, temp=temp))
@@ -206,6 +305,10 @@ class FakeBench:
         self.sweeps.append(dict(levels=list(levels), code_p=code_p, code_n=code_n, vdd=vdd, temp=temp))
         return [synthetic_part(vin, code_p, code_n, vdd, temp) for vin in levels]
 
+    def walk(self, path, code_p, code_n, temp):
+        self.walks.append(dict(path=list(path), code_p=code_p, code_n=code_n, temp=temp))
+        return [synthetic_part(vin, code_p, code_n, vdd, temp) for vdd, vin in path]
+
 
 def test_trim_procedure_order():
     print("trim: P at 0.1 V with N at zero, then N at vdd - 0.1 V with P kept")
@@ -216,29 +319,47 @@ def test_trim_procedure_order():
     n_readings = [r for r in fake.reads if r["vin"] != 0.1]
     assert all(r["code_n"] == 0 and r["temp"] == 27 and r["vdd"] == 3.3 for r in p_readings)
     assert all(r["vin"] == pytest.approx(3.2) and r["code_p"] == 10 and r["temp"] == 27 for r in n_readings)
-    assert len(p_readings) <= 8 and len(n_readings) <= 8 and not fake.sweeps
+    assert len(p_readings) <= 4 and len(n_readings) <= 4 and not fake.sweeps and not fake.walks
 
 
 def test_checks_see_temperature_supply_and_common_mode():
-    print("trim: checks over -40..85 C, 3.0..3.6 V and three common modes")
+    print("trim: checks over -40..85 C, 3.0..3.6 V and three common modes, four DC sweeps")
     fake = FakeBench()
     figures = trim.check_part(fake, 3.3, 10, 14)
-    trimmed = [s for s in fake.sweeps if s["code_p"] == 10]
-    assert {s["temp"] for s in trimmed} == {-40.0, 27.0, 85.0}
-    assert {s["vdd"] for s in trimmed} == {3.0, 3.3, 3.6}
-    assert len(fake.sweeps) == 11 and not fake.reads
+    assert [walk["temp"] for walk in fake.walks] == [-40.0, 27.0, 85.0]
+    assert all((walk["code_p"], walk["code_n"]) == (10, 14) and walk["path"] == trim.check_path(3.3) for walk in fake.walks)
+    [untrimmed] = fake.sweeps
+    assert (untrimmed["code_p"], untrimmed["code_n"], untrimmed["vdd"], untrimmed["temp"]) == (0, 0, 3.3, 27)
+    assert not fake.reads
 
     # worst is the 3.6 V supply at 85 C: 2 mV per volt plus 0.58 mV of drift
     worst = max(abs(synthetic_part(vin, 10, 14, 3.6, 85)) for vin in (0.1, 1.8, 3.5))
     assert figures["offset_max_mv"] == pytest.approx(worst * 1e3)
     assert figures["offset_max_mv"] > 1.2
     assert figures["offset_untrimmed_max_mv"] == pytest.approx(8.3, abs=0.01)
-    [sweep] = [s for s in trimmed if s["levels"][1] - s["levels"][0] < 0.15]
-    assert sweep["temp"] == 27 and sweep["vdd"] == 3.3
-    assert sweep["levels"][0] == 0.1 and sweep["levels"][-1] == pytest.approx(3.2) and len(sweep["levels"]) == 32
-    sweep_worst = max(abs(synthetic_part(vin, 10, 14, 3.3, 27)) for vin in sweep["levels"])
+    levels = [0.1 + 0.1 * index for index in range(32)]
+    sweep_worst = max(abs(synthetic_part(vin, 10, 14, 3.3, 27)) for vin in levels)
     assert figures["offset_sweep_max_mv"] == pytest.approx(sweep_worst * 1e3)
     assert figures["offset_mid_mv"] == pytest.approx(synthetic_part(1.65, 10, 14, 3.3, 27) * 1e3)
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.25, 3.3, 3.6])
+def test_check_path_visits_every_check_in_small_steps(vdd):
+    print(f"trim: check path at a {vdd} V corner")
+    path = trim.check_path(vdd)
+    supplies = sorted({vdd, 3.0, 3.6})
+    assert path[0] == pytest.approx((vdd, 0.1)) and path[1] == pytest.approx((vdd, 0.2))
+    for supply in supplies:
+        for vin in (0.1, supply / 2, supply - 0.1):
+            assert path[trim.point_index(path, supply, vin)] == pytest.approx((supply, vin))
+    grid, extra = trim.sweep_levels(vdd)
+    assert all(trim.point_index(path, vdd, vin) >= 0 for vin in grid + extra)
+
+    # steps small enough to converge from the last point, and no point twice
+    steps = np.abs(np.diff(np.array(path), axis=0))
+    assert np.all(steps[:, 0] <= 0.15 + 1e-9) and np.all(steps[:, 1] <= 0.4 + 1e-9)
+    assert np.all(steps.max(axis=1) > 1e-6)
+    assert all(0.1 - 1e-9 <= vin <= supply - 0.1 + 1e-9 for supply, vin in path)
 
 
 @pytest.mark.parametrize("vdd, last, extra", [(3.3, 3.2, []), (3.0, 2.9, []), (3.6, 3.5, []), (3.25, 3.1, [3.15]), (3.32, 3.2, [3.22])])
@@ -258,9 +379,10 @@ def test_check_levels_reach_the_three_inputs(supply):
 
 
 def test_checks_read_an_off_grid_end():
+    print("trim: a 3.25 V corner sweeps to 3.1 V in 0.1 V steps and reads 3.15 V as well")
     fake = FakeBench()
     figures = trim.check_part(fake, 3.25, 10, 14)
-    assert [r["vin"] for r in fake.reads] == pytest.approx([3.15])
+    assert not fake.reads
     worst = max(abs(synthetic_part(vin, 10, 14, 3.25, 27)) for vin in [*trim.sweep_levels(3.25)[0], 3.15])
     assert figures["offset_sweep_max_mv"] == pytest.approx(worst * 1e3)
 

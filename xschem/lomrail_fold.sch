@@ -13,7 +13,8 @@ T {Wide for a small Vsg} -480 300 0 0 0.25 0.25 {layer=4}
 T {Same size as the class-AB PMOS} -480 430 0 0 0.25 0.25 {layer=4}
 T {Same size as the
 class-AB NMOS} 240 430 0 0 0.25 0.25 {layer=4}
-T {Wide for a small Vgs} -480 560 0 0 0.25 0.25 {layer=4}
+T {Wide for a small Vgs, 0.6 um long
+for the gate rating at power-down} -480 560 0 0 0.25 0.25 {layer=4}
 T {50 to 70 uA, gate from the
 cascode drain} -480 700 0 0 0.25 0.25 {layer=4}
 T {4 kohm degeneration} -480 800 0 0 0.25 0.25 {layer=4}
@@ -112,8 +113,8 @@ C {lab_pin.sym} -160 450 0 0 {name=l7 sig_type=std_logic lab=vbab_p}
 C {lab_pin.sym} 160 450 0 1 {name=l8 sig_type=std_logic lab=vbab_n}
 C {lab_pin.sym} -60 450 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 60 450 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 580 0 1 {name=MBC1 model=sg13_hv_nmos w=8u l=0.5u ng=1 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 580 0 0 {name=MBC2 model=sg13_hv_nmos w=8u l=0.5u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 580 0 1 {name=MBC1 model=sg13_hv_nmos w=9.6u l=0.6u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 580 0 0 {name=MBC2 model=sg13_hv_nmos w=9.6u l=0.6u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 40 580 0 1 {name=l11 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 600 580 0 0 {name=l12 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} -60 580 0 0 {name=l13 sig_type=std_logic lab=vss}

@@ -2,7 +2,7 @@
 
 Each entry is a failure met while designing the sampler, with its cause and the fix. Figures come from ngspice runs of the schematics at the corner named.
 
-Entries marked with a design run (D1 to D9) come from runs of working copies of the cells, made while the corners were closed and not kept: a DC sweep of the whole sampler in unity gain (0 to vdd in 50 mV steps), the loop deck at 13 common modes (0.1, 0.2, 0.4, 0.8, 1.2, 1.4, 1.6, 1.8, 2.0 and 2.4 V and the top three 0.1 V steps), and six single 2.4 V steps at slow with the switch closed (tracked error 100 ns after the step begins against the value 200 ns after it). Figures from the project's own benches name the make target or signoff run instead.
+Entries marked with a design run (D0 to D9) come from runs of working copies of the cells, made while the corners were closed and not kept (D0 is the design as it stood before that work): a DC sweep of the whole sampler in unity gain (0 to vdd in 50 mV steps), the loop deck at 13 common modes (0.1, 0.2, 0.4, 0.8, 1.2, 1.4, 1.6, 1.8, 2.0 and 2.4 V and the top three 0.1 V steps), and six single 2.4 V steps at slow with the switch closed (tracked error 100 ns after the step begins against the value 200 ns after it). Figures from the project's own benches name the make target or signoff run instead.
 
 ## Input stage
 
@@ -13,6 +13,8 @@ Entries marked with a design run (D1 to D9) come from runs of working copies of 
 **The switch point missed the P half point by -51 to +142 mV over the corners (review R15).** vbsw came from an NMOS diode, which follows the N threshold, while the P half point moves with the shift and the P threshold. The summed gm then peaked by 20 to 48% at the handover (D1, fast and typical). vbsw now comes from a quarter-scale replica of one P-path half in lomrail_bias: a tail source and a pair device fed from vbp, a follower with its own vbp source, and a shift resistor fed from vbps. The replica pair's drain is vbsw itself, held by a sink at 0.275 of the replica tail, so the loop settles where the replica pair carries that share and the N half point lands 55 to 85 mV above the P half point. `make design-input` prints the separation: 71, 85, 57 and 56 mV at typical, slow, slow_cold and fast, within 1 mV between 3.0 and 3.6 V at each corner.
 
 **The N tail sat 0.15 to 0.19 V in triode below the switch point (review R16).** Below the handover the tail node is one switch Vgs under vbsw, which was 0.97 V at slow_cold, and the 16/2 um tail had a vdsat of 0.25 V. The handover was raised by a smaller shift (replica resistor 50 to about 160 kohm, followers twice as wide), the N pair and tail switches were widened to 16/1 um in four fingers, and the tail now mirrors a wide diode of its own (vbnt, 64/2 um tail at 40 uA). `make design-input` gives a tail margin of +0.114 V at slow_cold, and the handover now lies at 1.15 V (slow_cold) to 1.67 V (fast). The shift current fell to about half (24 uA at typical), which also halves the P-pair offset that moves with the supply.
+
+**The tracked output settled with a 15 to 20 ns tail after the 2.5 V to 0.1 V step at slow.** In the waveforms of the landed design (D0, that step at slow with the switch closed) both level shifters had clipped at 2.5 V input, where the shift sources leave saturation and the bypass capacitors lose charge. After the fall the input-side shifted gate (gpp) came back within a few ns, while the inverting-side gate (trim_p), which follows the output, recovered through its 15 kohm resistor with about 14 ns. The loop took that lag as an error, drove the output 71 mV past its final value into the ground rail (29 mV, the NMOS output device deep in triode) and recovered with the same constant, so the error was still 4.9 mV 100 ns after the step began. With the smaller shift current of the next entries the shifters clip later and lose less charge, and cascode compensation settles faster. The same step now leaves 0.8 mV and the worst of the six steps 2.0 mV at slow (D9).
 
 **Widening the N pair raised its gm by 31% (D2, typical).** The pair runs in moderate inversion, so twice the width gave 31% more gm, and the P region then sat 8 to 33% below the N region. The P pair was widened to 44/0.5 um, about 10% above the N pair in the input stage alone, because the loop measured the P region 10% low at equal pair gm (the P signal reaches the output through the bottom mirror).
 
@@ -38,6 +40,21 @@ Entries marked with a design run (D1 to D9) come from runs of working copies of 
 
 The kept design lowers the quiescent current to 90 uA (translinear replicas at one ninth of the output devices), which cuts the top-end drop to 14% at typical and 17% at fast (D7). The stress scan then asked for 0.6 um gates on the NMOS devices whose gate sees the rail in power-down (next entry), which flattened the top end further but cost 3 deg of phase margin (56.8 deg at fast, D8). The capacitors were raised to 0.43 pF to win it back: 11.1% at typical, 12.1% at fast and 13.7% at slow_cold, phase margin 59.5 deg or more, and the worst tracked error 2.04 mV at slow (D9).
 
+**Four 0.5 um NMOS gates saw more than 3.3 V at power-down edges (make stress, fast).** The voltage-stress scan over the wake run and the six acquire steps found the NMOS output device (3.70 V gate to drain), the class-AB NMOS (3.77 V), the fold's floating NMOS (3.96 V) and the fold's NMOS cascodes (3.32 V) above the gate rating of a 0.5 um NMOS, each where power-down pulls its gate to ground while its drain is still high. All are now 0.6 um long at the same W/L, with the translinear replicas changed to match; the scan counts no short gate above 3.3 V after the change. Edges in lomrail_ctrl still overshoot the rails by up to 0.76 V (phi_d2 at a power-down release), so 200 devices see more than 3.6 V for a fraction of a ns. That block is not changed here and stands in the pending list.
+
+## Runs at the crossings
+
+Each block's shortest bench was run once at the crossings that the specified ranges allow, by `make crossings` (benches/crossings.toml) on the schematics at the commit that carries these notes. No block stopped working and no figure missed its row there.
+
+| corner | process, vdd, temp, passives | gm spread % | fold balance % | DAC headroom % | held / settle mV | UGF spread %, PM deg | wake ns |
+|---|---|---|---|---|---|---|---|
+| slow_cold | ss, 3.0 V, -40 C, wcs | 19.0 | 1.17 | 101.0 | 0.82 / 1.44 | 14.5, 60.0 | 203 |
+| fast_hot_low | ff, 3.0 V, 85 C, bcs, vddd 1.08 V | 7.1 | 0.80 | 97.1 | 0.51 / 0.54 | 16.0, 56.7 | 174 |
+| slow_bcs | ss, 3.0 V, 85 C, bcs | 13.8 | 0.71 | 97.0 | 0.69 / 0.59 | 9.4, 56.8 | 181 |
+| fast_wcs | ff, 3.6 V, -40 C, wcs | 14.6 | 1.23 | 101.8 | 0.72 / 1.18 | 10.9, 62.5 | 202 |
+
+The gm spread is the input stage's own (gm of one device of each pair) from `input_gm`; vbsw sat 56 to 85 mV above the P half point at all four, and the N tail kept at least 0.114 V of saturation margin. The phase margin is lowest with fast devices hot at 3.0 V and with slow devices and fast passives, both near 56.7 deg.
+
 ## Bias and power-down
 
 **Power-down current of 23.5 uA (typical).** The shift replica stack kept conducting from vdd through the clamp on vbps and the 50 kohm replica resistor. A series switch now cuts the stack in power-down.
@@ -58,6 +75,14 @@ The kept design lowers the quiescent current to 90 uA (translinear replicas at o
 
 **The pedestal deck's operating point failed at the fast corner** at the sample level shifter. `.option rshunt=1e12` in that deck fixed it. The cause was not found.
 
+## Layout
+
+**The input stage's estimated wire loads stopped LVS.** The schematic still carried five cparasitic loads (trim wires and MIM bottom plates), which signoff's LVS refuses as ideal elements. A drawn block loses its estimated loads, so they were taken out of the schematic, and its extraction now gives 272 fF of wiring.
+
+**The fold's cascodes at 0.6 um no longer fitted the cascode row.** The longer and wider devices ran into the PMOS rows above, so DRC and LVS failed. Everything above the cascode row was moved up by 1.6 um and the straps re-landed.
+
 ## Benches
 
 **Loop-gain vectors were lost between analyses.** ngspice keeps `let` vectors in the plot that was current, so a loop counter made after the first `op` disappeared after the first `ac`. The loop deck now counts in a vector made before any analysis and reads the voltage-injection run back by its plot name.
+
+**A loop operating point failed in a mismatch sample (typical sample 10 at vdd - 0.1 V).** Faster gmin stepping (noopiter, gminfactor=30), which saved about a fifth of the loop's time, could not find that point, and the source stepping that followed failed too. With plain KLU settings the same point converges, so the loop deck uses those, at about 8% more time.
