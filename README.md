@@ -2,7 +2,7 @@
 
 lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC in a battery-powered chip. It is built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. After a 2.4 V full-scale step the held value must be within 4.8 mV (0.2%) 100 ns after the step begins, anywhere in the input range.
 
-The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by about 1.5 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output with Miller compensation. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate.
+The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 55 to 85 mV above the P pair's at every corner and supply. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate.
 
 ```
  vin ──1k──┬──────────────────────────────┐
@@ -10,7 +10,7 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
    ┌───────▼───────┐ shifted ┌────────────▼──┐   ┌──────────────┐   ┌──────────────┐
    │ PMOS follower ├────────►│ P pair        │──►│ folded       │──►│ class-AB     ├─┬─ vout
    │ + 15k, 0.5 pF │         │ N pair, tail  │   │ cascode      │   │ output,      │ │
-   └───────▲───────┘         │ switch        │   │ summing      │   │ Miller comp. │ │
+   └───────▲───────┘         │ switch        │   │ summing      │   │ cascode comp.│ │
            │ inn = vout      └──▲─────────▲──┘   └──────────────┘   └──────────────┘ │
  trim_p ──► DAC P ──────────────┘         │                                          │
  trim_n ──► DAC N ─── 10k on N gate ──────┘                                inn ◄─────┤
@@ -22,35 +22,56 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
 
 ## Results
 
-All figures come from ngspice runs of the schematics (with estimated wire loads), none from an extracted layout yet. Run A is `signoff run signoff/lomrail.toml` at commit de87c76 on 2026-12-25 (SIGNOFF FAIL with every failure but the offset row on the pending list, which was completed afterwards). Run B is `signoff sim signoff/lomrail.toml full` and `signoff sim signoff/lomrail.toml trim_dac` on the next commit, which added the project's two rows. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast).
+Every figure below comes from run A: `.ci/run` in a fresh clone of commit acac0aa on 2026-12-25, with an empty HOME on 8 cores. Its `signoff run signoff/lomrail.toml` ended in SIGNOFF OPEN, with everything that is not met or not built on the pending list, and both drawn-cell configurations ended in SIGNOFF PASS. lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast).
 
-| row | limit | typical | slow | slow_cold | fast | samples | from | run |
-|---|---|---|---|---|---|---|---|---|
-| function_typical | at most 4.8 mV | 2.19 | | | | | schematic | A |
-| function | at most 4.8 mV | 2.19 | 3.37 | 3.57 | 2.06 | | schematic | A |
-| held_value | at most 4.8 mV | 2.40 | 4.28 | 3.77 | 1.50 | 1.34 to 3.16 | schematic (the specification wants extracted) | A |
-| offset | at most 4 mV | | | | | 1.12 to 3.80 (typical), 1.13 to 4.32 (slow), 1.74 to 4.56 (fast) | schematic | A, missed |
-| ugf_flatness | at most 20% | 22.2 | 21.6 | 15.8 | 34.5 | 19.4 to 28.6 | schematic | A, missed |
-| phase_margin | at least 55 deg | 59.9 | 59.8 | 59.6 | 59.0 | 59.1 to 61.2 | schematic (the specification wants extracted) | A |
-| wake | at most 1000 ns | 165 | 180 | 177 | 152 | 164 to 170 | schematic | A |
-| thd (3.0 V) | at most -60 dBc | -65.0 | -63.3 | -63.4 | -66.5 | -67.6 to -63.7 | schematic | A |
-| power | at most 2.5 mW | 1.44 | | | | 1.40 to 1.49 | schematic | A |
-| model_agreement | at most 10% | | | | | | not built | |
-| logic_bench, logic_reset | 0 | | | | | | not built | |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | | | not built | |
-| sfdr (stretch) | at least 50 dB | | | | | | not built | |
-| pd_current (stretch, 85 C) | at most 1 uA | | | | 1.23 | | schematic | A, missed |
-| held_through_input_move (project) | at most 4.8 mV | 0.52 | 1.78 | 1.66 | 0.87 | | schematic | B |
-| trim_dac_headroom (project) | at least 95% | 100.1 | 97.0 | 101.0 | 101.8 | | schematic | B |
+| row | limit | typical | slow | slow_cold | fast | samples | netlists |
+|---|---|---|---|---|---|---|---|
+| function_typical | at most 4.8 mV | 1.15 | | | | | input and fold extracted |
+| function | at most 4.8 mV | 1.15 | 1.56 | 0.99 | 1.27 | | input and fold extracted |
+| held_value | at most 4.8 mV | 0.75 | 1.29 | 0.85 | 1.87 | 0.57 to 0.93 | input and fold extracted |
+| offset | at most 4 mV | | | | | 1.01 to 2.07 (typical), 0.66 to 2.78 (slow), 1.66 to 3.43 (fast) | input and fold extracted |
+| ugf_flatness | at most 20% | 10.5 | 8.5 | 14.0 | 12.2 | 9.5 to 13.4 | input and fold extracted |
+| phase_margin | at least 55 deg | 59.2 | 59.9 | 58.6 | 58.1 | 58.7 to 59.8 | input and fold extracted |
+| wake | at most 1000 ns | 193 | 210 | 206 | 176 | 190 to 197 | input and fold extracted |
+| thd (3.0 V) | at most -60 dBc | -67.5 | -65.3 | -64.5 | -69.1 | -68.0 to -65.7 | input and fold extracted |
+| power | at most 2.5 mW | 1.33 | | | | 1.28 to 1.38 | input and fold extracted |
+| model_agreement | at most 10% | | | | | | not built |
+| logic_bench, logic_reset | 0 | | | | | | not built |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | | | not built |
+| sfdr (stretch) | at least 50 dB | | | | | | not built |
+| pd_current (stretch, 85 C) | at most 1 uA | | | | 1.23 | | input and fold extracted, missed |
+| held_through_input_move (project) | at most 4.8 mV | 1.09 | 1.52 | 0.85 | 0.96 | | input and fold extracted |
+| trim_dac_headroom (project) | at least 95% | 100.1 | 97.0 | 101.0 | 101.8 | | schematic |
+| settle_error (project) | at most 2.8 mV | 0.51 | 2.17 | 1.71 | 0.15 | | input and fold extracted |
+| gm_spread (lomrail_input) | at most 20% | 11.7 | 14.2 | 18.0 | 11.0 | | extracted |
+| fold_balance (lomrail_fold) | at most 2% | 0.97 | 0.92 | 1.17 | 0.90 | | extracted |
 
-The rows that are missed or not built stand in signoff/pending with their reasons. CI runs every row at every corner, so the table is renewed by each landing's run. `.ci/run` in a fresh clone at commit e1c1cfa gave the same figures and ended in SIGNOFF OPEN. It took 37 minutes on 8 cores (31 of them in the specification rows), which is over the 30 minutes that CI aims at. Most of that time is the acquire bench (14 transients of 18.6 us) and the trim inside the command benches.
+The UGF at mid-supply was 33.6, 25.8, 31.5 and 43.5 MHz at typical, slow, slow_cold and fast. lomrail_input covers 6922 um2 with 272 fF of extracted wiring, and lomrail_fold 2291 um2 with 99 fF.
+
+## CI time
+
+Run A took 14 min 7 s of wall time and 92.8 core-minutes of CPU on 8 cores, against the 30 minutes and 120 core-minutes that CI is held to. `signoff run signoff/lomrail.toml` took 13 min 21 s and 90.7 core-minutes, the two drawn-cell configurations 0.3 and 1.5 core-minutes, the tests 8 s. The run times of single runs below were read from the times of each run's files, with eight runs at once.
+
+| bench | runs | shortest | longest | all runs |
+|---|---|---|---|---|
+| loop | 14 | 107 s | 166 s (slow_cold) | 32.5 min |
+| trim | 30 | 15 s | 37 s | 12.4 min |
+| full | 4 | 94 s | 221 s (fast) | 10.5 min |
+| wake | 14 | 38 s | 55 s | 10.4 min |
+| acquire | 14 | 36 s | 47 s | 9.5 min |
+| power | 11 | 38 s | 48 s | 7.6 min |
+| thd | 14 | 19 s | 41 s | 5.6 min |
+| trim_dac | 4 | 21 s | 21 s | 1.4 min |
+| pdcurrent | 1 | 51 s | 51 s | 0.8 min |
+
+The longest single run is the full bench at fast, 221 s for its trim and its 2.8 us transient, under the 5 minutes that each run is budgeted.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
-| vin | in | 0 to vdd | signal |
-| vhold | out | 0 to vdd | hold node, to the comparator input |
+| vin | in | 0.1 V to vdd - 0.1 V specified, 0 to vdd allowed | signal |
+| vhold | out | 0.1 V to vdd - 0.1 V | hold node, to the comparator input |
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vddd | supply | 1.08 to 1.32 V | control domain, level-shifter inputs only |
 | ibias | in | about 1 V | 10 uA into the macro |
@@ -58,11 +79,17 @@ The rows that are missed or not built stand in signoff/pending with their reason
 | pd | in | vddd logic | 1 powers down and forces hold |
 | trim_p5 to trim_p0, trim_n5 to trim_n0 | in | vdd logic, static | bit 5 is the sign (1 raises the pair's inverting-side gate), bits 4 to 0 the magnitude |
 
+Every figure of the results table holds for inputs from 0.1 V to vdd - 0.1 V. Closer to a rail one output device leaves saturation and the errors grow.
+
 The subcircuit `lomrail` in spice/lomrail.spice has these pins in this order: vin vhold vdd vss vddd ibias sample pd trim_p5 to trim_p0 trim_n5 to trim_n0.
 
 ## Getting started
 
-You need the tools of the IHP SG13G2 flow on the machine: ngspice with the kit's OSDI models, xschem, the kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy and pytest, and `signoff`, the sign-off command that the project needs to judge its figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need the tools of the IHP SG13G2 flow on the machine: ngspice with the kit's OSDI models, xschem, Magic, the kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that the project needs to judge its figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+Build the netlists and the two drawn layouts, and check the project's own layout rules:
+
+    make netlists layout rules
 
 Run the whole sampler at the typical corner (netlists, trim, then the 5 MS/s staircase):
 
@@ -72,40 +99,57 @@ Run the tests:
 
     make test
 
-`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row at every corner, as CI does. `make trim` trims a part at the typical corner (`CORNER=fast` for another) and prints the codes and the offsets.
+`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
 
 ## Trim
 
-The trim is the production procedure and the same code trims every part before the thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V by bisection, then the N code at vin = vdd - 0.1 V with the P code kept, then checks vdd/2. Each search takes 7 or 8 operating points. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
+The trim is the production procedure and the same code trims every part before the thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and a probe four codes away, then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code (1.14 mV a code for P, 0.67 mV for N at typical), so a search takes 3 or 4 operating points. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together, so all of a trim runs in one ngspice process with about ten full operating points. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
 
 ## Benches
 
-The benches are plain ngspice decks in benches/ except trim, thd and full, which are Python command benches in lomrail/ because they trim the part first. Every bench drives the sampler through benches/fixtures/sampler.spice: the signal through 1 kohm with 1 ns edges, sample and pd from vddd through 100 ohm with 0.2 ns edges, 10 uA from a PMOS mirror, and a clocked transistor comparator input on vhold.
+The benches are plain ngspice decks in benches/ except trim, thd and full, which are Python command benches in lomrail/ because they trim the part first. Every bench drives the sampler through benches/fixtures/sampler.spice: the signal through 1 kohm with 1 ns edges, sample and pd from vddd through 100 ohm with 0.2 ns edges, 10 uA from a PMOS mirror, and a clocked transistor comparator input on vhold. The benches of signoff/lomrail.toml simulate lomrail_input and lomrail_fold from their extracted layouts and the other blocks from their schematics.
 
 | bench | figure | what it does |
 |---|---|---|
-| acquire | held_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), hold 100 ns after each step, held value 20 ns later against the value tracked for 2 us |
-| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to vdd - 0.1 V in 0.1 V steps, switch closed, and vds - vdsat of both output devices |
-| wake | wake_time_ns | three releases of pd with the hold node starting far from the input |
-| power | power_mw | mean power of vdd, vddd and the bias mirror over whole 5 MS/s periods |
+| acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
+| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 0.1 V steps, switch closed, and vds - vdsat of both output devices |
+| wake | wake_time_ns | three releases of pd after 0.5 us of power-down, with the hold node starting far from the input, each tracked for 1.2 us |
+| power | power_mw | mean power of vdd, vddd and the bias mirror over eight whole 5 MS/s periods |
 | pdcurrent | pd_current_ua | supply current in power-down |
 | trim | offset_max_mv | the production trim, then the offset checks |
-| thd | thd_dbc | trim, then a 2.6 Vpp 100 kHz sine tracked for one whole period after 2 us |
+| thd | thd_dbc | trim, then a 2.6 Vpp 100 kHz sine tracked for one whole period after 1 us |
 | full | held_error_max_mv | trim, then 14 samples at 5 MS/s over a staircase from 0.1 V to vdd - 0.1 V, with two 2.4 V input moves during hold |
+| trim_dac | compliance_pct | the DAC's step, compliance and monotonicity |
 
-Design benches that no row names are run at one corner by make targets through benches/design.toml: `make design-input` (shift and summed gm against common mode and vdd), `make design-pedestal` (pedestal against level with the real control and with 0.2 and 1 ns gate edges), `make design-switch` (switch resistance) and `make thd-untrimmed` (THD of an untrimmed part). `make design-dac` runs the trim DAC bench (step, compliance and monotonicity), which also feeds the project's row trim_dac_headroom.
+Design benches that no row names are run by make targets through benches/design.toml: `make design-input` (shift, summed gm, vbsw minus the P half point and the N tail's vds - vdsat, at the four corners, with the separation also at 3.0 and 3.6 V), `make design-pedestal` (pedestal against level with the real control and with 0.2 and 1 ns gate edges), `make design-switch` (switch resistance), `make thd-untrimmed` (THD of an untrimmed part) and `make stress` (worst gate and drain voltages of every device over the wake run and the six acquire steps at fast). `make crossings` runs each block's shortest bench at the crossings of the specified ranges through benches/crossings.toml. `make design-dac` runs the trim DAC bench.
+
+## Drawn cells
+
+lomrail_input and lomrail_fold are drawn by layout/lomrail_input.tcl and layout/lomrail_fold.tcl, each one Magic script that places the kit's devices and wires them at hand-chosen coordinates. `make layout` builds build/layout/CELL.gds, and `make layout-plot` renders doc/CELL_layout.png with layout/plot.py. Each matched group is a common-centroid row with dummies at both ends: the N pair with its tail switches in one array, the P pair, the followers, the shift sources with the follower sources, the shift resistors interdigitated, the fold's top sources and bottom mirror with their resistors. The two shift bypass capacitors are placed mirror-symmetric.
+
+![lomrail_input](doc/lomrail_input_layout.png) ![lomrail_fold](doc/lomrail_fold_layout.png)
+
+Each drawn cell has its own configuration of kind analog, signoff/lomrail_input.toml and signoff/lomrail_fold.toml, with the four corners of the specification and one row of its own on the block alone:
+
+| configuration | row | limit | bench |
+|---|---|---|---|
+| lomrail_input | gm_spread | at most 20% | summed small-signal transconductance of the stage into the fold nodes, 0.1 V to vdd - 0.1 V, against its mid-supply value, with the chip's bias generator and the fold as load |
+| lomrail_fold | fold_balance | at most 2% | difference of the two output-branch currents, at mid and low common mode |
+
+signoff checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and simulates the extracted netlists. `make rules` runs layout/rules.py, the project's own check of two of the kit's rules on every drawn cell: every part of an N+ area outside an n-well lies within 20 um of a substrate tie (LU.b), and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2. Two planted faults guard these cells: tests/faults/lub_tie_left_out.patch leaves out the fold's substrate ties beside the NMOS rows, which `make rules` catches, and tests/faults/replica_half_pair.patch sizes the switch-point replica's pair device for one pair half, which the gm_spread row catches.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem/src | leaf cells, hand-written as commented SPICE subcircuits |
-| xschem | schematics and symbols typed out from xschem/src by tools/spice2sch.py (not edited by hand) |
+| xschem | leaf schematics and symbols; lomrail_input, lomrail_fold, lomrail_output and lomrail_bias are drawn by hand |
+| xschem/src | commented SPICE of lomrail_switch, lomrail_ctrl and lomrail_trim_dac, which tools/spice2sch.py types out as schematics (not edited by hand) |
 | spice | upper levels: lomrail_buffer and the top lomrail |
-| benches | decks, fixtures and the design-bench configuration |
-| lomrail | Python package: measurements, trim and command benches |
-| signoff | configuration, the locked limits and the pending list |
-| tests | pytest suite and its cases |
-| doc | design review table and design notes |
+| layout | Magic scripts of the two drawn cells, the rule script and the plot script |
+| benches | decks, fixtures, the design-bench and crossing configurations |
+| lomrail | Python package: measurements, trim, command benches and the stress scan |
+| signoff | configurations, the locked limits and the pending list |
+| tests | pytest suite, its cases and the planted faults |
+| doc | design review table, design notes and layout plots |
 
-The Makefile netlists every leaf from its schematic with xschem into build/xschem, which is never committed. After you change a file in xschem/src, run `make schematics`, because a test fails when a schematic is stale.
+The Makefile netlists every leaf from its schematic with xschem into build/xschem, and builds the layouts into build/layout; neither is committed. After you change a file in xschem/src, run `make schematics`, because a test fails when a typed-out schematic is stale.

@@ -10,9 +10,9 @@ Entries marked with a design run (D0 to D9) come from runs of working copies of 
 
 **The N pair turned on at a different point at each corner.** Its natural turn-on moved between 0.75 V (fast) and 0.95 V (slow_cold) while the P pair's turn-off stayed near 0.85 V, so the summed gm sagged or peaked by 40 to 70% at the corners. A pair of tail-switch devices (gate at vbsw, drains on the fold's top nodes) was added. It holds the N tail current below the switch point, so the N pair turns on where vbsw sits, and the fold's branch current no longer changes when the N pair turns off. vbsw comes from a diode in the bias block. The switch point still does not track the P pair exactly at slow and slow_cold (see the pending list).
 
-**The switch point missed the P half point by -51 to +142 mV over the corners (review R15).** vbsw came from an NMOS diode, which follows the N threshold, while the P half point moves with the shift and the P threshold. The summed gm then peaked by 20 to 48% at the handover (D1, fast and typical). vbsw now comes from a quarter-scale replica of one P-path half in lomrail_bias: a tail source and a pair device fed from vbp, a follower with its own vbp source, and a shift resistor fed from vbps. The replica pair's drain is vbsw itself, held by a sink at 0.275 of the replica tail, so the loop settles where the replica pair carries that share and the N half point lands 55 to 85 mV above the P half point. `make design-input` prints the separation: 71, 85, 57 and 56 mV at typical, slow, slow_cold and fast, within 1 mV between 3.0 and 3.6 V at each corner.
+**The switch point missed the P half point by -51 to +142 mV over the corners (review R15).** vbsw came from an NMOS diode, which follows the N threshold, while the P half point moves with the shift and the P threshold. The summed gm then peaked by 20 to 48% at the handover (D1, fast and typical). vbsw now comes from a quarter-scale replica of one P-path half in lomrail_bias: a tail source and a pair device fed from vbp, a follower with its own vbp source, and a shift resistor fed from vbps. The replica pair's drain is vbsw itself, held by a sink at 0.275 of the replica tail, so the loop settles where the replica pair carries that share and the N half point lands 55 to 85 mV above the P half point. `make design-input` on commit acac0aa prints the separation: 71, 85, 57 and 56 mV at typical, slow, slow_cold and fast, within 1 mV between 3.0 and 3.6 V at each corner.
 
-**The N tail sat 0.15 to 0.19 V in triode below the switch point (review R16).** Below the handover the tail node is one switch Vgs under vbsw, which was 0.97 V at slow_cold, and the 16/2 um tail had a vdsat of 0.25 V. The handover was raised by a smaller shift (replica resistor 50 to about 160 kohm, followers twice as wide), the N pair and tail switches were widened to 16/1 um in four fingers, and the tail now mirrors a wide diode of its own (vbnt, 64/2 um tail at 40 uA). `make design-input` gives a tail margin of +0.114 V at slow_cold, and the handover now lies at 1.15 V (slow_cold) to 1.67 V (fast). The shift current fell to about half (24 uA at typical), which also halves the P-pair offset that moves with the supply.
+**The N tail sat 0.15 to 0.19 V in triode below the switch point (review R16).** Below the handover the tail node is one switch Vgs under vbsw, which was 0.97 V at slow_cold, and the 16/2 um tail had a vdsat of 0.25 V. The handover was raised by a smaller shift (replica resistor 50 to about 160 kohm, followers twice as wide), the N pair and tail switches were widened to 16/1 um in four fingers, and the tail now mirrors a wide diode of its own (vbnt, 64/2 um tail at 40 uA). `make design-input` on commit acac0aa gives a tail margin of +0.114 V at slow_cold, and the handover now lies at 1.15 V (slow_cold) to 1.67 V (fast). The shift current fell to about half (24 uA at typical), which also halves the P-pair offset that moves with the supply.
 
 **The tracked output settled with a 15 to 20 ns tail after the 2.5 V to 0.1 V step at slow.** In the waveforms of the landed design (D0, that step at slow with the switch closed) both level shifters had clipped at 2.5 V input, where the shift sources leave saturation and the bypass capacitors lose charge. After the fall the input-side shifted gate (gpp) came back within a few ns, while the inverting-side gate (trim_p), which follows the output, recovered through its 15 kohm resistor with about 14 ns. The loop took that lag as an error, drove the output 71 mV past its final value into the ground rail (29 mV, the NMOS output device deep in triode) and recovered with the same constant, so the error was still 4.9 mV 100 ns after the step began. With the smaller shift current of the next entries the shifters clip later and lose less charge, and cascode compensation settles faster. The same step now leaves 0.8 mV and the worst of the six steps 2.0 mV at slow (D9).
 
@@ -40,11 +40,11 @@ Entries marked with a design run (D0 to D9) come from runs of working copies of 
 
 The kept design lowers the quiescent current to 90 uA (translinear replicas at one ninth of the output devices), which cuts the top-end drop to 14% at typical and 17% at fast (D7). The stress scan then asked for 0.6 um gates on the NMOS devices whose gate sees the rail in power-down (next entry), which flattened the top end further but cost 3 deg of phase margin (56.8 deg at fast, D8). The capacitors were raised to 0.43 pF to win it back: 11.1% at typical, 12.1% at fast and 13.7% at slow_cold, phase margin 59.5 deg or more, and the worst tracked error 2.04 mV at slow (D9).
 
-**Four 0.5 um NMOS gates saw more than 3.3 V at power-down edges (make stress, fast).** The voltage-stress scan over the wake run and the six acquire steps found the NMOS output device (3.70 V gate to drain), the class-AB NMOS (3.77 V), the fold's floating NMOS (3.96 V) and the fold's NMOS cascodes (3.32 V) above the gate rating of a 0.5 um NMOS, each where power-down pulls its gate to ground while its drain is still high. All are now 0.6 um long at the same W/L, with the translinear replicas changed to match; the scan counts no short gate above 3.3 V after the change. Edges in lomrail_ctrl still overshoot the rails by up to 0.76 V (phi_d2 at a power-down release), so 200 devices see more than 3.6 V for a fraction of a ns. That block is not changed here and stands in the pending list.
+**Four 0.5 um NMOS gates saw more than 3.3 V at power-down edges (make stress, fast).** The voltage-stress scan over the wake run and the six acquire steps found the NMOS output device (3.70 V gate to drain), the class-AB NMOS (3.77 V), the fold's floating NMOS (3.96 V) and the fold's NMOS cascodes (3.32 V) above the gate rating of a 0.5 um NMOS, each where power-down pulls its gate to ground while its drain is still high. All are now 0.6 um long at the same W/L, with the translinear replicas changed to match. `make stress` at fast on commit acac0aa counts no short gate above 3.3 V. Edges in lomrail_ctrl still overshoot the rails by up to 0.76 V (phi_d2 at a power-down release), so 205 devices see more than 3.6 V for a fraction of a ns, the worst 4.36 V drain to source in lomrail_ctrl. That block is not changed here and stands in the pending list.
 
 ## Runs at the crossings
 
-Each block's shortest bench was run once at the crossings that the specified ranges allow, by `make crossings` (benches/crossings.toml) on the schematics at the commit that carries these notes. No block stopped working and no figure missed its row there.
+Each block's shortest bench was run once at the crossings that the specified ranges allow, by `make crossings` (benches/crossings.toml) on the schematics of commit acac0aa. No block stopped working and no figure missed its row there.
 
 | corner | process, vdd, temp, passives | gm spread % | fold balance % | DAC headroom % | held / settle mV | UGF spread %, PM deg | wake ns |
 |---|---|---|---|---|---|---|---|
