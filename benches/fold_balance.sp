@@ -16,13 +16,8 @@ xbias vdd 0 ibias pd_h pd_hb vbn vbnt vbp vbpf vbpc vbnc vbps vbsw itp itn lomra
 vitp vdd itp 0
 vitn vdd itn 0
 
-* Copy lomrail_output's translinear stacks for the floating source's gates
-xbabpi vbab_p vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-xbabp1 nbabp nbabp vdd vdd sg13_hv_pmos w=22u l=0.5u ng=2 m=1
-xbabp2 vbab_p vbab_p nbabp vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=1
-xbabni vbab_n vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1
-xbabn1 nbabn nbabn 0 0 sg13_hv_nmos w=7.8u l=0.6u ng=1 m=1
-xbabn2 vbab_n vbab_n nbabn 0 sg13_hv_nmos w=3.6u l=0.6u ng=1 m=1
+* Class-AB gate biases for the floating source
+xstacks vdd 0 vbn vbp vbab_p vbab_n nbabp nbabn bench_classab_stacks
 
 * Output nodes held at the mid nodes of the class-AB stacks, where the output
 * devices' gates sit in the buffer (within 15 mV at typical and fast). The

@@ -11,13 +11,8 @@ xbias vdd 0 ibias pd_h pd_hb vbn vbnt vbp vbpf vbpc vbnc vbps vbsw itp itn lomra
 vitp vdd itp 0
 vitn vdd itn 0
 
-* Copy lomrail_output's translinear stacks for the floating source's gates
-xsp1 nsp nsp vdd vdd sg13_hv_pmos w=22u l=0.5u ng=2 m=1
-xsp2 vbab_p vbab_p nsp vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=1
-xspi vbab_p vbn 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-xsn1 nsn nsn 0 0 sg13_hv_nmos w=7.8u l=0.6u ng=1 m=1
-xsn2 vbab_n vbab_n nsn 0 sg13_hv_nmos w=3.6u l=0.6u ng=1 m=1
-xsni vbab_n vbp vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1
+* Class-AB gate biases for the floating source
+xstacks vdd 0 vbn vbp vbab_p vbab_n nsp nsn bench_classab_stacks
 
 * Hold the fold's outputs at the stacks' mid nodes, where the output gates sit in the buffer
 egap ga_p 0 nsp 0 1

@@ -7,13 +7,13 @@ vddd vddd 0 {vddd}
 vref vref 0 {vdd}
 vcmp vcmp 0 {vdd}
 
-* The sources start with the wake stimulus and are altered to the acquire
+* The sources start with the stimulus of benches/wake.sp and are altered to the acquire
 * steps later, so every source is a PWL that alter can replace.
-vsig vsig 0 pwl(0 {vdd-0.1} 0.4u {vdd-0.1} 0.401u 0.1 3.1u 0.1 3.101u {vdd-0.1} 5.8u {vdd-0.1} 5.801u {vdd/2})
-vsample ctl_sample 0 pwl(0 {vddd} 8.4u {vddd})
-vpd ctl_pd 0 pwl(0 0 0.3u 0 0.3002u {vddd} 1.0u {vddd} 1.0002u 0 3.0u 0 3.0002u {vddd} 3.7u {vddd} 3.7002u 0
-+ 5.7u 0 5.7002u {vddd} 6.4u {vddd} 6.4002u 0)
-vcmpclk ctl_cmp 0 pwl(0 0 8.4u 0)
+vsig vsig 0 pwl(0 {vdd-0.1} 0.4u {vdd-0.1} 0.401u 0.1 2.1u 0.1 2.101u {vdd-0.1} 3.8u {vdd-0.1} 3.801u {vdd/2})
+vsample ctl_sample 0 pwl(0 {vddd} 5.4u {vddd})
+vpd ctl_pd 0 pwl(0 0 0.3u 0 0.3002u {vddd} 0.8u {vddd} 0.8002u 0 2.0u 0 2.0002u {vddd} 2.5u {vddd} 2.5002u 0
++ 3.7u 0 3.7002u {vddd} 4.2u {vddd} 4.2002u 0)
+vcmpclk ctl_cmp 0 pwl(0 0 5.4u 0)
 
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 + 0 0 0 0 0 0 0 0 0 0 0 0 bench_sampler
@@ -25,12 +25,12 @@ set filetype=binary
 
 * Save every node, since the post finds each device's terminals in the
 * netlist that signoff writes and no list of them is kept here. This saves
-* the kit models' internal nodes too (2704 vectors, about 390 MB for the
+* the kit models' internal nodes too (2704 vectors, some 250 MB for the
 * wake run), so the runs go to binary raw files.
 save all
 
 * wake: three releases of pd
-tran 0.5n 8.4u
+tran 0.5n 5.4u
 write stress_wake.raw
 destroy all
 

@@ -395,3 +395,24 @@ def test_held_values_at_read_times():
     assert errors == pytest.approx([1.2e-3, -2.5e-3])
     with pytest.raises(MeasurementError):
         measure.held_values(t, vhold, [(1.1e-6, 0.1)])
+
+
+@pytest.mark.parametrize("half", [0.62, 1.37])
+def test_half_point_of_a_falling_current(half):
+    print("input_gm: P-pair current falls to half at a known input")
+    vin = np.linspace(0, 3.3, 67)
+    current = 40e-6 / (1 + np.exp((vin - half) / 0.05))
+    assert measure.half_point(vin, current) == pytest.approx(half, abs=2e-3)
+
+
+def test_half_point_rejects_bad_input():
+    print("input_gm: rising, never halved, garbled or short current records")
+    vin = np.linspace(0, 3.3, 67)
+    with pytest.raises(MeasurementError):
+        measure.half_point(vin, 40e-6 * vin)
+    with pytest.raises(MeasurementError):
+        measure.half_point(vin, 40e-6 - 1e-6 * vin)
+    with pytest.raises(MeasurementError):
+        measure.half_point(vin, np.full(67, np.nan))
+    with pytest.raises(MeasurementError):
+        measure.half_point([0.0, 1.0], [4e-5, 1e-5])
