@@ -72,7 +72,7 @@ T {P tail replica,
 a quarter of MPT} 4200 40 0 0 0.25 0.25 {layer=4}
 T {Both P-pair halves
 at a quarter} 4200 200 0 0 0.25 0.25 {layer=4}
-T {Sinks 0.4 of the replica
+T {Sinks 0.275 of the replica
 tail, so the N half point
 sits above the P half point} 3830 690 0 0 0.25 0.25 {layer=4}
 T {Holds vbsw against
