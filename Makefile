@@ -14,18 +14,21 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics check-schematics test signoff sim trim full \
-	design-input design-pedestal design-switch design-dac thd-untrimmed crossings stress \
+.PHONY: all netlists test signoff sim trim full \
+	design-input design-pedestal design-switch design-dac thd-untrimmed crossings stress logic flow model model-params \
 	layout rules layout-plot clean
 
 all: netlists
 
-# Netlist each leaf from its schematic
+# Netlist each leaf from its schematic. The added library path lets xschem find
+# the DAC's bit slice, whose subcircuit it writes into the DAC's netlist.
 netlists: $(NETLISTS)
+
+build/xschem/lomrail_trim_dac.spice: xschem/lomrail_trim_dac_bit.sch xschem/lomrail_trim_dac_bit.sym
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/xschem -N $*.spice $<
 	@grep -q '^\*\*.subckt $* ' $@ || { echo "no subcircuit line in $@"; rm -f $@; exit 1; }
 
 # Draw each cell with batch Magic; a script that stops early writes no GDS
@@ -47,12 +50,29 @@ layout-plot: $(DRAWN:%=doc/%_layout.png)
 doc/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-# Type the hand-written cell sources out as schematics
-schematics:
-	$(PYTHON) tools/spice2sch.py
+# Datasheet runs outside CI, each bench in its own folder under build/datasheet
+DATASHEET := benches/datasheet.toml
+DATASHEET_SIM := signoff sim $(DATASHEET) --samples 0 -j 2
+DATASHEET_CORNERS := acquisition aperture droop
+DATASHEET_TYPICAL := transfer feedthrough pedestal noise trim_range acquire trim
 
-check-schematics:
-	$(PYTHON) tools/spice2sch.py --check
+.PHONY: datasheet plots area
+
+datasheet: netlists layout
+	for bench in $(DATASHEET_CORNERS); do \
+	  $(DATASHEET_SIM) $$bench --corner typical,slow,fast --out build/datasheet/$$bench || exit 1; done
+	for bench in $(DATASHEET_TYPICAL); do \
+	  $(DATASHEET_SIM) $$bench --corner typical --out build/datasheet/$$bench || exit 1; done
+	$(DATASHEET_SIM) pdcurrent --corner typical,fast --at temp=27,85 --out build/datasheet/pdcurrent
+	$(DATASHEET_SIM) thd --corner typical --at vdd=3.0 --out build/datasheet/thd
+	signoff sim $(CONFIG) loop --corner typical,slow,slow_cold,fast --samples 0 -j 2 --out build/datasheet-loop
+
+# Datasheet plots from the runs of make datasheet, and the area table
+plots: layout-plot
+	$(PYTHON) -m lomrail.plots
+
+area: netlists layout
+	$(PYTHON_EXE) -m lomrail.area
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
@@ -71,6 +91,22 @@ trim: netlists
 # Whole circuit at typical
 full: netlists
 	signoff sim $(CONFIG) full --corner typical --samples 0
+
+# Model against the transistors at one corner, e.g. make model CORNER=slow
+model: netlists layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model
+
+# Refit the committed typical model parameters from the block runs at typical
+model-params: netlists layout
+	signoff sim $(CONFIG) model --corner typical --samples 0 --out build/model-params
+	cp build/model-params/spec/model/typical/model_fitted.params model/lomrail_typical.params
+
+# Sequencer bench and reset test in Icarus, and the sequencer through the stock flow
+logic:
+	signoff sim $(CONFIG) logic --out build/signoff/logic
+
+flow:
+	signoff sim $(CONFIG) flow --out build/signoff/flow
 
 # Design benches that no row names, at one corner each
 design-input: netlists

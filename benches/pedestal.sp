@@ -1,6 +1,6 @@
 lomrail pedestal and hold droop against held level
-.include ../xschem/src/lomrail_ctrl.spice
-.include ../xschem/src/lomrail_switch.spice
+.include ../build/xschem/lomrail_ctrl.spice
+.include ../build/xschem/lomrail_switch.spice
 .include fixtures/comparator.spice
 
 .param level1=0.1

@@ -1,5 +1,5 @@
 lomrail switch on-resistance against level
-.include ../xschem/src/lomrail_switch.spice
+.include ../build/xschem/lomrail_switch.spice
 
 vvdd vdd 0 {vdd}
 vlevel a 0 dc 0.1

@@ -1,5 +1,4 @@
 trim DAC transfer, compliance and power-down leakage
-.include ../xschem/src/lomrail_trim_dac.spice
 
 .param pd=0 sign=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 level={vdd/2}
 .option method=gear reltol=1e-4

@@ -96,7 +96,7 @@ A second reading of the plan gave four more cases.
      - In continuous mode after reset, or after a duty-cycled conversion that ends in power-down, the first sample tracks for 100 ns after pd is released.
      - serious
      - The wake state chooses WAKE cycles whenever pd is asserted on entry, and releases pd only there.
-     - Not built yet (pending ``lomrail_seq``), with start after reset and after a change from duty-cycled to continuous mode in its bench.
+     - ``logic.failures`` (tb/lomrail_seq_tb.sv: start after reset, duty-cycled to continuous and back, every hold edge at least WAKE cycles after a pd release, every held value within 4.8 mV); the planted fault ``wake_from_duty`` chooses the length from duty and is caught by it.
    * - S3
      - A part keeps one trim code over the battery range, while the P-pair shift moves with vdd, so an offset trimmed out at 3.3 V returns at 3.6 V.
      - moderate
@@ -130,8 +130,8 @@ The landed design was measured at the four corners and read again against the re
    * - R14
      - The model's slew-and-tau equations miss the transistors' acquisition time by 22 to 38%.
      - serious
-     - UGF per common mode, slew rates per region and a fitted tail in the model.
-     - Not built yet (pending ``model``).
+     - UGF per common mode from the loop run and the input stage's gm, slew rates against the output level from two buffer steps, a second pole in the feedback path with its scale fitted, and a fitted tail for each direction (see the design notes for the steps that failed on the way).
+     - ``model.acq_error_pct`` at every corner, up and down in the bottom and top windows.
    * - R15
      - A vbsw replica fed from the shift-current reference runs at a fraction of its density at slow_cold, and vbsw lands 111 to 141 mV above the P half point.
      - moderate

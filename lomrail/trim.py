@@ -191,9 +191,11 @@ def point_index(points, supply, vin):
     raise ValueError(f"no point at vdd {supply:g} V, vin {vin:g} V on the check path")
 
 
-def check_part(bench, vdd, code_p, code_n):
+def check_part(bench, vdd, code_p, code_n, sweeps=None):
     """Offsets with the codes kept, over temperature, supply and common
-    mode, plus the untrimmed part and a common-mode sweep at 27 C."""
+    mode, plus the untrimmed part and a common-mode sweep at 27 C. A
+    dict given as sweeps gets the untrimmed and the trimmed sweep as
+    (inputs, offsets) under those names."""
     points = check_path(vdd)
 
     # A nested DC sweep restarts from scratch at every outer step, so each
@@ -221,6 +223,9 @@ def check_part(bench, vdd, code_p, code_n):
     # report the trimmed part over the range at 27 C
     for vin, offset in zip(levels + extra, swept):
         progress(f"sweep: vin {vin:.2f} V: {offset * 1e3:+.3f} mV")
+    if sweeps is not None:
+        sweeps["untrimmed"] = (list(inputs), list(offsets))
+        sweeps["trimmed"] = (levels + extra, list(swept))
 
     middle = [offset for temp, supply, place, offset in grid if (temp, supply, place) == (TRIM_TEMP, round(vdd, 6), "middle")]
     return {
@@ -239,9 +244,15 @@ def main(argv=None):
     try:
         setup = corners.from_signoff()
         progress(f"trim: corner {setup.corner}, vdd {setup.vdd:g} V, seed {setup.seed}, in {setup.folder}")
+        sweeps = {}
         with sampler.OffsetBench(setup, "trim", check_path(setup.vdd)) as bench:
             p_search, n_search = trim_part(bench, setup.vdd)
-            figures = check_part(bench, setup.vdd, p_search.code, n_search.code)
+            figures = check_part(bench, setup.vdd, p_search.code, n_search.code, sweeps)
+
+        # keep both sweeps at 27 C for the datasheet's plot
+        for name, (inputs, offsets) in sweeps.items():
+            lines = [" vin offset"] + [f" {vin:.9g} {offset:.9e}" for vin, offset in zip(inputs, offsets)]
+            (setup.folder / f"offset_{name}.txt").write_text("\n".join(lines) + "\n")
     except (SimulationError, measure.MeasurementError, TrimError, corners.SetupError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

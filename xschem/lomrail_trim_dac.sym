@@ -1,5 +1,4 @@
 v {xschem version=3.4.7 file_version=1.2
-* typed out by tools/spice2sch.py from xschem/src/lomrail_trim_dac.spice, not edited by hand
 }
 G {}
 K {type=subcircuit

@@ -85,7 +85,7 @@ The subcircuit `lomrail` in spice/lomrail.spice has these pins in this order: vi
 
 ## Getting started
 
-You need the tools of the IHP SG13G2 flow on the machine: ngspice with the kit's OSDI models, xschem, Magic, the kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that the project needs to judge its figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need the tools of the IHP SG13G2 flow on the machine: ngspice with the kit's OSDI models, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that the project needs to judge its figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Build the netlists and the two drawn layouts, and check the project's own layout rules:
 
@@ -99,6 +99,8 @@ Run the tests:
 
     make test
 
+`make model CORNER=slow` fits the real-number model at one corner and compares it with the transistors, `make model-params` refits the committed typical parameter set, and `make logic` and `make flow` run the sequencer's bench and its OpenROAD flow. `make datasheet` makes the runs behind the datasheet (about an hour on two cores) and `make plots` draws its plots from them, which needs matplotlib.
+
 `make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
 
 ## Trim
@@ -107,7 +109,7 @@ The trim is the production procedure and the same code trims every part before t
 
 ## Benches
 
-The benches are plain ngspice decks in benches/ except trim, thd and full, which are Python command benches in lomrail/ because they trim the part first. Every bench drives the sampler through benches/fixtures/sampler.spice: the signal through 1 kohm with 1 ns edges, sample and pd from vddd through 100 ohm with 0.2 ns edges, 10 uA from a PMOS mirror, and a clocked transistor comparator input on vhold. The benches of signoff/lomrail.toml simulate lomrail_input and lomrail_fold from their extracted layouts and the other blocks from their schematics.
+The benches are plain ngspice decks in benches/ except trim, thd and full, which are Python command benches in lomrail/ because they trim the part first, and model, logic and flow (see the sections below). Every bench drives the sampler through benches/fixtures/sampler.spice: the signal through 1 kohm with 1 ns edges, sample and pd from vddd through 100 ohm with 0.2 ns edges, 10 uA from a PMOS mirror, and a clocked transistor comparator input on vhold. The benches of signoff/lomrail.toml simulate lomrail_input and lomrail_fold from their extracted layouts and the other blocks from their schematics.
 
 | bench | figure | what it does |
 |---|---|---|
@@ -120,8 +122,62 @@ The benches are plain ngspice decks in benches/ except trim, thd and full, which
 | thd | thd_dbc | trim, then a 2.6 Vpp 100 kHz sine tracked for one whole period after 1 us |
 | full | held_error_max_mv | trim, then 14 samples at 5 MS/s over a staircase from 0.1 V to vdd - 0.1 V, with two 2.4 V input moves during hold |
 | trim_dac | compliance_pct | the DAC's step, compliance and monotonicity |
+| model | acq_error_pct, sfdr_db | block runs at the corner, the model's fit, the model against the transistors on four 2.4 V steps, and two 4096-sample records |
+| logic | failures, reset_unknown_outputs | the sequencer with the model in Icarus, and its reset test (no corners) |
+| flow | router_violations, setup_slack_ns, hold_slack_ns | the sequencer through the stock OpenROAD flow (no corners) |
 
 Design benches that no row names are run by make targets through benches/design.toml: `make design-input` (shift, summed gm, vbsw minus the P half point and the N tail's vds - vdsat, at the four corners, with the separation also at 3.0 and 3.6 V), `make design-pedestal` (pedestal against level with the real control and with 0.2 and 1 ns gate edges), `make design-switch` (switch resistance), `make thd-untrimmed` (THD of an untrimmed part) and `make stress` (worst gate and drain voltages of every device over the wake run and the six acquire steps at fast). `make crossings` runs each block's shortest bench at the crossings of the specified ranges through benches/crossings.toml. `make design-dac` runs the trim DAC bench.
+
+## Model
+
+model/lomrail_model.sv is a real-number SystemVerilog model of the whole macro, pin for pin with lomrail (vin and vhold as real, sample, pd and the two six-bit trim codes as logic, and vdd, vss, vddd and ibias as real). It runs in Icarus (`iverilog -g2012`) and steps its state every 0.05 ns by default (the STEP_NS parameter). Its parameters are read at time zero from the file that the plusarg `+lomrail_params=FILE` names, by default model/lomrail_typical.params. That file is generated by `make model-params`, which runs the model bench at typical and copies its fitted set, and it says so in its first line.
+
+The model follows the circuit's equations:
+
+| part | equation | parameters, and the run that gives them |
+|---|---|---|
+| input stage | each pair's offset is weighted by its share of the summed gm: vos = (gm_p (vos_p + code_p lsb_p) + gm_n (vos_n + code_n lsb_n)) / (gm_n + gm_p) | gm_n and gm_p against common mode from the input stage alone (with the bias generator, fold and class-AB stacks as load); vos and lsb from tracked DC offsets at codes 0 and 8 |
+| loop | UGF = ugf_mid (gm / gm_mid) out_share, so the output stage's share near the rails comes in as its own table; the input pairs see the output through a second pole of pole_scale tan(90 deg - PM) / (2 pi UGF) | UGF and phase margin against common mode from the loop gain (voltage and current injection, as in the loop bench); pole_scale fitted from the buffer steps |
+| slewing | the stage current is error / tau_1, clipped to the slew rate of the direction at the output's level; the rate is higher where both pairs drive | rate_up and rate_down against output level, medians of the rail-to-rail and mid-range buffer steps away from their first 0.5 V and last 0.4 V |
+| tail | when slewing ends a disturbance of tail_up or tail_down is left, decays with its own time constant and reaches the output through the loop | sizes and time constants fitted, with pole_scale, to the settling of the same four buffer steps |
+| switch | vhold follows the buffer through switch_ns while tracking; opening the switch adds the pedestal at the held level | switch_ns from the hold node's lag while slewing; pedestal from holds at 0.1 V, vdd/2 and vdd - 0.1 V |
+| wake | after pd is released the slew rate ramps up from zero after wake_delay_ns over wake_ramp_ns | fitted to a release after the input moved from vdd - 0.1 V to 0.1 V during power-down |
+| rails | the buffer output stays rail_clip inside each rail | lowest output seen in the falling buffer step |
+
+The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner in two ngspice decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures.
+
+The bottom-window fall is the model's worst step at every corner. There the transistors' output sits at the ground rail for 10 to 15 ns after its undershoot and then recovers within a few nanoseconds, which the model's tail follows more slowly, so the model reads a few nanoseconds long.
+
+## Sequencer
+
+lomrail_seq (rtl/lomrail_seq.sv) drives sample and pd from the converter's 20 MHz clock. It is synthesised on sg13g2_stdcell and runs from vddd. In continuous mode the buffer stays powered and tracks between conversions. In duty-cycled mode it is powered down after each conversion and woken for the next.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 20 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| start | in | requests a conversion, read only when idle (held high, it gives back-to-back conversions) |
+| done | in | the converter has finished with the held value, read only in hold |
+| duty | in | 1 for duty-cycled mode and 0 for continuous, read with start when idle |
+| sample | out | to the sampler's sample pin, 1 tracks and 0 holds |
+| pd | out | to the sampler's pd pin, 1 powers down |
+| ready | out | the held value is valid, from the hold edge until done is taken |
+
+| state | sample | pd | ready | next |
+|---|---|---|---|---|
+| idle | 1 in continuous mode, 0 in duty-cycled mode and after reset | 0 in continuous mode, 1 in duty-cycled mode and after reset | 0 | wake on start, with duty read as the mode of this conversion |
+| wake | 1 | 0 | 0 | hold after WAKE cycles if pd was asserted on entry, otherwise after TRACK cycles |
+| hold | 0 | 0 | 1 | idle on done, with pd asserted in duty-cycled mode and tracking resumed in continuous mode |
+
+Both modes pass through the one wake state, and pd is released only on entry to it. Its length follows pd, not the mode, so a continuous request after reset or after a duty-cycled conversion gets the full wake. pd is asserted again only on the edge that takes done, so no power-down edge falls in a conversion. Reset leaves the sequencer idle with pd asserted and sample low, even before the first clock edge.
+
+WAKE is 8 cycles (400 ns). The worst wake time in the results table is 210 ns at slow, and the mismatch samples at typical lie from 190 to 197 ns. 400 ns is about twice the worst figure, which leaves room for the crossings of the ranges that CI does not run, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later, so the first sample after a wake meets the 4.8 mV figure as well.
+
+TRACK is 2 cycles (100 ns). This is the shortest track that meets the held-value figure, because the acquire bench holds exactly 100 ns after a 2.4 V step begins. In continuous mode the track also includes the idle cycle after done, so with start held high and done returned in the first hold cycle a conversion takes 4 cycles (5 MS/s), with 150 ns of track and 50 ns of hold.
+
+`make logic` runs the logic bench through signoff. tb/lomrail_seq_tb.sv puts lomrail_seq around the real-number model in Icarus, with the model's typical parameters and trim codes. It starts after reset, samples continuously with start held high, changes from continuous to duty-cycled mode and back, toggles duty and start during wake and hold, and returns done early and late. Every hold edge is checked against the last pd release (at least WAKE cycles) and the last rise of sample (at least TRACK cycles), every wake against the length that pd on entry calls for, and every held value, 20 ns after the hold edge, against its input (within 4.8 mV). The bench prints `failures = N`. tb/lomrail_seq_reset_tb.sv resets lomrail_seq with start, done and duty unknown, releases it with only start driven, and prints `reset_unknown_outputs = N`. tests/faults/wake_from_duty.patch chooses the wake length from duty instead of pd, which the logic_bench row catches.
+
+`make flow` runs flow/run.sh through signoff, which takes lomrail_seq through the stock OpenROAD flow of the ihp-sg13g2 platform in the run's folder (build/flow when the script is run by hand). It repairs at the slow and fast Liberty corners with a 0.1 ns hold margin, and flow/lomrail_seq.sdc sets the 50 ns clock, 20 ns input and output budgets for the converter's logic on the same clock and a 5% derate. flow/report.tcl then times the routed design with its extracted parasitics at both corners and prints `router_violations`, `setup_slack_ns` and `hold_slack_ns`, the worst over the two corners.
 
 ## Drawn cells
 
@@ -142,8 +198,7 @@ signoff checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and s
 
 | folder | contents |
 |---|---|
-| xschem | leaf schematics and symbols; lomrail_input, lomrail_fold, lomrail_output and lomrail_bias are drawn by hand |
-| xschem/src | commented SPICE of lomrail_switch, lomrail_ctrl and lomrail_trim_dac, which tools/spice2sch.py types out as schematics (not edited by hand) |
+| xschem | leaf schematics and symbols, all drawn by hand, and lomrail_trim_dac_bit, one magnitude bit of the trim DAC |
 | spice | upper levels: lomrail_buffer and the top lomrail |
 | layout | Magic scripts of the two drawn cells, the rule script and the plot script |
 | benches | decks, fixtures, the design-bench and crossing configurations |
@@ -151,5 +206,7 @@ signoff checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and s
 | signoff | configurations, the locked limits and the pending list |
 | tests | pytest suite, its cases and the planted faults |
 | doc | design review table, design notes and layout plots |
+| rtl, tb | the sequencer lomrail_seq, its logic bench, its reset test and tb/run.sh |
+| flow | the stock OpenROAD flow script for lomrail_seq, its constraints and its figure script |
 
-The Makefile netlists every leaf from its schematic with xschem into build/xschem, and builds the layouts into build/layout; neither is committed. After you change a file in xschem/src, run `make schematics`, because a test fails when a typed-out schematic is stale.
+The Makefile netlists every leaf from its schematic with xschem into build/xschem and builds the layouts into build/layout. Neither is committed. lomrail_trim_dac places five copies of its bit slice as one vectored instance, and xschem writes the slice's subcircuit into build/xschem/lomrail_trim_dac.spice, so the slice is not a leaf of its own.

@@ -42,6 +42,26 @@ The kept design lowers the quiescent current to 90 uA (translinear replicas at o
 
 **Four 0.5 um NMOS gates saw more than 3.3 V at power-down edges (make stress, fast).** The voltage-stress scan over the wake run and the six acquire steps found the NMOS output device (3.70 V gate to drain), the class-AB NMOS (3.77 V), the fold's floating NMOS (3.96 V) and the fold's NMOS cascodes (3.32 V) above the gate rating of a 0.5 um NMOS, each where power-down pulls its gate to ground while its drain is still high. All are now 0.6 um long at the same W/L, with the translinear replicas changed to match. `make stress` at fast on commit acac0aa counts no short gate above 3.3 V. Edges in lomrail_ctrl still overshoot the rails by up to 0.76 V (phi_d2 at a power-down release), so 205 devices see more than 3.6 V for a fraction of a ns, the worst 4.36 V drain to source in lomrail_ctrl. That block is not changed here and stands in the pending list.
 
+## Switch control
+
+**phi_d2 fell to -0.76 V at each power-down release (make stress, fast).** At a release phi_b_pre pulls phid down while phi_d2 is still low. M44 of the phid NOR sat next to phid and was on, so its whole channel fell by 3.6 V with phid and nor_mid, and its gate charge went onto phi_d2, which only the 0.5 um NMOS of the second dummy delay holds. The two series PMOS devices were swapped at their sizes, so that M43, on the early input, now sits next to phid as the early input of the phid_b NAND already does, and a falling phid no longer reaches M44. `make stress` at fast then found phi_d2 at -0.12 V and the worst pair in lomrail_ctrl at 4.04 V instead of 4.36 V, now on the sample level shifter at the sample fall (sample_lsn at -0.44 V), while the floating nor_mid rises to 4.02 V after a release. 205 devices still see more than 3.6 V for a fraction of a ns, most of them in the two trim DACs at the power-down edges. `signoff sim signoff/lomrail.toml acquire --corner typical,fast` gave a held error of 0.77 mV at typical (0.75 mV before the swap) and 1.87 mV at fast, and `wake --corner typical` a wake time of 193 ns.
+
+## Model
+
+**A single-pole loop missed the transistors' acquisition time by 19 to 54% (typical).** The first model slewed at rates read from the rail-to-rail buffer step, settled at 1/(2 pi UGF) and added a tail that charged while slewing. The transistors slew almost up to the final value, overshoot by 50 to 110 mV and then settle with a 9 to 11 ns tail, while a single pole starts its approach 0.3 V short of the final value (the slew rate times 4.8 ns) and hardly overshoots. Its slew tables also took rates from the first 0.3 V of the step, where the transistors' start transient gives anything from 8 to 180 mV/ns.
+
+**A second pole after the integrator delayed every step by about 2 ns.** With the output lagging the integrator by the second pole, the model started each step late and still overshot by only a few millivolts. The model's output now integrates the input stage's current, and the input pairs see the output through the second pole, as in a compensated two-stage amplifier. The output then moves at once, runs past the final value by about the slew rate times that pole, and overshoots as the transistors do. The small-signal pole from the phase margin gave too much overshoot after a large step, where the class-AB stage carries more than its quiescent current, so the pole's scale is fitted from the buffer steps (0.6 to 0.9). The slew tables now skip the first 0.5 V and the last 0.4 V of each step and take the median of the rail-to-rail and mid-range steps.
+
+**The tail fit found a 26 to 36 ns tail at slow and slow_cold (acquisition off by 14 to 25%).** The least-squares fit has more than one minimum. The tail may now not be faster than twice the loop's time constant, and the fit starts from a pole scale of 0.7 and a 12 ns tail. Over the four corners of the working tree (signoff sim of the model bench, corners typical, slow, slow_cold and fast, before the commit of the model) the worst step then differed by 4.9, 7.9, 9.1 and 7.5%.
+
+**Falls into the bottom window are the model's worst case.** The transistors' output is held at the ground rail by a 90 mV undershoot for 10 to 15 ns and then comes back within a few nanoseconds, while the model undershoots less and returns along its tail, so it reads 2 to 6 ns long on the 2.5 V to 0.1 V step at every corner. Clipping the tail at the rails did not change any figure, because the model's output never reaches the rail on that step.
+
+**The model bench took about 7 minutes a corner.** About 1000 Icarus runs of the fit (three starting points, 0.05 ns steps) and two 4096-sample records at 0.2 ns took two thirds of it. The bench now fits from one start at 0.1 ns steps, records the SFDR at 0.5 ns steps (within 0.1 dB of the 0.2 ns figure at typical) and takes each step's settled value from the paired step's first point instead of an operating point of its own.
+
+## Planted faults
+
+**The compensation slip moves the model's loop figures.** tests/faults/compensation_doubled.patch sizes both compensation capacitors of lomrail_output at 24 um square (0.86 pF) instead of 17 um (0.43 pF). The model bench, run at typical on a copy with the patch applied (`signoff sim signoff/lomrail.toml model --corner typical --samples 0` on the working tree before the commit of the model), fitted a mid-supply UGF of 18.2 MHz against 33.4 MHz without the slip (-46%), slew rates of 37 V/us up and 48 V/us down at mid-supply against 64 and 96 V/us (about half), a phase margin 9.5 deg higher, and tails of 18.9 and 18.0 ns against 11.5 and 9.5 ns. The transistors then took 112.7 ns to acquire the 0.1 V to 2.5 V step (74.4 ns without the slip), and the top-window steps had not settled within the bench's 135 ns record, so the model bench stops with an error, which counts as a failed row. The fault's row in signoff/lomrail.toml is held_value, whose acquire bench is cheaper to rerun at every corner than the model bench.
+
 ## Runs at the crossings
 
 Each block's shortest bench was run once at the crossings that the specified ranges allow, by `make crossings` (benches/crossings.toml) on the schematics of commit acac0aa. No block stopped working and no figure missed its row there.
@@ -58,6 +78,8 @@ The gm spread is the input stage's own (gm of one device of each pair) from `inp
 ## Bias and power-down
 
 **Power-down current of 23.5 uA (typical).** The shift replica stack kept conducting from vdd through the clamp on vbps and the 50 kohm replica resistor. A series switch now cuts the stack in power-down.
+
+**1.235 uA in power-down at fast and 85 C came from the sample level shifter.** The pdcurrent bench keeps sample toggling at 5 MHz while pd is high, and each edge flipped the shifter. With a 0 V source on the supply pins of each device, the shifter's M5 and M6 and the sample buffer's M14 drew 1.04 uA from vdd and the vddd inverter M2 drew 0.19 uA, while everything else drew 14 nA. The sample input is now gated by pd on the vddd side. M1 and M57 make sample_n a NAND of sample and pd_n, and M59 in series with M3 cuts the other pull-down, so the shifter stays put in power-down whatever the pin does. M3 is 12 um and M59 24 um, which has the series resistance of the former 8 um M3. With both at 16 um the wider M3 pushed sample_lsn to -0.48 V at the sample fall, against -0.44 V before. `signoff sim signoff/lomrail.toml pdcurrent --corner fast --at temp=85` now gives 0.014 uA. acquire at typical and fast gives held errors of 0.71 and 1.76 mV (0.77 and 1.87 mV before), wake at typical and slow 194 and 212 ns (193 and 210 ns), and trim_dac the same compliance as before. `make stress` at fast still counts 205 devices above 3.6 V, the worst at 4.06 V (4.06 V before).
 
 ## Trim DAC
 
