@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: all netlists test signoff sim trim full \
-	design-input design-pedestal design-switch design-dac thd-untrimmed crossings stress logic flow model model-params \
+	design-input design-clamp design-pedestal design-switch design-dac thd-untrimmed crossings stress logic flow model model-params \
 	layout rules layout-plot clean
 
 all: netlists
@@ -111,6 +111,9 @@ flow:
 # Design benches that no row names, at one corner each
 design-input: netlists
 	signoff sim $(DESIGN) input_gm --corner typical,slow,slow_cold,fast --samples 0
+
+design-clamp: netlists
+	signoff sim $(DESIGN) clamp --corner typical,slow,slow_cold,fast --samples 0
 
 design-pedestal: netlists
 	signoff sim $(DESIGN) pedestal --corner $(CORNER) --samples 0

@@ -125,8 +125,8 @@ The landed design was measured at the four corners and read again against the re
    * - R13
      - Shift sources sized for the supply term of the offset (80/4 um) slowed the shifter's recovery from clipping, and the 2.4 V fall into the bottom window missed by 5.2 mV at slow.
      - serious
-     - The shift current was halved by the smaller shift of R16 (24 uA at typical), and the supply term of the offset scales down with it; cascode compensation settles the fall well inside the budget. The follower-source clamp of the plan was not built, because neither row needs it now (see the design notes).
-     - ``acquire.settle_error_mv`` at slow; ``trim.offset_max_mv`` at fast with the codes kept at 3.0 and 3.6 V.
+     - The shift current was halved by the smaller shift of R16 (24 uA at typical), and the supply term of the offset scales down with it; cascode compensation settles the fall well inside the budget. Each follower source now has a PMOS clamp whose gate comes from a replica of the shift source at its saturation edge, so the shifters no longer clip and keep 98% of the shift current at vdd - 0.1 V (see the design notes).
+     - ``acquire.settle_error_mv`` at slow; ``trim.offset_max_mv`` at fast with the codes kept at 3.0 and 3.6 V; the clamp design bench at the four corners.
    * - R14
      - The model's slew-and-tau equations miss the transistors' acquisition time by 22 to 38%.
      - serious

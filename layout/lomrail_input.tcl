@@ -22,6 +22,18 @@ set shift_w 10
 set shift_l 2
 set standing_w 6
 set standing_l 2
+set clamp_w 10
+set clamp_l 0.5
+set clamp_nf 4
+set replica_w 10
+set replica_l 2
+set replica_nf 4
+set reference_w 9
+set diode_w 10
+set sink_w 4.5
+set sink_l 2
+set sink_nf 4
+set replica_r 14.4
 set shift_r 28.8
 set trim_r 19
 set shift_c 18
@@ -100,7 +112,7 @@ proc pin {name index layer x1 y1 x2 y2} {
 
 # Cell edges
 set left -36.5
-set right 34.0
+set right 40.5
 
 # vss rail with its substrate tie
 rect metal1 $left 0 $right 2
@@ -337,7 +349,8 @@ rect nwell $p_left [expr {$p_y - 0.62}] [expr {$p_tap + 1.2}] [expr {$p_y + $p_p
 foreach name {pbot_a pbot_b trim_p} { reach $name $right }
 
 # Shift sources XMIR1 (r1) and XMIR2 (r2) with the standing sources XMIF1 (f1) and
-# XMIF2 (f2) in one row, and XMPT at its end, all in the vdd well
+# XMIF2 (f2) in one row, the clamps XMCL1 (c1) and XMCL2 (c2) at its ends and XMPT
+# after them, all in the vdd well
 set m_y [expr {$t2 + 2.3}]
 bus vbp metal2 [expr {$t2 + 0.7}]
 bus vbps metal2 [expr {$t2 + 1.4}]
@@ -346,18 +359,37 @@ bus m_sfp metal2 [expr {$m_y + 1.7}]
 bus m_trim_p metal2 [expr {$m_y + 2.4}]
 bus m_gpp metal2 [expr {$m_y + 3.1}]
 bus m_ptail metal2 [expr {$m_y + 3.8}]
+bus m_vss metal2 [expr {$m_y + 4.5}]
+bus clamp_gate metal2 [expr {$m_y - 0.38}]
 set rail [expr {$m_y + $shift_w + 1.0}]
 set r_unit [span $shift_l 2]
 set f_unit [span $standing_l 1]
-set roles {dummy f1 r1 r2 f2 f2 r2 r1 f1 dummy}
+set c_unit [span $clamp_l $clamp_nf]
+set roles {dummy c1 f1 r1 r2 f2 f2 r2 r1 f1 c2 dummy}
+set width [dict create dummy $r_unit r1 $r_unit r2 $r_unit f1 $f_unit f2 $f_unit c1 $c_unit c2 $c_unit]
 set total -0.5
-foreach role $roles { set total [expr {$total + ($role in {f1 f2} ? $f_unit : $r_unit) + 0.5}] }
+foreach role $roles { set total [expr {$total + [dict get $width $role] + 0.5}] }
 set m_left [expr {-6.0 - $total / 2}]
 set x $m_left
 set index 0
 foreach role $roles {
-    set name [dict get {dummy xmird r1 xmir1_ r2 xmir2_ f1 xmif1_ f2 xmif2_} $role]$index
-    if {$role in {f1 f2}} {
+    set name [dict get {dummy xmird r1 xmir1_ r2 xmir2_ f1 xmif1_ f2 xmif2_ c1 xmcl1_ c2 xmcl2_} $role]$index
+    if {$role in {c1 c2}} {
+        # Clamp: sources on the follower source, drains to vss, gate on clamp_gate
+        mos $name sg13_hv_pmos $x $m_y $clamp_w $clamp_l $clamp_nf bottom
+        for {set k 0} {$k <= $clamp_nf} {incr k} {
+            set s [strip $x $clamp_l $k]
+            if {$k % 2 == 0} {
+                drop m_vss $s
+            } else {
+                drop [dict get {c1 m_sfn c2 m_sfp} $role] $s
+            }
+        }
+        set g [expr {$x + $c_unit / 2}]
+        riser $g [expr {$level(clamp_gate) - 0.15}] [expr {$m_y - 0.14}]
+        drop clamp_gate $g
+        set x [expr {$x + $c_unit + 0.5}]
+    } elseif {$role in {f1 f2}} {
         mos $name sg13_hv_pmos $x $m_y $standing_w $standing_l 1 bottom
         set s [strip $x $standing_l 1]
         rect metal1 [expr {$s - 0.13}] [expr {$m_y + $standing_w - 0.2}] [expr {$s + 0.13}] [expr {$rail + 0.1}]
@@ -400,6 +432,10 @@ drop vbp $g
 set m_right [expr {$x + [span $p_tail_l $p_tail_nf]}]
 foreach name {vbp vbps} { reach $name $left }
 
+# vss strap on up to the clamps' drains
+rect metal1 $left $level(vss_f) [expr {$left + 0.8}] [expr {$level(m_vss) + 0.15}]
+drop m_vss [expr {$left + 0.4}]
+
 # ptail down to the P pair
 drop m_ptail $p_tap via2
 column metal3 $p_tap $level(ptail) $level(m_ptail)
@@ -416,6 +452,127 @@ rect nwell [expr {$m_left - 0.62}] [expr {$m_y - 0.62}] [expr {$m_right + 0.62}]
 rect metal1 $left $rail $right [expr {$rail + 2.0}]
 rect hvnsubdiff [expr {$m_left + 0.1}] [expr {$rail + 0.5}] [expr {$m_right - 0.1}] [expr {$rail + 1.5}]
 rect hvnsubdiffcont [expr {$m_left + 0.3}] [expr {$rail + 0.7}] [expr {$m_right - 0.3}] [expr {$rail + 1.3}]
+
+# Clamp replica right of the N pair: sink mirror XMRN and XMRK, resistor XRRC,
+# and XMRD, XMRR and XMRT in a vdd well of their own
+set q_left 22.0
+set q_tail_y $tail_y
+set q_bar [expr {$q_tail_y + $sink_w + 0.14}]
+bus q_ref metal2 [expr {$q_tail_y + 0.7}]
+bus q_sink metal2 [expr {$q_tail_y + 1.4}]
+bus q_ref_gate metal2 [expr {$q_bar + 0.15}]
+set q_ref_x [strip $q_left $sink_l 1]
+set q_gate_x 21.6
+
+# Reference diode XMRN and sink XMRK, sources down to the rail
+mos xmrn sg13_hv_nmos $q_left $q_tail_y $sink_w $sink_l 1 top
+set q_sink_x [expr {$q_left + [span $sink_l 1] + 0.5}]
+mos xmrk sg13_hv_nmos $q_sink_x $q_tail_y $sink_w $sink_l $sink_nf top
+foreach {x nf} [list $q_left 1 $q_sink_x $sink_nf] {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set s [strip $x $sink_l $k]
+        if {$k % 2 == 0} {
+            rect metal1 [expr {$s - 0.13}] 1.8 [expr {$s + 0.13}] [expr {$q_tail_y + 0.3}]
+        } elseif {$nf == 1} {
+            drop q_ref $s {via1 via2}
+        } else {
+            drop q_sink $s
+        }
+    }
+    rect metal1 [expr {$x + 0.15}] $q_bar [expr {$x + 0.75}] [expr {$q_bar + 0.3}]
+    drop q_ref_gate [expr {$x + 0.45}]
+}
+drop q_ref_gate $q_ref_x via2
+drop q_sink $q_gate_x via2
+
+# Replica resistor XRRC in four segments, ends at the top
+set q_r_y 10.5
+set q_r_top [expr {$q_r_y + $replica_r + 0.67}]
+foreach index {1 2 3 4} x {23.0 25.5 28.0 30.5} {
+    device xrrc$index [expr {$x - 0.5}] $q_r_y rppd w 1 l $replica_r bar 0 guard 0 vias 0
+}
+foreach {x1 x2} {23.0 25.5 28.0 30.5} {
+    rect metal1 [expr {$x1 - 0.48}] [expr {$q_r_y + 0.045}] [expr {$x2 + 0.48}] [expr {$q_r_y + 0.335}]
+}
+rect metal1 [expr {25.5 - 0.48}] [expr {$q_r_top - 0.145}] [expr {28.0 + 0.48}] [expr {$q_r_top + 0.145}]
+via {via1 via2} 23.0 $q_r_top
+via {via1 via2} 30.5 $q_r_top
+
+# Replica PMOS row, gates from below
+set q_y 28.0
+bus q_vbps metal2 [expr {$q_y - 1.0}]
+bus q_diode metal2 [expr {$q_y - 1.0}]
+bus q_top metal2 [expr {$q_y + 1.0}]
+bus q_bottom metal2 [expr {$q_y + 2.0}]
+bus q_gate metal2 [expr {$q_y + 3.0}]
+bus q_ref_p metal2 [expr {$q_y + 4.0}]
+set q_bar_y [expr {$q_y + $replica_w + 0.4}]
+
+# XMRD, diode from the resistor's lower end, drain and gate on clamp_gate
+set x $q_left
+mos xmrd sg13_hv_pmos $x $q_y $diode_w $clamp_l 1 bottom
+drop q_bottom [strip $x $clamp_l 0]
+drop q_gate [strip $x $clamp_l 1]
+set g [expr {$x + [span $clamp_l 1] / 2}]
+riser $g [expr {$q_y - 1.15}] [expr {$q_y - 0.14}]
+drop q_diode $g
+drop q_diode $q_gate_x via2
+drop q_gate $q_gate_x via2
+
+# XMRR, reference source into XMRN
+set x [expr {$x + [span $clamp_l 1] + 0.5}]
+mos xmrr sg13_hv_pmos $x $q_y $reference_w $replica_l 1 bottom
+drop q_ref_p [strip $x $replica_l 0]
+drop q_ref_p $q_ref_x via2
+set s [strip $x $replica_l 1]
+rect metal1 [expr {$s - 0.13}] [expr {$q_y + $reference_w - 0.2}] [expr {$s + 0.13}] [expr {$q_bar_y + 0.3}]
+set g [expr {$x + [span $replica_l 1] / 2}]
+riser $g [expr {$q_y - 1.15}] [expr {$q_y - 0.14}]
+drop q_vbps $g
+
+# XMRT, the shift-source replica, drains on the resistor's upper end
+set x [expr {$x + [span $replica_l 1] + 0.5}]
+mos xmrt sg13_hv_pmos $x $q_y $replica_w $replica_l $replica_nf bottom
+for {set k 0} {$k <= $replica_nf} {incr k} {
+    set s [strip $x $replica_l $k]
+    if {$k % 2 == 0} {
+        rect metal1 [expr {$s - 0.13}] [expr {$q_y + $replica_w - 0.2}] [expr {$s + 0.13}] [expr {$q_bar_y + 0.3}]
+    } else {
+        drop q_top $s
+    }
+}
+set g [expr {$x + [span $replica_l $replica_nf] / 2}]
+riser $g [expr {$q_y - 1.15}] [expr {$q_y - 0.14}]
+drop q_vbps $g
+set q_right [expr {$x + [span $replica_l $replica_nf]}]
+
+# Resistor ends up to the row
+drop q_top 23.0 via2
+column metal3 23.0 $q_r_top $level(q_top)
+drop q_bottom 30.5 via2
+column metal3 30.5 $q_r_top $level(q_bottom)
+
+# replica_ref from XMRR down to the mirror
+column metal3 $q_ref_x $level(q_ref) $level(q_ref_p)
+
+# clamp_gate from the sink up through XMRD to the clamps' gates
+drop clamp_gate $q_gate_x via2
+column metal3 $q_gate_x $level(q_sink) $level(clamp_gate)
+
+# vbps down from its bus
+set q_vbps_x [expr {$q_right + 0.3}]
+drop vbps $q_vbps_x via2
+drop q_vbps $q_vbps_x via2
+column metal3 $q_vbps_x $level(q_vbps) $level(vbps)
+
+# Well tap and vdd strap up to the rail
+set q_tap [expr {$q_right + 0.5}]
+rect hvnsubdiff $q_tap $q_y [expr {$q_tap + 1.0}] [expr {$q_y + $replica_w}]
+rect hvnsubdiffcont [expr {$q_tap + 0.2}] [expr {$q_y + 0.2}] [expr {$q_tap + 0.8}] [expr {$q_y + $replica_w - 0.2}]
+rect metal1 [expr {$q_tap + 0.1}] $q_y [expr {$q_tap + 0.9}] [expr {$q_bar_y + 0.6}]
+rect nwell [expr {$q_left - 0.62}] [expr {$q_y - 0.62}] [expr {$q_tap + 1.62}] [expr {$q_y + $replica_w + 0.62}]
+rect metal1 [expr {$q_left + [span $clamp_l 1] + 2.0}] $q_bar_y [expr {$right - 0.8}] [expr {$q_bar_y + 0.6}]
+rect metal1 [expr {$right - 1.6}] $q_bar_y [expr {$right - 0.8}] [expr {$rail + 0.5}]
 
 # MIM bypass caps: XCNT, then XCS1 and XCS2 mirrored about x = 12.8
 set cap_y [expr {$rail + 3.1}]
@@ -479,7 +636,8 @@ edge_pin trim_n 14 left
 
 # Magic writes no EXTBlock over rppd, so mark both resistor arrays for the mask
 set hint [list [expr {$inn_x - 0.68}] [expr {$trim_y - 0.18}] [expr {$trim_x + 0.68}] [expr {$trim_top + 0.37}] \
-    -6.93 [expr {$shift_y - 0.18}] 6.93 [expr {$shift_top + 0.37}]]
+    -6.93 [expr {$shift_y - 0.18}] 6.93 [expr {$shift_top + 0.37}] \
+    [expr {23.0 - 0.68}] [expr {$q_r_y - 0.18}] [expr {30.5 + 0.68}] [expr {$q_r_top + 0.37}]]
 property MASKHINTS_EXTBLOCK [join [lmap value $hint {snap $value}]]
 
 gds write lomrail_input

@@ -6,23 +6,33 @@ V {}
 S {}
 E {}
 T {Sampling switch control} -240 -1400 0 0 0.6 0.6 {}
-T {pd complement on vddd,
-sized as M1 and M2} -40 -1180 0 0 0.25 0.25 {layer=4}
+T {pd complement on vddd.
+M7 at minimum size,
+M8 sized as M2} -40 -1180 0 0 0.25 0.25 {layer=4}
 T {Shifter, sized as
 M3 to M6} 220 -1180 0 0 0.25 0.25 {layer=4}
 T {Drives pd_h to the bias
 clamps, PMOS twice the NMOS} 700 -1180 0 0 0.25 0.25 {layer=4}
 T {Drives pd_hb to the bias
 clamps and the track NAND} 1120 -640 0 0 0.25 0.25 {layer=4}
-T {sample complement on vddd.
-M1 at minimum size, M2 wide
-because it sees only 1.08 V
+T {sample NAND pd_n on vddd, so
+that a toggling sample pin
+cannot flip the shifter in
+power-down (about 1 uA at
+5 MHz). M1 and M57 in
+series at twice the minimum
+width. M2 and M58 wide
+because they see only 1.08 V
 at slow_cold} -40 360 0 0 0.25 0.25 {layer=4}
 T {M3 and M4 wide to beat the
 latch with 1.08 V on the
 gate at slow_cold. M5 and
 M6 narrow and long so the
 pull-downs win.} 220 360 0 0 0.25 0.25 {layer=4}
+T {Two inverters after the NAND
+keep M3 one stage ahead of M4,
+as the pin and M1 and M2 did.
+Sized as M1 and M2} -600 -700 0 0 0.25 0.25 {layer=4}
 T {Sample buffer, small to
 load the latch lightly.
 PMOS twice the NMOS} 700 360 0 0 0.25 0.25 {layer=4}
@@ -142,18 +152,23 @@ N -40 0 -40 80 {lab=sample}
 N -40 80 -20 80 {lab=sample}
 N -240 0 -100 0 {lab=sample}
 N -100 0 -40 0 {lab=sample}
-N -100 0 -100 320 {lab=sample}
-N -100 320 620 320 {lab=sample}
-N 620 320 620 80 {lab=sample}
-N 620 80 580 80 {lab=sample}
+N 620 80 580 80 {lab=sample_g}
 N 20 -50 20 0 {lab=sample_n}
 N 20 0 20 50 {lab=sample_n}
-N 20 0 200 0 {lab=sample_n}
-N 200 0 200 80 {lab=sample_n}
+N 20 0 60 0 {lab=sample_nand}
 N 200 80 220 80 {lab=sample_n}
+N 200 40 200 80 {lab=sample_n}
 N 20 -110 20 -140 {lab=vddd}
 N 20 -80 80 -80 {lab=vddd}
-N 20 110 20 260 {lab=vss}
+N 20 110 20 120 {lab=sample_gate}
+N 20 120 20 140 {lab=sample_gate}
+N 20 200 20 260 {lab=vss}
+N 20 170 80 170 {lab=vss}
+N -60 170 -20 170 {lab=pd_n}
+N 160 -230 160 -250 {lab=vddd}
+N 160 -170 160 -160 {lab=sample_nand}
+N 160 -200 200 -200 {lab=vddd}
+N 100 -200 120 -200 {lab=pd_n}
 N 20 80 80 80 {lab=vss}
 N 260 -70 260 -60 {lab=sample_ls}
 N 260 -60 260 50 {lab=sample_ls}
@@ -170,6 +185,30 @@ N 260 -130 260 -260 {lab=vdd}
 N 540 -130 540 -260 {lab=vdd}
 N 260 110 260 260 {lab=vss}
 N 540 110 540 260 {lab=vss}
+N -500 -500 -500 -450 {lab=sample_g}
+N -500 -450 -500 -400 {lab=sample_g}
+N -540 -530 -560 -530 {lab=sample_nand}
+N -560 -530 -560 -450 {lab=sample_nand}
+N -560 -450 -560 -370 {lab=sample_nand}
+N -560 -370 -540 -370 {lab=sample_nand}
+N -500 -560 -500 -590 {lab=vddd}
+N -500 -530 -460 -530 {lab=vddd}
+N -500 -340 -500 -310 {lab=vss}
+N -500 -370 -460 -370 {lab=vss}
+N -300 -500 -300 -450 {lab=sample_n}
+N -300 -450 -300 -400 {lab=sample_n}
+N -340 -530 -360 -530 {lab=sample_g}
+N -360 -530 -360 -450 {lab=sample_g}
+N -360 -450 -360 -370 {lab=sample_g}
+N -360 -370 -340 -370 {lab=sample_g}
+N -300 -560 -300 -590 {lab=vddd}
+N -300 -530 -260 -530 {lab=vddd}
+N -300 -340 -300 -310 {lab=vss}
+N -300 -370 -260 -370 {lab=vss}
+N -600 -450 -560 -450 {lab=sample_nand}
+N -500 -450 -430 -450 {lab=sample_g}
+N -430 -450 -360 -450 {lab=sample_g}
+N -300 -450 -260 -450 {lab=sample_n}
 N 260 -100 180 -100 {lab=vdd}
 N 540 -100 620 -100 {lab=vdd}
 N 260 80 320 80 {lab=vss}
@@ -411,7 +450,7 @@ C {opin.sym} 3900 0 0 0 {name=p8 lab=phid}
 C {opin.sym} 3900 800 0 0 {name=p9 lab=phid_b}
 C {opin.sym} 3900 -900 0 0 {name=p10 lab=pd_h}
 C {opin.sym} 3900 -500 0 0 {name=p11 lab=pd_hb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=M1 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 80 0 0 {name=M1 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=M2 model=sg13_hv_pmos w=3u l=0.4u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 80 0 1 {name=M3 model=sg13_hv_nmos w=8u l=0.6u ng=2 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 80 0 0 {name=M4 model=sg13_hv_nmos w=8u l=0.6u ng=2 m=1 spiceprefix=X}
@@ -543,7 +582,6 @@ C {lab_pin.sym} 1760 1060 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 200 -900 0 0 {name=l73 sig_type=std_logic lab=pd_n}
 C {lab_wire.sym} 480 -960 0 0 {name=l74 sig_type=std_logic lab=pd_ls}
 C {lab_wire.sym} 720 -900 0 0 {name=l75 sig_type=std_logic lab=pd_lsn}
-C {lab_wire.sym} 200 0 0 0 {name=l76 sig_type=std_logic lab=sample_n}
 C {lab_wire.sym} 480 -60 0 0 {name=l77 sig_type=std_logic lab=sample_ls}
 C {lab_wire.sym} 720 0 0 0 {name=l78 sig_type=std_logic lab=sample_lsn}
 C {lab_wire.sym} 960 0 0 0 {name=l79 sig_type=std_logic lab=sample_h}
@@ -558,3 +596,30 @@ C {lab_wire.sym} 3340 -140 0 0 {name=l87 sig_type=std_logic lab=nor_mid}
 C {lab_wire.sym} 2960 800 0 0 {name=l88 sig_type=std_logic lab=phi_b_d1}
 C {lab_wire.sym} 3140 800 0 0 {name=l89 sig_type=std_logic lab=phi_b_d2}
 C {lab_wire.sym} 3340 940 0 0 {name=l90 sig_type=std_logic lab=nand_b_mid}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 170 0 0 {name=M57 model=sg13_hv_nmos w=2u l=0.45u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -200 0 0 {name=M58 model=sg13_hv_pmos w=3u l=0.4u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -520 -370 0 0 {name=M59 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -520 -530 0 0 {name=M60 model=sg13_hv_pmos w=3u l=0.4u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 -370 0 0 {name=M61 model=sg13_hv_nmos w=1u l=0.45u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -320 -530 0 0 {name=M62 model=sg13_hv_pmos w=3u l=0.4u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 80 170 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 170 0 0 {name=l92 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 160 -250 1 0 {name=l93 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 160 -160 0 1 {name=l94 sig_type=std_logic lab=sample_nand}
+C {lab_pin.sym} 200 -200 0 1 {name=l95 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} 100 -200 0 0 {name=l96 sig_type=std_logic lab=pd_n}
+C {lab_wire.sym} 20 120 0 0 {name=l97 sig_type=std_logic lab=sample_gate}
+C {lab_pin.sym} 60 0 0 1 {name=l98 sig_type=std_logic lab=sample_nand}
+C {lab_pin.sym} 200 40 1 0 {name=l99 sig_type=std_logic lab=sample_n}
+C {lab_pin.sym} 620 80 0 1 {name=l100 sig_type=std_logic lab=sample_g}
+C {lab_pin.sym} -600 -450 0 0 {name=l101 sig_type=std_logic lab=sample_nand}
+C {lab_wire.sym} -430 -450 0 0 {name=l102 sig_type=std_logic lab=sample_g}
+C {lab_pin.sym} -260 -450 0 1 {name=l103 sig_type=std_logic lab=sample_n}
+C {lab_pin.sym} -500 -590 1 0 {name=l104 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} -460 -530 0 1 {name=l105 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} -500 -310 3 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -460 -370 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 -590 1 0 {name=l108 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} -260 -530 0 1 {name=l109 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} -300 -310 3 0 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -260 -370 0 1 {name=l111 sig_type=std_logic lab=vss}

@@ -31,6 +31,24 @@ T {Follower current,
 T {Follower in its own well, wide
 so its Vsg stays near the threshold
 and the switch point high} 420 1120 0 0 0.25 0.25 {layer=4}
+T {Clamp, off below 1.5 V of input,
+holds sfn under the shift source's
+saturation edge above it. Bulk on
+vdd for a sharper turn-on} 740 420 0 0 0.25 0.25 {layer=4}
+T {Matched to MCL1} 720 1040 0 0 0.25 0.25 {layer=4}
+T {Clamp replica} -40 1640 0 0 0.4 0.4 {}
+T {Reference, 0.9 of the replica
+current after the mirror} -280 1745 0 0 0.25 0.25 {layer=4}
+T {Shift-source replica, full scale,
+pulled just past its saturation
+edge by the smaller sink} 840 1700 0 0 0.25 0.25 {layer=4}
+T {Shift-resistor replica,
+same drop as RS1 and RS2} 840 1830 0 0 0.25 0.25 {layer=4}
+T {Clamp replica at the clamp's
+full-current density, its gate
+sets the clamp level} 840 1950 0 0 0.25 0.25 {layer=4}
+T {Sinks 0.9 of the
+replica current} 460 2110 0 0 0.25 0.25 {layer=4}
 T {Non-inverting side} -40 580 0 0 0.25 0.25 {layer=4}
 T {P tail, 40 uA,
 four PMOS bias units} 1480 20 0 0 0.25 0.25 {layer=4}
@@ -50,6 +68,31 @@ T {Matched to MSW1} 1100 1000 0 0 0.25 0.25 {layer=4}
 T {N tail, 40 uA from the wide vbnt diode,
 vdsat near 0.15 V keeps 0.1 V
 of margin at slow_cold} 1540 1450 0 0 0.25 0.25 {layer=4}
+N 620 350 680 350 {lab=sfn}
+N 620 970 680 970 {lab=sfp}
+N 120 1790 120 1840 {lab=replica_ref}
+N 120 1840 120 1870 {lab=replica_ref}
+N 120 1840 60 1840 {lab=replica_ref}
+N 60 1840 60 1900 {lab=replica_ref}
+N 60 1900 80 1900 {lab=replica_ref}
+N 60 1900 60 2080 {lab=replica_ref}
+N 60 2080 380 2080 {lab=replica_ref}
+N 720 1790 720 1830 {lab=replica_top}
+N 720 1890 720 1930 {lab=replica_bottom}
+N 720 1990 720 2020 {lab=clamp_gate}
+N 720 2020 660 2020 {lab=clamp_gate}
+N 660 2020 660 1960 {lab=clamp_gate}
+N 660 1960 680 1960 {lab=clamp_gate}
+N 720 2020 420 2020 {lab=clamp_gate}
+N 420 2020 420 2050 {lab=clamp_gate}
+N 720 2020 900 2020 {lab=clamp_gate}
+N 680 380 740 380 {lab=vdd}
+N 680 1000 740 1000 {lab=vdd}
+N 120 1760 180 1760 {lab=vdd}
+N 120 1900 180 1900 {lab=vss}
+N 420 2080 480 2080 {lab=vss}
+N 720 1760 780 1760 {lab=vdd}
+N 720 1960 780 1960 {lab=vdd}
 N 300 100 360 100 {lab=vdd}
 N 300 130 300 170 {lab=trim_p}
 N 300 170 300 230 {lab=trim_p}
@@ -210,3 +253,34 @@ C {lab_pin.sym} 1580 1280 0 1 {name=l27 sig_type=std_logic lab=vbsw}
 C {lab_pin.sym} 1800 1280 0 1 {name=l28 sig_type=std_logic lab=trim_n}
 C {lab_pin.sym} 1360 1430 0 0 {name=l29 sig_type=std_logic lab=vbnt}
 C {lab_pin.sym} 1460 1430 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 560 350 0 0 {name=l31 sig_type=std_logic lab=sfn}
+C {lab_wire.sym} 560 970 0 0 {name=l32 sig_type=std_logic lab=sfp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 380 0 0 {name=MCL1 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 1000 0 0 {name=MCL2 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 380 0 0 {name=l33 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 740 380 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 410 3 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1000 0 0 {name=l36 sig_type=std_logic lab=clamp_gate}
+C {lab_pin.sym} 740 1000 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1030 3 0 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1760 0 0 {name=MRR model=sg13_hv_pmos w=9u l=2u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1900 0 0 {name=MRN model=sg13_hv_nmos w=4.5u l=2u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2080 0 0 {name=MRK model=sg13_hv_nmos w=18u l=2u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1760 0 0 {name=MRT model=sg13_hv_pmos w=40u l=2u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 720 1860 0 0 {name=RRC model=rppd w=1u l=57.6u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1960 0 0 {name=MRD model=sg13_hv_pmos w=10u l=0.5u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 80 1760 0 0 {name=l39 sig_type=std_logic lab=vbps}
+C {lab_pin.sym} 120 1730 1 0 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 1760 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 1930 3 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1900 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2110 3 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 2080 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 1760 0 0 {name=l46 sig_type=std_logic lab=vbps}
+C {lab_pin.sym} 720 1730 1 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1760 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1960 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 2020 0 1 {name=l50 sig_type=std_logic lab=clamp_gate}
+C {lab_wire.sym} 250 2080 0 0 {name=l51 sig_type=std_logic lab=replica_ref}
+C {lab_wire.sym} 720 1810 0 1 {name=l52 sig_type=std_logic lab=replica_top}
+C {lab_wire.sym} 720 1915 0 0 {name=l53 sig_type=std_logic lab=replica_bottom}

@@ -24,6 +24,19 @@ Entries marked with a design run (D0 to D9) come from runs of working copies of 
 
 **The trimmed offset missed 4 mV at 3.0 V on fast parts (7.4 mV, fast sample 6).** The trim at the corner's 3.6 V cancelled a P-pair offset of -23 mV that came mostly from the mismatch of the two 55 uA shift-current sources across the 15 kohm resistors. That part of the offset scales with the shift current, which falls with vdd, so at 3.0 V the fixed trim over-corrected by 5 to 7 mV. Shift sources four times longer (80/4 um) brought that sample to 2.9 mV, but their drain capacitance slowed the shifter's recovery, and the 2.4 V fall into the bottom window missed by 5.2 mV at slow. The sources are now 40/2 um, four times the first area, which gives 4.6 mV on that sample and keeps the fall at 0.4 mV. The offset row stays on the pending list.
 
+**The shifters clipped above 1.76 to 2.15 V of input (review R13).** The shift source's drain sits one shift drop above the follower source (sfp, sfn), so the shift source left saturation at 1.76 V of input at slow, 1.82 V at slow_cold, 1.95 V at typical and 2.15 V at fast. Above that the shift current and the bypass charge fell away, to nothing at vdd - 0.1 V. Each follower source now has a PMOS clamp to vss (XMCL1 and XMCL2, 40/0.5 um, placed at the two ends of the shift-source row). Their gate, clamp_gate, comes from a replica column in the same cell: a full-scale shift source (XMRT on vbps) into a copy of the 15 kohm shift resistor and a diode-connected copy of the clamp at the clamp's full-current density (XMRD). A mirror (XMRR, XMRN, XMRK) sinks 0.9 of the replica's current, so XMRT sits just past its saturation edge and the clamps hold each follower source where the shift source keeps all but 1 to 2% of its current. The clamps' bulk is on vdd, because the body effect then sharpens their turn-on. With the bulk on the follower source, a 40 um clamp took 3.7% of the shift current at 1.5 V at slow, and only a 160 um one stayed under 1% (schematic runs of a quarter-scale replica). The replica draws 1.1 times the shift current (27 uA at typical), and the shifters now keep their current at high input, so `signoff sim signoff/lomrail.toml power --corner typical` rose from 1.33 to 1.51 mW. The cell grows from 6922 to 7558 um2.
+
+`signoff sim benches/design.toml clamp --corner typical,slow,slow_cold,fast --samples 0` on the schematic of a working copy gave:
+
+| corner | clamp current up to 1.5 V, % of the shift current | shift current at vdd - 0.1 V against mid-supply | clamp_gate | follower source at vdd - 0.1 V |
+|---|---|---|---|---|
+| typical | 0.0001 | -1.5% | 1.70 V | 2.70 V |
+| slow | 0.31 | -2.0% | 1.55 V | 2.51 V |
+| slow_cold | 0.0006 | -1.8% | 1.67 V | 2.66 V |
+| fast | 0.0000 | -1.2% | 1.84 V | 2.88 V |
+
+With the clamp drawn, `signoff run signoff/lomrail_input.toml` ended in SIGNOFF PASS (gm_spread 11.7, 14.2, 18.0 and 11.0% at typical, slow, slow_cold and fast). With lomrail_input and lomrail_fold extracted, `signoff sim signoff/lomrail.toml acquire` gave a held error of 0.78, 1.06, 0.75 and 1.82 mV at the same corners (0.75, 1.29, 0.85 and 1.87 mV before) and a settle error of 0.38, 1.93, 1.57 and 0.16 mV (0.51, 2.17, 1.71 and 0.15 mV before). The loop bench gave a UGF spread of 13.7 and 12.1% and a lowest phase margin of 58.3 and 57.8 deg at slow_cold and fast, and the trim at fast an offset_max_mv of 2.54 mV. The wake bench gave 191, 208, 204 and 175 ns (193, 210, 206 and 176 ns before), and the power-down current at fast stays at 1.24 uA.
+
 ## Summing stage and output
 
 **Systematic offset of -3 mV at 27 C and -8.7 mV at 85 C (typical, mid-supply).** The PMOS cascode bias put vbpc at 0.52 V, so both cascodes worked in triode, and the floating current source of the left branch carried its whole current in the PMOS, which lifted its top node by 100 mV against the output branch. The top sources then saw different drain voltages. The vbpc and vbnc diodes were resized to keep the fold nodes 0.2 to 0.3 V inside each cascode, and the floating PMOS was made four times wider. The systematic offset is now under 0.35 mV at every corner.
@@ -62,6 +75,16 @@ The kept design lowers the quiescent current to 90 uA (translinear replicas at o
 
 **The compensation slip moves the model's loop figures.** tests/faults/compensation_doubled.patch sizes both compensation capacitors of lomrail_output at 24 um square (0.86 pF) instead of 17 um (0.43 pF). The model bench, run at typical on a copy with the patch applied (`signoff sim signoff/lomrail.toml model --corner typical --samples 0` on the working tree before the commit of the model), fitted a mid-supply UGF of 18.2 MHz against 33.4 MHz without the slip (-46%), slew rates of 37 V/us up and 48 V/us down at mid-supply against 64 and 96 V/us (about half), a phase margin 9.5 deg higher, and tails of 18.9 and 18.0 ns against 11.5 and 9.5 ns. The transistors then took 112.7 ns to acquire the 0.1 V to 2.5 V step (74.4 ns without the slip), and the top-window steps had not settled within the bench's 135 ns record, so the model bench stops with an error, which counts as a failed row. The fault's row in signoff/lomrail.toml is held_value, whose acquire bench is cheaper to rerun at every corner than the model bench.
 
+## Voltage stress at edges
+
+**Devices above 3.6 V for a fraction of a ns stayed after three attempts (make stress at fast, in copies of the working tree after the NOR swap above).** 206 devices see 3.6 to 4.06 V: 119 in the two trim DACs, 48 in lomrail_ctrl and 17 in lomrail_bias. About 117 of them exceed the rail by less than 50 mV where a fast edge couples through a gate onto a node that only a minimum-size device holds (the DAC bit's sink_off reaches 3.645 V when sink_enable rises). The larger excursions sit on floating nodes: sample_lsn and pd_lsn at -0.40 V while a shifter flips, nor_mid at 4.02 V and nand_b_mid at -0.38 V in the phase logic, trim_p and the P-pair tail of lomrail_input at 3.83 and 3.98 V in power-down, and the fold nodes while the buffer slews. The attempts, each checked with acquire at typical and fast, wake at typical and slow, and trim_dac at typical and slow:
+
+- A1, a vddd inverter with a weak pull-down ahead of the shifters' input devices (M3, M9), so that they let go late: sample_lsn was fixed but pd_ls fell to -0.29 V, 205 devices and 4.06 V remained, the power-down current rose to 2.20 uA and the held error at typical to 0.83 mV.
+- A2, a 2 um NMOS beside M3 and M9 on a slowly falling copy of the input, keepers on nor_mid and nand_b_mid, 2 um long pd_h and pd_hb drivers and the DAC enable NANDs with their static input at the rail: the keepers made the stack nodes worse (nand_b_mid 4.27 V, nor_mid -0.64 V) and pd_h fell to -0.57 V, 207 devices.
+- A3, the A2 helpers and NAND order alone with the DAC enable inverters at L = 8 um: sink_enable was pumped to 5.1 V, 235 devices.
+
+None was kept. Removing every overshoot would need slow edges on every logic node, which the switch's 0.2 ns edges rule out, or changes inside lomrail_input and lomrail_fold. The row stress_scan stays on the pending list.
+
 ## Runs at the crossings
 
 Each block's shortest bench was run once at the crossings that the specified ranges allow, by `make crossings` (benches/crossings.toml) on the schematics of commit acac0aa. No block stopped working and no figure missed its row there.
@@ -79,7 +102,7 @@ The gm spread is the input stage's own (gm of one device of each pair) from `inp
 
 **Power-down current of 23.5 uA (typical).** The shift replica stack kept conducting from vdd through the clamp on vbps and the 50 kohm replica resistor. A series switch now cuts the stack in power-down.
 
-**1.235 uA in power-down at fast and 85 C came from the sample level shifter.** The pdcurrent bench keeps sample toggling at 5 MHz while pd is high, and each edge flipped the shifter. With a 0 V source on the supply pins of each device, the shifter's M5 and M6 and the sample buffer's M14 drew 1.04 uA from vdd and the vddd inverter M2 drew 0.19 uA, while everything else drew 14 nA. The sample input is now gated by pd on the vddd side. M1 and M57 make sample_n a NAND of sample and pd_n, and M59 in series with M3 cuts the other pull-down, so the shifter stays put in power-down whatever the pin does. M3 is 12 um and M59 24 um, which has the series resistance of the former 8 um M3. With both at 16 um the wider M3 pushed sample_lsn to -0.48 V at the sample fall, against -0.44 V before. `signoff sim signoff/lomrail.toml pdcurrent --corner fast --at temp=85` now gives 0.014 uA. acquire at typical and fast gives held errors of 0.71 and 1.76 mV (0.77 and 1.87 mV before), wake at typical and slow 194 and 212 ns (193 and 210 ns), and trim_dac the same compliance as before. `make stress` at fast still counts 205 devices above 3.6 V, the worst at 4.06 V (4.06 V before).
+**1.235 uA in power-down at fast and 85 C came from the sample level shifter.** The pdcurrent bench keeps sample toggling at 5 MHz while pd is high, and each edge flipped the shifter. With a 0 V source on the supply pins of each device, the shifter's M5 and M6 and the sample buffer's M14 drew 1.04 uA from vdd and the vddd inverter M2 drew 0.19 uA, while everything else drew 14 nA. The sample input is now a NAND with pd_n on the vddd side (M1, M2, M57 and M58), followed by two inverters. The first (M59, M60) drives M3 and the second (M61, M62) drives M4, so M3 still moves one stage ahead of M4 as it did when the pin drove it, and in power-down M3 stays off and M4 on whatever the pin does. A series M59 under M3 was tried first. Its acquire run at slow_cold found no operating point, with the two devices at 16 um each and at 12 and 24 um, so it was dropped. `signoff sim signoff/lomrail.toml pdcurrent --corner fast --at temp=85` now gives 0.014 uA. The hold edge comes two vddd gate delays later, and acquire gives held errors of 0.74, 1.46, 1.50 and 1.28 mV at typical, fast, slow and slow_cold (0.77, 1.87, 1.28 and 0.83 mV before). wake gives 193 and 211 ns at typical and slow, and trim_dac the same compliance as before. `make stress` at fast counts 206 devices above 3.6 V (205 before), the worst still 4.06 V.
 
 ## Trim DAC
 
