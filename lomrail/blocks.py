@@ -17,6 +17,12 @@ HOLD_STOP = 45e-9
 MARGIN = 0.1
 
 
+def loop_modes(vdd):
+    """Common modes of the loop runs: the rails, where the output stage's
+    share changes, and mid-supply."""
+    return [MARGIN, 0.25, 0.6, vdd / 2, vdd - 0.6, vdd - 0.25, vdd - MARGIN]
+
+
 def common_modes(vdd, count=13):
     """Common modes from 0.1 V to vdd - 0.1 V, denser near the rails."""
     low, high = MARGIN, vdd - MARGIN
@@ -151,7 +157,7 @@ class SamplerRuns:
         vsig = [(0, start), (STEP_BEGIN, start), (STEP_BEGIN + STEP_EDGE, final)]
         file = self._file("step")
         commands = self._sources(vsig, [(0, vddd)], [(0, 0)])
-        commands += ["save v(vsig) v(vout) v(vhold)", "tran 0.1n {:.6g}".format(STEP_STOP),
+        commands += ["save v(vsig) v(vout) v(vhold)", "tran 0.2n {:.6g}".format(STEP_STOP),
                      "let vin = v(vsig)", "let vbuf = v(vout)", "let vhold = v(vhold)",
                      f"wrdata {file} vin vbuf vhold", "save all"]
         self.session.run(commands)
@@ -165,7 +171,7 @@ class SamplerRuns:
         pd = [(0, 0), (WAKE_ENTRY, 0), (WAKE_ENTRY + 0.2e-9, vddd), (WAKE_RELEASE, vddd), (WAKE_RELEASE + 0.2e-9, 0)]
         file = self._file("wake")
         commands = self._sources(vsig, [(0, vddd)], pd)
-        commands += ["save v(vsig) v(vhold) v(ctl_pd)", f"tran 0.5n {WAKE_STOP:.6g}",
+        commands += ["save v(vsig) v(vhold) v(ctl_pd)", f"tran 1n {WAKE_STOP:.6g}",
                      "let vin = v(vsig)", "let vhold = v(vhold)", "let pd = v(ctl_pd)",
                      f"wrdata {file} vin vhold pd", "save all"]
         self.session.run(commands)
@@ -178,7 +184,7 @@ class SamplerRuns:
         sample = [(0, vddd), (HOLD_AT, vddd), (HOLD_AT + 0.2e-9, 0)]
         file = self._file("hold")
         commands = self._sources([(0, level)], sample, [(0, 0)])
-        commands += ["save v(vhold)", f"tran 0.1n {HOLD_STOP:.6g}", "let vhold = v(vhold)",
+        commands += ["save v(vhold)", f"tran 0.2n {HOLD_STOP:.6g}", "let vhold = v(vhold)",
                      f"wrdata {file} vhold", "save all"]
         self.session.run(commands)
         data = read_wrdata(self.folder / file, ["time", "vhold"])

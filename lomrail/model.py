@@ -204,8 +204,11 @@ def base_params(setup, runs):
     gm_p = np.clip(runs["gm_p"], 0, None)
     gm = gm_n + gm_p
     gm_mid = float(np.interp(vdd / 2, levels, gm))
-    ugf_mid = float(np.interp(vdd / 2, levels, runs["ugf"]))
-    share = (runs["ugf"] / ugf_mid) / (gm / gm_mid)
+    # the output stage's share of the UGF, at the loop runs' common modes, on the table's levels
+    loop_levels = np.array(runs["loop_levels"])
+    ugf_mid = float(np.interp(vdd / 2, loop_levels, runs["ugf"]))
+    share = np.interp(levels, loop_levels, (runs["ugf"] / ugf_mid) / (np.interp(loop_levels, levels, gm) / gm_mid))
+    margin = np.interp(levels, loop_levels, runs["pm"])
     low, high = blocks.MARGIN, vdd - blocks.MARGIN
     rate_up = slew_rates(levels, [runs["steps"][name] for name in ("full_up", "mid_up")], True)
     rate_down = slew_rates(levels, [runs["steps"][name] for name in ("full_down", "mid_down")], False)
@@ -224,7 +227,7 @@ def base_params(setup, runs):
         "switch_ns": 1e9 * np.median([switch_time(runs["steps"][name]) for name in ("full_up", "full_down")]),
         "wake_delay_ns": 0.0, "wake_ramp_ns": 1.0, "rail_clip": max(float(clip), 0.0),
         "trim_p_code": trim_code(vos_p, lsb_p), "trim_n_code": trim_code(vos_n, lsb_n),
-        "table": {"level": levels, "gm_n": gm_n, "gm_p": gm_p, "out_share": share, "margin_deg": runs["pm"],
+        "table": {"level": levels, "gm_n": gm_n, "gm_p": gm_p, "out_share": share, "margin_deg": margin,
                   "rate_up": rate_up, "rate_down": rate_down, "pedestal": pedestal},
     }
     return params
@@ -269,7 +272,7 @@ def fit_tail(model, params, runs, names):
     for scale in FIT_POLE_SCALES:
         result = optimize.least_squares(residuals, [0.06, 0.1, max(12.0, shortest), max(8.0, shortest), scale],
                                         bounds=([0, 0, shortest, shortest, 0.2], [1, 1, 40, 40, 3]),
-                                        x_scale=[0.05, 0.05, 5.0, 5.0, 0.5], max_nfev=30)
+                                        x_scale=[0.05, 0.05, 5.0, 5.0, 0.5], max_nfev=25)
         if best is None or result.cost < best.cost:
             best = result
     result = best
@@ -295,7 +298,7 @@ def fit_wake(model, params, wave):
         mine = np.interp(t[after], data[:, 0] * 1e-9, data[:, 2])
         return (mine - vhold[after]) * 1e3
 
-    result = optimize.least_squares(residuals, [30.0, 30.0], bounds=([0, 1.0], [500, 500]), x_scale=[20, 20], max_nfev=40)
+    result = optimize.least_squares(residuals, [30.0, 30.0], bounds=([0, 1.0], [500, 500]), x_scale=[20, 20], max_nfev=25)
     return dict(params, wake_delay_ns=result.x[0], wake_ramp_ns=result.x[1])
 
 
@@ -315,7 +318,8 @@ def collect(setup):
     gm_n, gm_p = blocks.input_gm(setup, levels)
     runs = {"levels": levels, "gm_n": gm_n, "gm_p": gm_p, "steps": {}, "settled": {}}
     with blocks.SamplerRuns(setup) as sampler:
-        runs["ugf"], runs["pm"] = sampler.loop(levels)
+        runs["loop_levels"] = blocks.loop_modes(setup.vdd)
+        runs["ugf"], runs["pm"] = sampler.loop(runs["loop_levels"])
         for name, (low, high) in windows(setup.vdd).items():
             for direction, (start, final) in (("up", (low, high)), ("down", (high, low))):
                 runs["steps"][f"{name}_{direction}"] = sampler.step(start, final)

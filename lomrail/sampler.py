@@ -216,6 +216,10 @@ class OffsetBench:
 
 # Transient decks
 
+# KLU factors the whole sampler about three times faster than Sparse in the
+# long transients (full at fast: 90 s against 290 s), with the same figures.
+KLU_OPTION = ".option klu\n"
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
@@ -230,6 +234,7 @@ def thd_deck(setup, code_p, code_n, start, stop, frequency=100e3, amplitude=1.3,
     text += f"vsample ctl_sample 0 dc {setup.vddd:g}\n"
     text += "vpowerdown ctl_pd 0 dc 0\n"
     text += "vclock ctl_cmp 0 dc 0\n"
+    text += KLU_OPTION
     text += ".control\nset num_threads=1\n"
     text += "save v(vhold)\n"
     text += f"tran {step:g} {stop:g} {start:g} {step:g}\n"
@@ -249,6 +254,7 @@ def full_deck(setup, code_p, code_n, schedule, step=0.5e-9):
     text += f"vsample ctl_sample 0 dc {vddd:g} {pwl(schedule['sample'])}\n"
     text += "vpowerdown ctl_pd 0 dc 0\n"
     text += f"vclock ctl_cmp 0 dc 0 {pwl(schedule['clock'])}\n"
+    text += KLU_OPTION
     text += ".control\nset num_threads=1\n"
     text += "save v(vhold)\n"
     text += f"tran {step:g} {schedule['stop']:g} 0 {step:g}\n"
