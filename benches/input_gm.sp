@@ -16,7 +16,7 @@ vcmpclk ctl_cmp 0 0
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 + 0 0 0 0 0 0 0 0 0 0 0 0 bench_sampler
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

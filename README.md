@@ -2,7 +2,7 @@
 
 lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC in a battery-powered chip. It is built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. After a 2.4 V full-scale step the held value must be within 4.8 mV (0.2%) 100 ns after the step begins, anywhere in the input range.
 
-The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 55 to 85 mV above the P pair's at every corner and supply. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate.
+The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 55 to 85 mV above the P pair's at every corner and supply. A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate.
 
 ```
  vin ──1k──┬──────────────────────────────┐
@@ -22,49 +22,54 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
 
 ## Results
 
-Every figure below comes from run A: `.ci/run` in a fresh clone of commit acac0aa on 2026-12-25, with an empty HOME on 8 cores. Its `signoff run signoff/lomrail.toml` ended in SIGNOFF OPEN, with everything that is not met or not built on the pending list, and both drawn-cell configurations ended in SIGNOFF PASS. lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast).
+Every figure below comes from run B: `.ci/run` in a fresh clone of commit b5bbbc0 on 2026-12-25, with an empty HOME on 8 cores. All three configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, and the two drawn-cell configurations. lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner.
 
 | row | limit | typical | slow | slow_cold | fast | samples | netlists |
 |---|---|---|---|---|---|---|---|
-| function_typical | at most 4.8 mV | 1.15 | | | | | input and fold extracted |
-| function | at most 4.8 mV | 1.15 | 1.56 | 0.99 | 1.27 | | input and fold extracted |
-| held_value | at most 4.8 mV | 0.75 | 1.29 | 0.85 | 1.87 | 0.57 to 0.93 | input and fold extracted |
-| offset | at most 4 mV | | | | | 1.01 to 2.07 (typical), 0.66 to 2.78 (slow), 1.66 to 3.43 (fast) | input and fold extracted |
-| ugf_flatness | at most 20% | 10.5 | 8.5 | 14.0 | 12.2 | 9.5 to 13.4 | input and fold extracted |
-| phase_margin | at least 55 deg | 59.2 | 59.9 | 58.6 | 58.1 | 58.7 to 59.8 | input and fold extracted |
-| wake | at most 1000 ns | 193 | 210 | 206 | 176 | 190 to 197 | input and fold extracted |
-| thd (3.0 V) | at most -60 dBc | -67.5 | -65.3 | -64.5 | -69.1 | -68.0 to -65.7 | input and fold extracted |
-| power | at most 2.5 mW | 1.33 | | | | 1.28 to 1.38 | input and fold extracted |
-| model_agreement | at most 10% | | | | | | not built |
-| logic_bench, logic_reset | 0 | | | | | | not built |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | | | not built |
-| sfdr (stretch) | at least 50 dB | | | | | | not built |
-| pd_current (stretch, 85 C) | at most 1 uA | | | | 1.23 | | input and fold extracted, missed |
-| held_through_input_move (project) | at most 4.8 mV | 1.09 | 1.52 | 0.85 | 0.96 | | input and fold extracted |
+| function_typical | at most 4.8 mV | 1.30 | | | | | input and fold extracted |
+| function | at most 4.8 mV | 1.30 | 1.71 | 1.11 | 1.44 | | input and fold extracted |
+| held_value | at most 4.8 mV | 0.92 | 1.31 | 1.16 | 1.41 | 0.85 to 1.07 | input and fold extracted |
+| offset | at most 4 mV | | | | | 0.92 to 2.96 (typical), 0.91 to 2.37 (slow), 1.60 to 3.93 (fast) | input and fold extracted |
+| ugf_flatness | at most 20% | 10.5 | 8.5 | 13.7 | 12.1 | 8.6 to 12.1 | input and fold extracted |
+| phase_margin | at least 55 deg | 58.9 | 59.6 | 58.3 | 57.8 | 58.4 to 60.0 | input and fold extracted |
+| wake | at most 1000 ns | 191 | 208 | 204 | 175 | 187 to 196 | input and fold extracted |
+| thd (3.0 V) | at most -60 dBc | -67.4 | -65.2 | -64.4 | -69.0 | -67.6 to -64.5 | input and fold extracted |
+| power | at most 2.5 mW | 1.51 | | | | 1.46 to 1.56 | input and fold extracted |
+| model_agreement | at most 10% | 3.9 | 3.5 | 4.3 | 7.1 | | model against input and fold extracted |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | | RTL with the model |
+| flow_violations | 0 | 0 | | | | | routed netlist |
+| flow_setup, flow_hold | at least 0 ns | 27.78, 0.192 | | | | | routed netlist, slow and fast Liberty |
+| sfdr (stretch) | at least 50 dB | 53.6 | 45.7 | 48.0 | 57.9 | | model, missed at slow and slow_cold |
+| pd_current (stretch, 85 C) | at most 1 uA | | | | 0.015 | | input and fold extracted |
+| held_through_input_move (project) | at most 4.8 mV | 1.23 | 1.64 | 0.97 | 1.16 | | input and fold extracted |
 | trim_dac_headroom (project) | at least 95% | 100.1 | 97.0 | 101.0 | 101.8 | | schematic |
-| settle_error (project) | at most 2.8 mV | 0.51 | 2.17 | 1.71 | 0.15 | | input and fold extracted |
+| settle_error (project) | at most 2.8 mV | 0.38 | 1.93 | 1.57 | 0.16 | | input and fold extracted |
 | gm_spread (lomrail_input) | at most 20% | 11.7 | 14.2 | 18.0 | 11.0 | | extracted |
 | fold_balance (lomrail_fold) | at most 2% | 0.97 | 0.92 | 1.17 | 0.90 | | extracted |
 
-The UGF at mid-supply was 33.6, 25.8, 31.5 and 43.5 MHz at typical, slow, slow_cold and fast. lomrail_input covers 6922 um2 with 272 fF of extracted wiring, and lomrail_fold 2291 um2 with 99 fF.
+The UGF at mid-supply was 33.6, 25.8, 31.5 and 43.5 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.9 to 25.8 mV at the four corners), the wake length taken from duty by logic_bench (39 failures), the switch-point replica sized for one pair half by gm_spread, and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.05 mm2. The trimmed offset at fast (3.93 mV on one sample) is the row with the least margin.
 
 ## CI time
 
-Run A took 14 min 7 s of wall time and 92.8 core-minutes of CPU on 8 cores, against the 30 minutes and 120 core-minutes that CI is held to. `signoff run signoff/lomrail.toml` took 13 min 21 s and 90.7 core-minutes, the two drawn-cell configurations 0.3 and 1.5 core-minutes, the tests 8 s. The run times of single runs below were read from the times of each run's files, with eight runs at once.
+Run B took 14 min 25 s of wall time and 98.4 core-minutes of CPU on 8 cores, against the 30 minutes and 120 core-minutes that CI is held to. `signoff run signoff/lomrail.toml` took 13 min 32 s and 96.2 core-minutes, the two drawn-cell configurations 0.3 and 1.7 core-minutes, the tests 10 s. The run times of single runs below were read from the times of each run's files, with eight runs at once.
 
 | bench | runs | shortest | longest | all runs |
 |---|---|---|---|---|
-| loop | 14 | 107 s | 166 s (slow_cold) | 32.5 min |
-| trim | 30 | 15 s | 37 s | 12.4 min |
-| full | 4 | 94 s | 221 s (fast) | 10.5 min |
-| wake | 14 | 38 s | 55 s | 10.4 min |
-| acquire | 14 | 36 s | 47 s | 9.5 min |
-| power | 11 | 38 s | 48 s | 7.6 min |
-| thd | 14 | 19 s | 41 s | 5.6 min |
-| trim_dac | 4 | 21 s | 21 s | 1.4 min |
-| pdcurrent | 1 | 51 s | 51 s | 0.8 min |
+| loop | 14 | 90 s | 200 s (slow_cold) | 29.2 min |
+| model | 4 | 168 s | 192 s (slow_cold) | 11.8 min |
+| acquire | 14 | 40 s | 62 s | 11.5 min |
+| trim | 30 | 16 s | 30 s | 10.7 min |
+| wake | 14 | 36 s | 44 s | 9.5 min |
+| power | 11 | 38 s | 48 s | 7.8 min |
+| full | 4 | 78 s | 81 s (slow_cold) | 5.3 min |
+| thd | 14 | 18 s | 24 s | 4.8 min |
+| acquire under the fault compensation_doubled | 4 | 43 s | 47 s | 3.0 min |
+| trim_dac | 4 | 16 s | 20 s | 1.2 min |
+| flow | 1 | 50 s | 50 s | 0.9 min |
+| pdcurrent | 1 | 29 s | 29 s | 0.5 min |
+| logic, and under the fault wake_from_duty | 2 | 3 s | 4 s | 0.1 min |
 
-The longest single run is the full bench at fast, 221 s for its trim and its 2.8 us transient, under the 5 minutes that each run is budgeted.
+The longest single run is the loop bench at slow_cold, 200 s, under the 5 minutes that each run is budgeted. A first clean-clone run on commit 14c2426 passed every row but took 124.6 core-minutes, over the budget. The design notes give its causes and the changes that followed.
 
 ## Pins
 
@@ -137,7 +142,7 @@ The model follows the circuit's equations:
 | part | equation | parameters, and the run that gives them |
 |---|---|---|
 | input stage | each pair's offset is weighted by its share of the summed gm: vos = (gm_p (vos_p + code_p lsb_p) + gm_n (vos_n + code_n lsb_n)) / (gm_n + gm_p) | gm_n and gm_p against common mode from the input stage alone (with the bias generator, fold and class-AB stacks as load); vos and lsb from tracked DC offsets at codes 0 and 8 |
-| loop | UGF = ugf_mid (gm / gm_mid) out_share, so the output stage's share near the rails comes in as its own table; the input pairs see the output through a second pole of pole_scale tan(90 deg - PM) / (2 pi UGF) | UGF and phase margin against common mode from the loop gain (voltage and current injection, as in the loop bench); pole_scale fitted from the buffer steps |
+| loop | UGF = ugf_mid (gm / gm_mid) out_share, so the output stage's share near the rails comes in as its own table; the input pairs see the output through a second pole of pole_scale tan(90 deg - PM) / (2 pi UGF) | UGF and phase margin from the loop gain (voltage and current injection, as in the loop bench) at seven common modes, interpolated onto the table's thirteen; pole_scale fitted from the buffer steps |
 | slewing | the stage current is error / tau_1, clipped to the slew rate of the direction at the output's level; the rate is higher where both pairs drive | rate_up and rate_down against output level, medians of the rail-to-rail and mid-range buffer steps away from their first 0.5 V and last 0.4 V |
 | tail | when slewing ends a disturbance of tail_up or tail_down is left, decays with its own time constant and reaches the output through the loop | sizes and time constants fitted, with pole_scale, to the settling of the same four buffer steps |
 | switch | vhold follows the buffer through switch_ns while tracking; opening the switch adds the pedestal at the held level | switch_ns from the hold node's lag while slewing; pedestal from holds at 0.1 V, vdd/2 and vdd - 0.1 V |
@@ -146,7 +151,7 @@ The model follows the circuit's equations:
 
 The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner in two ngspice decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures.
 
-The bottom-window fall is the model's worst step at every corner. There the transistors' output sits at the ground rail for 10 to 15 ns after its undershoot and then recovers within a few nanoseconds, which the model's tail follows more slowly, so the model reads a few nanoseconds long.
+The worst step is the top-window fall at fast, where the transistors settle with a second, slower tail of 1 to 4 mV that the model's single tail does not carry, so the model reads a few nanoseconds short.
 
 ## Sequencer
 
@@ -181,7 +186,7 @@ TRACK is 2 cycles (100 ns). This is the shortest track that meets the held-value
 
 ## Drawn cells
 
-lomrail_input and lomrail_fold are drawn by layout/lomrail_input.tcl and layout/lomrail_fold.tcl, each one Magic script that places the kit's devices and wires them at hand-chosen coordinates. `make layout` builds build/layout/CELL.gds, and `make layout-plot` renders doc/CELL_layout.png with layout/plot.py. Each matched group is a common-centroid row with dummies at both ends: the N pair with its tail switches in one array, the P pair, the followers, the shift sources with the follower sources, the shift resistors interdigitated, the fold's top sources and bottom mirror with their resistors. The two shift bypass capacitors are placed mirror-symmetric.
+lomrail_input and lomrail_fold are drawn by layout/lomrail_input.tcl and layout/lomrail_fold.tcl, each one Magic script that places the kit's devices and wires them at hand-chosen coordinates. `make layout` builds build/layout/CELL.gds, and `make layout-plot` renders doc/CELL_layout.png with layout/plot.py. Each matched group is a common-centroid row with dummies at both ends: the N pair with its tail switches in one array, the P pair, the followers, the shift sources with the follower sources, the shift resistors interdigitated, the fold's top sources and bottom mirror with their resistors. The two shift bypass capacitors and the two follower-source clamps are placed mirror-symmetric, and the clamps' replica column sits beside the N pair. The datasheet in doc/ gives every figure that a user of the macro needs, with its plots and the area of each block.
 
 ![lomrail_input](doc/lomrail_input_layout.png) ![lomrail_fold](doc/lomrail_fold_layout.png)
 
@@ -201,11 +206,12 @@ signoff checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and s
 | xschem | leaf schematics and symbols, all drawn by hand, and lomrail_trim_dac_bit, one magnitude bit of the trim DAC |
 | spice | upper levels: lomrail_buffer and the top lomrail |
 | layout | Magic scripts of the two drawn cells, the rule script and the plot script |
-| benches | decks, fixtures, the design-bench and crossing configurations |
-| lomrail | Python package: measurements, trim, command benches and the stress scan |
+| benches | decks, fixtures, the design-bench, datasheet and crossing configurations |
+| lomrail | Python package: measurements, trim, command benches, the model's block runs and fit, the stress scan, the area estimate and the datasheet plots |
 | signoff | configurations, the locked limits and the pending list |
 | tests | pytest suite, its cases and the planted faults |
-| doc | design review table, design notes and layout plots |
+| doc | datasheet, design review table, design notes, and the datasheet's plots (made by `make plots` and `make layout-plot`) |
+| model | the real-number model, its driver for the model bench, and the typical parameter set that `make model-params` generates |
 | rtl, tb | the sequencer lomrail_seq, its logic bench, its reset test and tb/run.sh |
 | flow | the stock OpenROAD flow script for lomrail_seq, its constraints and its figure script |
 

@@ -67,7 +67,7 @@ The kept design lowers the quiescent current to 90 uA (translinear replicas at o
 
 **The tail fit found a 26 to 36 ns tail at slow and slow_cold (acquisition off by 14 to 25%).** The least-squares fit has more than one minimum. The tail may now not be faster than twice the loop's time constant, and the fit starts from a pole scale of 0.7 and a 12 ns tail. Over the four corners of the working tree (signoff sim of the model bench, corners typical, slow, slow_cold and fast, before the commit of the model) the worst step then differed by 4.9, 7.9, 9.1 and 7.5%.
 
-**Falls into the bottom window are the model's worst case.** The transistors' output is held at the ground rail by a 90 mV undershoot for 10 to 15 ns and then comes back within a few nanoseconds, while the model undershoots less and returns along its tail, so it reads 2 to 6 ns long on the 2.5 V to 0.1 V step at every corner. Clipping the tail at the rails did not change any figure, because the model's output never reaches the rail on that step.
+**Falls into the bottom window were the model's worst case before the follower-source clamps.** The transistors' output was held at the ground rail by a 90 mV undershoot for 10 to 15 ns and then came back within a few nanoseconds, while the model undershot less and returned along its tail, so it read 2 to 6 ns long on the 2.5 V to 0.1 V step at every corner. Clipping the tail at the rails changed no figure, because the model's output never reached the rail on that step. With the clamps the shifters no longer clip, that step agrees within 4.3%, and the worst step is the top-window fall at fast (-7.1%), where the transistors settle with a second, slower tail of 1 to 4 mV that the single fitted tail does not carry.
 
 **The model bench took about 7 minutes a corner.** About 1000 Icarus runs of the fit (three starting points, 0.05 ns steps) and two 4096-sample records at 0.2 ns took two thirds of it. The bench now fits from one start at 0.1 ns steps, records the SFDR at 0.5 ns steps (within 0.1 dB of the 0.2 ns figure at typical) and takes each step's settled value from the paired step's first point instead of an operating point of its own.
 
@@ -83,20 +83,22 @@ The kept design lowers the quiescent current to 90 uA (translinear replicas at o
 - A2, a 2 um NMOS beside M3 and M9 on a slowly falling copy of the input, keepers on nor_mid and nand_b_mid, 2 um long pd_h and pd_hb drivers and the DAC enable NANDs with their static input at the rail: the keepers made the stack nodes worse (nand_b_mid 4.27 V, nor_mid -0.64 V) and pd_h fell to -0.57 V, 207 devices.
 - A3, the A2 helpers and NAND order alone with the DAC enable inverters at L = 8 um: sink_enable was pumped to 5.1 V, 235 devices.
 
-None was kept. Removing every overshoot would need slow edges on every logic node, which the switch's 0.2 ns edges rule out, or changes inside lomrail_input and lomrail_fold. The row stress_scan stays on the pending list.
+None was kept. After the follower-source clamps were added, `make stress` at fast on the working tree of commit b5bbbc0 still counts 206 devices above 3.6 V and no short gate above 3.3 V, but the worst pair is now 4.27 V drain to source on the clamp replica's 2 um mirror PMOS (XMIR2) at a power-down release. Removing every overshoot would need slow edges on every logic node, which the switch's 0.2 ns edges rule out, or changes inside lomrail_input and lomrail_fold. The row stress_scan stays on the pending list.
 
 ## Runs at the crossings
 
-Each block's shortest bench was run once at the crossings that the specified ranges allow, by `make crossings` (benches/crossings.toml) on the schematics of commit acac0aa. No block stopped working and no figure missed its row there.
+Each block's shortest bench was run once at the crossings that the specified ranges allow, by `make crossings` (benches/crossings.toml, schematics) on the working tree of commit b5bbbc0, after the follower-source clamps and the pd gating of the control. No block stopped working and no figure missed its row there.
 
 | corner | process, vdd, temp, passives | gm spread % | fold balance % | DAC headroom % | held / settle mV | UGF spread %, PM deg | wake ns |
 |---|---|---|---|---|---|---|---|
-| slow_cold | ss, 3.0 V, -40 C, wcs | 19.0 | 1.17 | 101.0 | 0.82 / 1.44 | 14.5, 60.0 | 203 |
-| fast_hot_low | ff, 3.0 V, 85 C, bcs, vddd 1.08 V | 7.1 | 0.80 | 97.1 | 0.51 / 0.54 | 16.0, 56.7 | 174 |
-| slow_bcs | ss, 3.0 V, 85 C, bcs | 13.8 | 0.71 | 97.0 | 0.69 / 0.59 | 9.4, 56.8 | 181 |
-| fast_wcs | ff, 3.6 V, -40 C, wcs | 14.6 | 1.23 | 101.8 | 0.72 / 1.18 | 10.9, 62.5 | 202 |
+| slow_cold | ss, 3.0 V, -40 C, wcs | 19.0 | 1.17 | 101.0 | 1.20 / 1.32 | 14.3, 59.5 | 201 |
+| fast_hot_low | ff, 3.0 V, 85 C, bcs, vddd 1.08 V | 6.2 | 0.80 | 97.1 | 1.00 / 0.36 | 15.6, 56.3 | 172 |
+| slow_bcs | ss, 3.0 V, 85 C, bcs | 13.8 | 0.71 | 97.0 | 1.22 / 0.37 | 9.3, 56.3 | 179 |
+| fast_wcs | ff, 3.6 V, -40 C, wcs | 14.6 | 1.23 | 101.8 | 0.52 / 1.14 | 10.8, 62.3 | 201 |
 
-The gm spread is the input stage's own (gm of one device of each pair) from `input_gm`; vbsw sat 56 to 85 mV above the P half point at all four, and the N tail kept at least 0.114 V of saturation margin. The phase margin is lowest with fast devices hot at 3.0 V and with slow devices and fast passives, both near 56.7 deg.
+The gm spread is the input stage's own (gm of one device of each pair) from `input_gm`; vbsw sat 56 to 85 mV above the P half point at all four, and the N tail kept at least 0.114 V of saturation margin. The phase margin is lowest with fast devices hot at 3.0 V and with slow devices and fast passives, both near 56.3 deg. The same runs on commit acac0aa, before the clamps, gave the same picture (lowest PM 56.7 deg).
+
+**The input stage's DC sweep lost its operating point at 0.05 V input at slow_cold after the clamps were added.** Gmin stepping, source stepping and the transient operating point all failed at that point of `input_gm`, below the specified range (the node named was the bench's own input behind its 1 kohm source). The cause inside the new devices was not found. A 1 Tohm shunt on every node (`rshunt`, as in the loop deck) lets the sweep through with the same figures as before the clamps (separation 56.6 mV, tail margin 0.114 V).
 
 ## Bias and power-down
 
@@ -131,3 +133,6 @@ The gm spread is the input stage's own (gm of one device of each pair) from `inp
 **Loop-gain vectors were lost between analyses.** ngspice keeps `let` vectors in the plot that was current, so a loop counter made after the first `op` disappeared after the first `ac`. The loop deck now counts in a vector made before any analysis and reads the voltage-injection run back by its plot name.
 
 **A loop operating point failed in a mismatch sample (typical sample 10 at vdd - 0.1 V).** Faster gmin stepping (noopiter, gminfactor=30), which saved about a fifth of the loop's time, could not find that point, and the source stepping that followed failed too. With plain KLU settings the same point converges, so the loop deck uses those, at about 8% more time.
+
+**The first clean-clone run with the model went over its CPU budget (124.6 core-minutes against 120).** `.ci/run` on commit 14c2426 ended in SIGNOFF PASS for all three configurations but failed its budget. Read from the run folders, the loop runs took 32.8 core-minutes, the model bench 22.1 (up to 393 s a corner with eight runs at once), the full bench 15.6 (380 s at slow_cold, against 221 s at fast in run A) and the compensation fault's acquire runs 4.3. The full bench at fast took 290 s on its own on that commit, 259 s with the control before the pd gating and 247 s with the input stage before the clamps, and 90 s with KLU, which its deck did not use, with the same figures. The full and thd decks now use KLU, and the model bench runs the loop at seven common modes (the output stage's share is interpolated onto the table's thirteen), its steps at 0.2 ns, its wake at 1 ns, and fits with at most 25 evaluations. At the four corners with four runs at once the model bench then took 183 to 218 s, and the worst step differed by 3.9, 3.5, 4.3 and 7.1% at typical, slow, slow_cold and fast.
+

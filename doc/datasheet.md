@@ -1,0 +1,272 @@
+# lomrail datasheet
+
+lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC, built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer with a constant-gm input stage drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. While sample is high the hold node tracks the input, and the falling edge of sample holds it. After a 2.4 V step the held value is within 4.8 mV (0.2% of full scale) 100 ns after the step begins, anywhere from 0.1 V to vdd - 0.1 V. Each input pair has its own 6-bit offset trim, set once in production, and a pd pin powers the macro down to about 15 nA while the held value is kept.
+
+The macro comes with lomrail_seq, a 20 MHz sequencer for continuous and duty-cycled sampling, and with a real-number SystemVerilog model for system simulation.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vin | in | 0.1 V to vdd - 0.1 V specified, 0 to vdd allowed | signal |
+| vhold | out | 0.1 V to vdd - 0.1 V | hold node, to the comparator input |
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| vddd | supply | 1.08 to 1.32 V | control domain, level-shifter inputs only |
+| ibias | in | about 1 V | 10 uA into the macro from a PMOS mirror |
+| sample | in | vddd logic | 1 tracks, 0 holds |
+| pd | in | vddd logic | 1 powers down and forces hold |
+| trim_p5 to trim_p0, trim_n5 to trim_n0 | in | vdd logic, static | bit 5 is the sign (1 raises the pair's inverting-side gate and lowers vhold), bits 4 to 0 the magnitude |
+
+## Operating conditions
+
+The figures hold at the four corners below, which span the specified process, supply and temperature ranges. The control pins are driven from vddd through 100 ohm with 0.2 ns edges, and the signal through 1 kohm with 1 ns edges.
+
+| corner | process | vdd | vddd | temperature | resistors and capacitors |
+|---|---|---|---|---|---|
+| typical | tt | 3.3 V | 1.2 V | 27 C | typical |
+| slow | ss | 3.0 V | 1.08 V | 85 C | worst case (wcs) |
+| slow_cold | ss | 3.0 V | 1.08 V | -40 C | worst case (wcs) |
+| fast | ff | 3.6 V | 1.32 V | -40 C | best case (bcs) |
+
+Gates that swing from rail to rail are at least 0.6 um (NMOS) and 0.5 um (PMOS) long, where the kit rates them to 3.3 V. At the fast corner the supply is 3.6 V, and at fast edges about 200 devices see up to 4.27 V between drain and source for a fraction of a nanosecond (`make stress`). Treat 3.6 V operation as outside the kit's gate rating and the overshoot as an open item.
+
+## Specification
+
+Each row of the specification was measured in run B, `.ci/run` in a fresh clone of commit b5bbbc0 on 2026-12-25 (the README's results). Minimum and maximum are over the four corners and, where the samples column has a range, over ten fixed-seed mismatch samples at typical (at typical, slow and fast for the offset). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, which the source column calls extracted and schematic.
+
+| figure | limit | min | typical | max | mismatch samples | source |
+|---|---|---|---|---|---|---|
+| held value 100 ns after a 2.4 V step begins | at most 4.8 mV | 0.92 mV | 0.92 mV | 1.41 mV (fast) | 0.85 to 1.07 mV | extracted and schematic |
+| held value over a 5 MS/s staircase, whole circuit | at most 4.8 mV | 1.11 mV | 1.30 mV | 1.71 mV (slow) | | extracted and schematic |
+| held value with the input moving 2.4 V during hold | at most 4.8 mV | 0.97 mV | 1.23 mV | 1.64 mV (slow) | | extracted and schematic |
+| tracked error at the hold command | at most 2.8 mV | 0.16 mV | 0.38 mV | 1.93 mV (slow) | | extracted and schematic |
+| offset after trim, -40 to 85 C, 3.0 to 3.6 V, 0.1 V to vdd - 0.1 V | at most 4 mV | 0.91 mV | 0.92 to 2.96 mV | 3.93 mV (fast) | all 30 samples | extracted and schematic |
+| UGF deviation from its mid-supply value | at most 20% | 8.5% | 10.5% | 13.7% (slow_cold) | 8.6 to 12.1% | extracted and schematic |
+| UGF at mid-supply | | 25.8 MHz (slow) | 33.6 MHz | 43.5 MHz (fast) | | extracted and schematic |
+| phase margin | at least 55 deg | 57.8 deg (fast) | 58.9 deg | 59.6 deg | 58.4 to 60.0 deg | extracted and schematic |
+| wake-up from power-down to 4.8 mV | at most 1000 ns | 175 ns | 191 ns | 208 ns (slow) | 187 to 196 ns | extracted and schematic |
+| THD, 2.6 Vpp 100 kHz at 3.0 V | at most -60 dBc | -69.0 dBc | -67.4 dBc | -64.4 dBc (slow_cold) | -67.6 to -64.5 dBc | extracted and schematic |
+| active power at 5 MS/s, 3.3 V | at most 2.5 mW | | 1.51 mW | | 1.46 to 1.56 mW | extracted and schematic |
+| power-down current at fast and 85 C (stretch) | at most 1 uA | | | 0.015 uA | | extracted and schematic |
+| model against transistors, acquisition time | at most 10% | 3.5% | 3.9% | 7.1% (fast) | | model |
+| SFDR at 5 MS/s over 4096 samples (stretch) | at least 50 dB | 45.7 dB (slow, missed) | 53.6 dB | 57.9 dB | | model |
+| trim DAC full-code current over its range | at least 95% | 97.0% (slow) | 100.1% | 101.8% | | schematic |
+| logic bench failures, reset test unknown outputs | 0 | | 0, 0 | | | RTL with the model |
+| router violations, setup and hold slack of lomrail_seq | 0, at least 0 ns | | 0, 27.78 ns, 0.192 ns | | | routed netlist, slow and fast Liberty |
+
+The SFDR stretch figure is missed at slow and slow_cold (45.7 and 48.0 dB). In the model it is set at 2.38 MHz by the second pole, which moves with common mode (a phase margin of 59 deg near the rails against 69 deg at mid-supply).
+
+## Acquisition time
+
+Acquisition time is the time from the start of an input step until vhold stays within 4.8 mV of its settled value, with the switch closed throughout. The settled value is the operating point at the final input. Each step is centred on mid-supply, and the part is untrimmed (bench acquisition).
+
+| step | direction | typical | slow | fast |
+|---|---|---|---|---|
+| 0.1 V | up | 23.6 ns | 29.3 ns | 19.0 ns |
+| 0.1 V | down | 24.1 ns | 30.0 ns | 19.3 ns |
+| 0.3 V | up | 34.8 ns | 42.9 ns | 28.1 ns |
+| 0.3 V | down | 34.5 ns | 43.2 ns | 27.4 ns |
+| 0.6 V | up | 43.6 ns | 53.3 ns | 35.4 ns |
+| 0.6 V | down | 40.4 ns | 50.2 ns | 32.0 ns |
+| 1.2 V | up | 55.3 ns | 66.7 ns | 45.3 ns |
+| 1.2 V | down | 45.6 ns | 54.9 ns | 37.6 ns |
+| 2.4 V | up | 74.4 ns | 88.7 ns | 62.2 ns |
+| 2.4 V | down | 63.0 ns | 73.1 ns | 53.4 ns |
+
+The slew rate of vhold over the 2.4 V step, from 10% to 90%, is 62.6, 54.0 and 71.7 V/us rising and 73.8, 67.2 and 82.7 V/us falling at typical, slow and fast. Rising steps settle more slowly above 0.6 V because the output slews more slowly upward.
+
+![acquisition](acquisition_step.png)
+
+The plot shows the 0.1 V to 2.5 V step of the acquire bench at typical, with the hold command 100 ns after the step begins. The lower panel gives vhold less its settled value against the 4.8 mV band, and the spike after the hold command is the comparator's kickback when its clock rises.
+
+## DC accuracy
+
+The tracked error (vhold - vin, switch closed, untrimmed) comes from one DC sweep of the input from 0 to vdd at typical (bench transfer).
+
+| figure | typical |
+|---|---|
+| error at vin = 0 | +1.61 mV |
+| error at vin = 0.1 V | -1.02 mV |
+| error at vin = vdd - 0.1 V | -0.07 mV |
+| error at vin = vdd | -1.47 mV |
+| gain error, least-squares line from 0.1 V to vdd - 0.1 V | +0.051% |
+| largest residual from that line | 0.49 mV |
+
+The error steps by about 1.1 mV where the P pair hands over to the N pair (1.2 to 1.6 V at typical), which is the untrimmed offset of the P pair. That step, not a slope, makes most of the gain error. With the input at either rail the error stays within 1.6 mV, but one output device is then in triode and the dynamic figures are not specified there.
+
+![offset](offset_trim.png)
+
+The offset plot gives the tracked offset at 27 C over the input range before and after the production trim (codes P -1, N 0 at typical, trim bench). After the trim the nominal part stays within 0.44 mV over the range at 27 C and within 1.37 mV over -40 to 85 C and 3.0 to 3.6 V with the codes kept.
+
+## Aperture delay
+
+The aperture delay runs from the 50% point of the falling edge on the sample pin to the instant at which the tracked vhold, in a run that never holds, equals the held value. The input is a 10 V/us ramp through mid-supply, and the mean of both ramp directions removes the pedestal (bench aperture).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| rising ramp | 2.92 ns | 4.70 ns | 1.91 ns |
+| falling ramp | 2.70 ns | 4.53 ns | 1.65 ns |
+| aperture delay | 2.81 ns | 4.62 ns | 1.78 ns |
+
+The delay is that of the control path: the sample pin goes through a vddd NAND with pd and two inverters, the level shifter and the phase drivers before the switch opens.
+
+## Droop and pedestal
+
+Droop is the drift of the held value from 0.5 us to 10.5 us after the hold command at the corner's own temperature, with the input still or moved to the other end of the range after the hold (bench droop). Pedestal is the held value 20 ns after the hold command less the tracked value just before it, from the same runs.
+
+| figure | typical (27 C) | slow (85 C) | fast (-40 C) |
+|---|---|---|---|
+| droop, 0.1 V held | +1.32 uV/us | +4.13 uV/us | +15.7 uV/us |
+| droop, vdd/2 held | +0.007 uV/us | +2.39 uV/us | +0.050 uV/us |
+| droop, vdd - 0.1 V held | -0.022 uV/us | +0.17 uV/us | +0.001 uV/us |
+| droop, 0.1 V held, input moved to vdd - 0.1 V | +1.34 uV/us | +4.48 uV/us | +15.7 uV/us |
+| droop, vdd - 0.1 V held, input moved to 0.1 V | -0.032 uV/us | -0.18 uV/us | 0.000 uV/us |
+| pedestal at 0.1 V | +1.24 mV | +1.19 mV | +1.13 mV |
+| pedestal at vdd/2 | +1.08 mV | +0.84 mV | +1.29 mV |
+| pedestal at vdd - 0.1 V | +0.47 mV | +0.26 mV | +0.70 mV |
+
+The worst droop, 15.7 uV/us, moves the held value by 1.6 nV over a 100 ns conversion. The droop covers only the leakage that the kit's models carry.
+
+For comparison, the pedestal design bench (`make design-pedestal`) drives the switch and its control alone from a 200 ohm source, and reads the held value 6.9 ns after the sample pin falls. Its figures are those of the switch, not of the macro.
+
+| level | with lomrail_ctrl | ideal 0.2 ns gate edges | ideal 1 ns gate edges | comparator kickback |
+|---|---|---|---|---|
+| 0.10 V | +0.15 mV | -0.16 mV | +1.41 mV | -0.21 mV |
+| 0.62 V | +0.70 mV | +0.21 mV | +0.92 mV | -0.22 mV |
+| 1.13 V | +0.97 mV | +0.54 mV | +0.76 mV | -0.23 mV |
+| 1.65 V | +1.29 mV | +0.88 mV | +0.86 mV | -0.68 mV |
+| 2.17 V | +0.72 mV | +0.66 mV | +0.32 mV | -0.99 mV |
+| 2.68 V | +1.48 mV | +1.51 mV | -0.19 mV | -1.13 mV |
+| 3.20 V | +2.67 mV | +2.63 mV | -1.78 mV | -1.54 mV |
+
+## Hold-mode feedthrough
+
+A 2.6 Vpp 1 MHz sine on the input during a long hold moves vhold by 0.076 uV peak to peak, -150.7 dB below the input, at typical (bench feedthrough). The switch is simulated from its schematic, so no wiring capacitance joins its two sides and the models carry no substrate or package coupling. The figure holds for the devices alone, and a drawn switch will couple more.
+
+## Noise
+
+ngspice's devices make no noise in a transient run, so the noise is an estimate from `.noise` with the switch closed, vin = vdd/2 and the part at typical (bench noise). The output noise at vhold is integrated from 1 kHz to 1 GHz, and the kT/C noise of the 2 pF hold capacitor is added in power. Because the tracking noise already contains the switch's thermal noise on the hold capacitor, the sum counts that part twice and is an upper estimate.
+
+| figure | typical |
+|---|---|
+| tracking output noise, 1 kHz to 1 GHz, source resistor silent | 293 uV rms |
+| the same with the 1 kohm source resistor | 295 uV rms |
+| kT/C of 2 pF at 27 C | 45.5 uV rms |
+| sampled noise, estimate | 296 uV rms |
+
+The bench checks that a lone rppd resistor makes its thermal noise (1.001 times 4kTR), so the poly resistors of the design are known to be noisy in `.noise`. The output spectrum is about 22 nV/rtHz from 300 kHz to 100 MHz, and flicker noise raises it to 270 nV/rtHz at 1 kHz.
+
+## Trim
+
+Each pair's code was stepped with the other at 0, the P pair at vin = 0.1 V, where only the P pair conducts, and the N pair at vin = vdd - 0.1 V, at typical (bench trim_range).
+
+| code | P pair offset | N pair offset |
+|---|---|---|
+| -31 | +34.42 mV | +20.57 mV |
+| -16 | +17.25 mV | +10.59 mV |
+| -8 | +8.11 mV | +5.26 mV |
+| -4 | +3.54 mV | +2.59 mV |
+| -1 | +0.12 mV | +0.59 mV |
+| 0 | -1.02 mV | -0.07 mV |
+| +1 | -2.20 mV | -0.72 mV |
+| +4 | -5.75 mV | -2.65 mV |
+| +8 | -10.47 mV | -5.23 mV |
+| +16 | -19.91 mV | -10.39 mV |
+| +31 | -37.55 mV | -20.06 mV |
+
+| figure | P pair | N pair |
+|---|---|---|
+| step, least-squares line | -1.161 mV per code | -0.655 mV per code |
+| steps between the codes read | -1.182 to -1.140 mV | -0.666 to -0.645 mV |
+| range, code -31 to +31 | 72.0 mV | 40.6 mV |
+
+The offset is monotonic in the code over the codes read. `make trim` runs the production procedure: the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V, both at 27 C and the part's own supply, and the codes are kept over temperature and the 3.0 to 3.6 V range.
+
+## Power-down
+
+With pd high the bias is cut, the switch is held open and the sample pin is ignored. The supply current (vdd and vddd) over the last 1 us of power-down, with the input and the sample pin still moving, is 8.4 nA at typical and 27 C, 9.9 nA at typical and 85 C, 10.1 nA at fast and 27 C and 14.8 nA at fast and 85 C (bench pdcurrent). After pd falls the held value is valid again within the wake time of the specification table. lomrail_seq waits 8 cycles (400 ns) before the first hold after a release.
+
+## Loop gain
+
+![UGF against common mode](ugf_common_mode.png)
+
+The unity-gain frequency of the buffer, tracking into the switch, the hold capacitor and the comparator, is plotted against the common mode at the four corners (loop bench). At mid-supply it is 33.6, 25.8, 31.5 and 43.5 MHz at typical, slow, slow_cold and fast, and it stays within 10.5, 8.5, 13.7 and 12.1% of that value from 0.1 V to vdd - 0.1 V. The phase margin is at least 58.9, 59.6, 58.3 and 57.8 deg. The bumps near 1.1 to 1.7 V are the handover from the P pair to the N pair.
+
+## Distortion
+
+![THD spectrum](thd_spectrum.png)
+
+The spectrum gives harmonics 2 to 10 of a trimmed part tracking a 2.6 Vpp 100 kHz sine at vdd = 3.0 V and typical (thd bench). The THD is -67.4 dBc and the second harmonic is the largest at -69.6 dBc.
+
+## Real-number model
+
+model/lomrail_model.sv models the macro pin for pin for system simulation in Icarus (`iverilog -g2012`), with its parameters in a text file named by `+lomrail_params=FILE`. model/lomrail_typical.params is the typical part, generated by `make model-params` from the block runs of the model bench, with the trim codes that trim it. The model covers the summed gm against common mode, each pair's offset and trim weighted by its share of gm, the UGF against common mode, slewing at rates that depend on the direction and the output level, settling with a fitted tail, the switch's RC and pedestal, and the wake after a power-down release. The README gives its equations.
+
+Against the transistors at each corner of run B, on 2.4 V steps in the bottom window (0.1 V to 2.5 V) and the top window (vdd - 2.5 V to vdd - 0.1 V), the acquisition time to 4.8 mV of the final value was:
+
+| step | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| bottom, up | 73.6 / 71.5 ns | 88.2 / 85.1 ns | 86.1 / 84.0 ns | 61.3 / 59.5 ns |
+| bottom, down | 65.2 / 66.4 ns | 74.9 / 72.9 ns | 68.0 / 70.9 ns | 56.1 / 56.8 ns |
+| top, up | 77.1 / 78.5 ns | 90.6 / 89.9 ns | 88.0 / 88.1 ns | 65.3 / 68.2 ns |
+| top, down | 60.2 / 57.9 ns | 71.5 / 70.3 ns | 68.2 / 66.0 ns | 49.9 / 46.3 ns |
+| largest difference | 3.9% | 3.5% | 4.3% | 7.1% |
+
+Each cell gives the transistors' time, then the model's. The model's parameters at each corner come from that corner's own block runs, and the committed typical set from the same runs at typical. To use the model in your bench, instance lomrail_model with the macro's pins, pass `+lomrail_params=model/lomrail_typical.params` (or a set that the model bench fitted at another corner, model_fitted.params in its run folder) and drive the trim pins with the codes that the file gives.
+
+## Sequencer
+
+lomrail_seq (rtl/lomrail_seq.sv) drives sample and pd from a 20 MHz clock on vddd. A conversion starts on start, tracks for 2 cycles (8 cycles after power-down), holds until done, and then either tracks again (continuous mode) or powers down (duty-cycled mode, duty high when start is taken). With start held high and done in the first hold cycle it samples at 5 MS/s.
+
+| figure | value |
+|---|---|
+| clock | 20 MHz, vddd |
+| track after a request, pd low on entry | 2 cycles (100 ns) |
+| track after a request, pd high on entry | 8 cycles (400 ns, about twice the slowest measured wake time of 208 ns) |
+| sample rate, continuous mode, start held high | 5 MS/s (4 cycles a conversion) |
+| logic bench failures, reset test unknown outputs | 0, 0 |
+| worst setup slack and hold slack, slow and fast Liberty with a 5% derate | 27.78 ns, 0.192 ns |
+| router violations | 0 |
+
+The flow figures come from `flow/run.sh` (the stock OpenROAD flow of the ihp-sg13g2 platform) in run B.
+
+## Area
+
+lomrail_input and lomrail_fold are drawn, and their areas are the bounding boxes of their layouts. Every other block is estimated from its devices in its schematic netlist: the sum of W x L of every gate and the body areas of the MIM capacitors and poly resistors, times a layout factor. The factor, 4.02, is the drawn area of the two drawn cells over their own device area, and the range applies the two cells' own factors (3.33 for lomrail_input, 12.9 for lomrail_fold). The hold capacitor is counted as its own plate with a 2 um ring, and the macro adds 25% for routing between the blocks, an allowance that no drawn top level has calibrated yet (`make area`).
+
+| block | copies | device area | area | range | from |
+|---|---|---|---|---|---|
+| lomrail_input | 1 | 2271 um2 | 7558 um2 | | drawn |
+| lomrail_fold | 1 | 178 um2 | 2291 um2 | | drawn |
+| lomrail_bias | 1 | 1323 um2 | 5321 um2 | 4403 to 17058 um2 | estimate |
+| lomrail_output | 1 | 775 um2 | 3119 um2 | 2580 to 9998 um2 | estimate |
+| lomrail_trim_dac | 2 | 2400 um2 | 9653 um2 | 7987 to 30947 um2 | estimate |
+| lomrail_switch | 1 | 22 um2 | 89 um2 | 74 to 286 um2 | estimate |
+| lomrail_ctrl | 1 | 90 um2 | 362 um2 | 299 to 1160 um2 | estimate |
+| hold capacitor | 1 | 1332 um2 | 1640 um2 | | estimate |
+| all blocks | | | 39687 um2 | 34820 to 101885 um2 | sum of copies |
+| macro | | | 49608 um2 | 43525 to 127356 um2 | estimate, all blocks plus 25% |
+
+The macro is estimated at about 0.05 mm2. Only the two drawn cells are measured.
+
+![lomrail_input](lomrail_input_layout.png) ![lomrail_fold](lomrail_fold_layout.png)
+
+## Runs
+
+Each figure outside the specification table comes from one of the runs below, made on 2026-12-25 on commit 14c2426 (the datasheet runs were made on its working tree just before it was committed, with the same netlists) with no mismatch. lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and every other block from its schematic, so every figure is marked extracted for those two cells and schematic for the rest. The plots were drawn by `make plots` (lomrail/plots.py) from these runs, and the layout pictures by `make layout-plot` (layout/plot.py).
+
+| figures | command | folder | corners |
+|---|---|---|---|
+| acquisition time, slew rate | `signoff sim benches/datasheet.toml acquisition --corner typical,slow,fast --samples 0` | build/datasheet/acquisition | typical, slow, fast |
+| aperture delay | the same with aperture | build/datasheet/aperture | typical, slow, fast |
+| droop, pedestal | the same with droop | build/datasheet/droop | typical, slow, fast |
+| DC accuracy | `signoff sim benches/datasheet.toml transfer --corner typical --samples 0` | build/datasheet/transfer | typical |
+| feedthrough, noise, trim range | the same with feedthrough, noise and trim_range | build/datasheet/BENCH | typical |
+| pedestal of the switch alone | the same with pedestal | build/datasheet/pedestal | typical |
+| acquisition plot, offset plot | the same with acquire and trim | build/datasheet/acquire, build/datasheet/trim | typical |
+| power-down current | `signoff sim benches/datasheet.toml pdcurrent --corner typical,fast --at temp=27,85 --samples 0` | build/datasheet/pdcurrent | typical, fast at 27 and 85 C |
+| THD plot | `signoff sim benches/datasheet.toml thd --corner typical --at vdd=3.0 --samples 0` | build/datasheet/thd | typical at 3.0 V |
+| UGF plot and loop figures | `signoff sim signoff/lomrail.toml loop --corner typical,slow,slow_cold,fast --samples 0` | build/datasheet-loop | four corners |
+| area | `make area` | build/layout, build/xschem | |
+
+`make datasheet` repeats these runs.
