@@ -195,17 +195,8 @@ class SamplerRuns:
     def offsets(self, levels, code_p, code_n):
         """Tracked offset vhold - vin at each level, by a DC sweep."""
         commands = self._sources([(0, levels[0])], [(0, self.setup.vddd)], [(0, 0)])
-        for pair, code in (("p", code_p), ("n", code_n)):
-            commands += [f"alter e{pin} gain = {bit}" for pin, bit in zip(sampler.TRIM_PINS[pair], sampler.code_bits(code))]
-        step = (levels[-1] - levels[0]) / (len(levels) - 1)
-        file = self._file("offset")
-        commands += [f"dc vsignal {levels[0]:.9g} {levels[-1] + step / 2:.9g} {step:.9g}",
-                     "let offset = v(vhold) - v(vsig)", f"wrdata {file} offset"]
-        self.session.run(commands)
-        data = read_wrdata(self.folder / file, ["v-sweep", "offset"])
-        if len(data["offset"]) != len(levels):
-            raise SimulationError(f"{file}: {len(data['offset'])} offsets for {len(levels)} levels")
-        return np.real(data["offset"])
+        commands += sampler.condition_commands(code_p, code_n, self.setup.vdd, self.setup.temp)
+        return np.array(sampler.offset_sweep(self.session.run, self.folder, self._file("offset"), levels, commands))
 
     def close(self):
         self.session.close()

@@ -36,16 +36,13 @@ def acquisition_time(t, vin, vhold, settled, band=ACQUISITION_BAND, still=1e-6, 
     if np.ptp(settled) != 0:
         raise measure.MeasurementError("acquisition: settled value changes within the record")
 
-    # find the step and check that the input then stays put
-    moved = np.nonzero(np.abs(vin - vin[0]) > still)[0]
-    if len(moved) == 0:
+    # find the one step
+    moves = measure.input_moves(t, vin, still)
+    if len(moves) == 0:
         raise measure.MeasurementError("acquisition: the input never moves")
-    begin = t[moved[0] - 1]
-    start, final = vin[0], vin[-1]
-    arrived = np.nonzero(np.abs(vin - final) <= still)[0]
-    edge = np.diff(vin[moved[0] - 1:arrived[0] + 1])
-    if np.any(np.abs(vin[arrived[0]:] - final) > still) or not (np.all(edge >= 0) or np.all(edge <= 0)):
+    if len(moves) > 1:
         raise measure.MeasurementError("acquisition: the input moves more than once")
+    [(begin, _, start, final)] = moves
     if abs(settled[0] - final) > tolerance:
         raise measure.MeasurementError(f"acquisition: settled hold node at {settled[0]:.3f} V does not follow the input at {final:.3f} V")
 

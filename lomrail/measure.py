@@ -115,7 +115,7 @@ def acquisition(t, vin, vhold, sample, settled, min_step=2.3, delay=20e-9, toler
     settled = settled[0]
 
     # find the one step
-    moves = _input_moves(t, vin)
+    moves = input_moves(t, vin)
     if len(moves) != 1:
         raise MeasurementError(f"{len(moves)} input moves in the record, one expected")
     [(begin, _, start, final)] = moves
@@ -136,7 +136,7 @@ def acquisition(t, vin, vhold, sample, settled, min_step=2.3, delay=20e-9, toler
     return Acquisition(begin, start, final, hold, float(tracked), float(held))
 
 
-def _input_moves(t, vin, still=1e-6, gap=5e-9, least=0.01):
+def input_moves(t, vin, still=1e-6, gap=5e-9, least=0.01):
     """Edges of a piecewise-constant input as (begin, end, before, after).
 
     Changes closer than gap are merged, and net moves below least (kickback

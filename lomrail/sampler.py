@@ -1,5 +1,9 @@
 """Decks around the sampler fixture."""
 
+from pathlib import Path
+
+import numpy as np
+
 from . import spice
 
 CODE_BITS = 5
@@ -121,6 +125,28 @@ def condition_commands(code_p, code_n, vdd, temp):
     return commands
 
 
+def offset_sweep(run, folder, file, levels, commands):
+    """Offsets vhold - vin at levels, which must rise in equal steps, from
+    one DC sweep of vsignal after commands, through run(commands)."""
+    levels = [float(level) for level in levels]
+    if len(levels) < 2:
+        raise ValueError("a sweep needs two levels or more")
+    step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if step <= 0 or any(abs(level - (levels[0] + index * step)) > 1e-9 for index, level in enumerate(levels)):
+        raise ValueError(f"sweep levels {levels} are not evenly spaced upward")
+
+    # stop half a step past the last level, so that rounding neither drops it nor adds one
+    run([*commands, f"dc vsignal {levels[0]:.9g} {levels[-1] + step / 2:.9g} {step:.9g}",
+         "let offset = v(vhold) - v(vsig)", f"wrdata {file} offset"])
+
+    # read them back and check the inputs
+    data = spice.read_wrdata(Path(folder) / file, ["v-sweep", "offset"])
+    swept = data["v-sweep"]
+    if len(swept) != len(levels) or not all(abs(a - b) < 1e-6 for a, b in zip(swept, levels)):
+        raise spice.SimulationError(f"{file}: swept {len(swept)} inputs, {len(levels)} asked from {levels[0]:g} to {levels[-1]:g} V")
+    return [float(np.real(value)) for value in data["offset"]]
+
+
 class OffsetBench:
     """Offset readings (vhold - vin, tracking, at DC) in one ngspice session.
 
@@ -160,28 +186,9 @@ class OffsetBench:
 
     def sweep(self, levels, code_p, code_n, vdd, temp):
         """Offsets at levels, which must rise in equal steps."""
-        levels = [float(level) for level in levels]
-        if len(levels) < 2:
-            raise ValueError("a sweep needs two levels or more")
-        step = (levels[-1] - levels[0]) / (len(levels) - 1)
-        if step <= 0 or any(abs(level - (levels[0] + index * step)) > 1e-9 for index, level in enumerate(levels)):
-            raise ValueError(f"sweep levels {levels} are not evenly spaced upward")
-
-        # sweep the input and write the offsets
         self.sweeps += 1
         file = f"{self.name}_sweep_{self.sweeps}.txt"
-        commands = condition_commands(code_p, code_n, vdd, temp)
-        # stop half a step past the last level, so that rounding neither drops it nor adds one
-        commands += [f"dc vsignal {levels[0]:.9g} {levels[-1] + step / 2:.9g} {step:.9g}",
-                     "let offset = v(vhold) - v(vsig)", f"wrdata {file} offset"]
-        self.run(commands)
-
-        # read them back and check the inputs
-        data = spice.read_wrdata(self.folder / file, ["v-sweep", "offset"])
-        swept = data["v-sweep"]
-        if len(swept) != len(levels) or not all(abs(a - b) < 1e-6 for a, b in zip(swept, levels)):
-            raise spice.SimulationError(f"{file}: swept {len(swept)} inputs, {len(levels)} asked from {levels[0]:g} to {levels[-1]:g} V")
-        return [float(value) for value in data["offset"]]
+        return offset_sweep(self.run, self.folder, file, levels, condition_commands(code_p, code_n, vdd, temp))
 
     def walk(self, path, code_p, code_n, temp):
         """Offsets at every (vdd, vin) point of path, the deck's own path."""
