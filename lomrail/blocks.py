@@ -195,7 +195,7 @@ class SamplerRuns:
     def offsets(self, levels, code_p, code_n):
         """Tracked offset vhold - vin at each level, by a DC sweep."""
         commands = self._sources([(0, levels[0])], [(0, self.setup.vddd)], [(0, 0)])
-        commands += sampler.condition_commands(code_p, code_n, self.setup.vdd, self.setup.temp)
+        commands += sampler.code_commands(code_p, code_n)
         return np.array(sampler.offset_sweep(self.session.run, self.folder, self._file("offset"), levels, commands))
 
     def close(self):

@@ -116,13 +116,17 @@ def offset_deck(setup, path=()):
     return text
 
 
-def condition_commands(code_p, code_n, vdd, temp):
-    """Commands that set the codes, the supply and the temperature."""
-    commands = [f"alter vsupply dc = {vdd:.6g}"]
+def code_commands(code_p, code_n):
+    """Commands that set the trim pins, each a gain of 0 or 1 on vdd."""
+    commands = []
     for pair, code in (("p", code_p), ("n", code_n)):
         commands += [f"alter e{pin} gain = {bit}" for pin, bit in zip(TRIM_PINS[pair], code_bits(code))]
-    commands.append(f"option temp = {temp:.6g}")
     return commands
+
+
+def condition_commands(code_p, code_n, vdd, temp):
+    """Commands that set the codes, the supply and the temperature."""
+    return [f"alter vsupply dc = {vdd:.6g}", *code_commands(code_p, code_n), f"option temp = {temp:.6g}"]
 
 
 def offset_sweep(run, folder, file, levels, commands):

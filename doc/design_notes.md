@@ -69,6 +69,8 @@ The kept design lowers the quiescent current to 90 uA (translinear replicas at o
 
 **Falls into the bottom window were the model's worst case before the follower-source clamps.** The transistors' output was held at the ground rail by a 90 mV undershoot for 10 to 15 ns and then came back within a few nanoseconds, while the model undershot less and returned along its tail, so it read 2 to 6 ns long on the 2.5 V to 0.1 V step at every corner. Clipping the tail at the rails changed no figure, because the model's output never reached the rail on that step. With the clamps the shifters no longer clip, that step agrees within 4.3%, and the worst step is the top-window fall at fast (-7.1%), where the transistors settle with a second, slower tail of 1 to 4 mV that the single fitted tail does not carry.
 
+**A change of 0.1 uV in the fitted offsets moved the typical agreement from 3.9 to 5.2%.** When the model bench's offset sweep was first shared with the trim's, it also set the supply and the temperature option again before sweeping, which moved vos_p and vos_n in their sixth digit. The tail fit then ended in a neighbouring minimum (second pole x0.69 instead of x0.66) in a clean-clone run of commit 18d906a. The shared sweep now sets only the trim pins, as before. The fit's sensitivity stays: the agreement row holds at every corner, but its figure can move by a percent or so with small changes in the block runs.
+
 **The model bench took about 7 minutes a corner.** About 1000 Icarus runs of the fit (three starting points, 0.05 ns steps) and two 4096-sample records at 0.2 ns took two thirds of it. The bench now fits from one start at 0.1 ns steps, records the SFDR at 0.5 ns steps (within 0.1 dB of the 0.2 ns figure at typical) and takes each step's settled value from the paired step's first point instead of an operating point of its own.
 
 ## Planted faults
