@@ -7,8 +7,8 @@ vddd vddd 0 {vddd}
 vref vref 0 {vdd}
 vcmp vcmp 0 {vdd}
 
-* The sources start with the stimulus of benches/wake.sp and are altered to the acquire
-* steps later, so every source is a PWL that alter can replace.
+* The sources start with three power-down releases, the hold node far from the input,
+* and are altered to the acquire steps later, so every source is a PWL that alter can replace.
 vsig vsig 0 pwl(0 {vdd-0.1} 0.4u {vdd-0.1} 0.401u 0.1 2.1u 0.1 2.101u {vdd-0.1} 3.8u {vdd-0.1} 3.801u {vdd/2})
 vsample ctl_sample 0 pwl(0 {vddd} 5.4u {vddd})
 vpd ctl_pd 0 pwl(0 0 0.3u 0 0.3002u {vddd} 0.8u {vddd} 0.8002u 0 2.0u 0 2.0002u {vddd} 2.5u {vddd} 2.5002u 0

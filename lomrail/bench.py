@@ -12,6 +12,7 @@ THD_FREQUENCY = 100e3
 THD_AMPLITUDE = 1.3
 THD_HARMONICS = 10
 THD_SETTLE = 1e-6
+WAKE_BAND = 4.8e-3
 
 
 def trimmed_codes(setup):
@@ -49,7 +50,48 @@ def full(setup, arguments):
             "held_move_error_max_mv": float(np.max(moved)) * 1e3}
 
 
-BENCHES = {"thd": thd, "full": full}
+def wake(setup, arguments):
+    cycles = sampler.sequencer_wake_cycles(setup.root)
+    hold_after = cycles * sampler.CLOCK_PERIOD
+    levels = (trim.MARGIN, setup.vdd - trim.MARGIN)
+
+    # The nominal part also wakes with both DACs at each end of their range,
+    # since a trimmed sample reaches only the codes that its mismatch needs.
+    with sampler.OffsetBench(setup, "trim") as bench:
+        p_search, n_search = trim.trim_part(bench, setup.vdd)
+        parts = [("trimmed", p_search.code, n_search.code)]
+        if setup.seed is None:
+            parts += [("full source", sampler.CODE_MAX, sampler.CODE_MAX), ("full sink", -sampler.CODE_MAX, -sampler.CODE_MAX)]
+
+        # settled values from operating points at the corner's temperature
+        settled = {}
+        for name, code_p, code_n in parts:
+            settled[name] = [level + bench.read(level, code_p, code_n, setup.vdd, setup.temp) for level in levels]
+
+    # each part through a tracked and a held release onto each end of the range
+    times, errors = [], []
+    for name, code_p, code_n in parts:
+        file = f"wake_{name.replace(' ', '_')}.txt"
+        schedule = sampler.wake_schedule(levels, setup.vdd, setup.vddd, hold_after)
+        progress(f"wake: {name}, codes P {code_p:+d}, N {code_n:+d}, hold {cycles} cycles after the release")
+        run(sampler.wake_deck(setup, code_p, code_n, schedule, file), setup.folder, file[:-4], timeout=3600)
+        data = read_wrdata(setup.folder / file, ["time", "vsig", "vhold", "ctl_pd"])
+
+        # wake times over the tracked round alone
+        tracked = data["time"] <= schedule["tracked"][-1][0] + sampler.WAKE_WINDOW
+        part_times = measure.wake_times(*(data[key][tracked] for key in ("time", "vsig", "vhold", "ctl_pd")),
+                                        WAKE_BAND, settled[name])
+        part_errors = measure.held_values(data["time"], data["vhold"],
+                                          [(time, value) for (time, _), value in zip(schedule["reads"], settled[name])])
+        for (_, level), time, error in zip(schedule["tracked"], part_times, part_errors):
+            late = "" if time < sampler.WAKE_WINDOW - 1e-9 else " (still outside the band at the end of the window)"
+            progress(f"wake: {name}, onto {level:.2f} V: wake {time * 1e9:.1f} ns{late}, first held value {error * 1e3:+.3f} mV")
+        times += part_times
+        errors += list(part_errors)
+    return {"wake_time_ns": max(times) * 1e9, "first_hold_error_mv": float(np.max(np.abs(errors))) * 1e3}
+
+
+BENCHES = {"thd": thd, "full": full, "wake": wake}
 
 
 def main(argv=None):

@@ -190,17 +190,24 @@ def settle_time(t, v, t0, band, final=None, steady=None):
     return settled - t0
 
 
-def wake_times(t, vin, vhold, pd, band, tolerance=0.1):
-    """Settling time after each power-down release, each to the value at
-    the end of its own segment, which must follow the input."""
+def wake_times(t, vin, vhold, pd, band, settled, tolerance=0.1):
+    """Settling time after each power-down release.
+
+    settled holds the hold node's operating point at each release's input,
+    in the order of the releases. The segment of a release runs to the next
+    power-down entry or the end of the record. A release whose segment ends
+    outside the band gets the segment's length, a lower bound.
+    """
     t, vin, vhold, pd = _record(t, vin, vhold, pd)
     threshold = _logic_level(pd, "pd")
     releases = crossings(t, pd, threshold, rising=False)
     entries = crossings(t, pd, threshold, rising=True)
     if len(releases) == 0:
         raise MeasurementError("pd is never released")
+    if len(settled) != len(releases):
+        raise MeasurementError(f"{len(releases)} releases, {len(settled)} settled values")
     times = []
-    for release in releases:
+    for release, final in zip(releases, settled):
         later = entries[entries > release]
 
         # take the points from just before the release to just before the next entry
@@ -208,9 +215,11 @@ def wake_times(t, vin, vhold, pd, band, tolerance=0.1):
         last = np.searchsorted(t, later[0], side="left") - 1 if len(later) else len(t) - 1
         if last - first < 3:
             raise MeasurementError(f"segment after {release * 1e9:.1f} ns too short")
-        final = vhold[last]
-        if abs(final - vin[last]) > tolerance:
-            raise MeasurementError(f"hold node at {final:.3f} V does not follow the input after the release at {release * 1e9:.1f} ns")
+        if not np.isfinite(final) or abs(final - vin[last]) > tolerance:
+            raise MeasurementError(f"settled value {final:.3f} V does not follow the input after the release at {release * 1e9:.1f} ns")
+        if abs(vhold[last] - final) > band:
+            times.append(t[last] - release)
+            continue
         segment = slice(first, last + 1)
         times.append(settle_time(t[segment], vhold[segment], release, band, final))
     return times

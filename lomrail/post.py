@@ -11,7 +11,6 @@ from . import measure
 from .spice import SimulationError, progress, read_wrdata
 
 ACQUIRE_STEPS = 6
-WAKE_BAND = 4.8e-3
 SAMPLE_PERIOD = 200e-9
 
 
@@ -26,14 +25,6 @@ def acquire(folder):
         held.append(step.held_error)
     return {"held_error_mv": max(abs(error) for error in held) * 1e3,
             "settle_error_mv": max(abs(error) for error in tracked) * 1e3}
-
-
-def wake(folder):
-    data = read_wrdata(folder / "wake.txt", ["time", "vin", "vhold", "pd"])
-    times = measure.wake_times(data["time"], data["vin"], data["vhold"], data["pd"], WAKE_BAND)
-    for number, time in enumerate(times):
-        progress(f"wake: release {number + 1}, {time * 1e9:.1f} ns")
-    return {"wake_time_ns": max(times) * 1e9}
 
 
 def power(folder):
@@ -110,7 +101,7 @@ def read_common_modes(path):
     return values
 
 
-BENCHES = {"input_gm": input_gm, "acquire": acquire, "wake": wake, "power": power, "pdcurrent": pdcurrent, "loop": loop}
+BENCHES = {"input_gm": input_gm, "acquire": acquire, "power": power, "pdcurrent": pdcurrent, "loop": loop}
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 """Decks around the sampler fixture."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -329,3 +330,92 @@ def full_schedule(vdd, vddd, period=200e-9, edge=1e-9, control_edge=0.2e-9, big_
         "moved": moved,
         "stop": len(plan) * period,
     }
+
+
+# Power-down releases as lomrail_seq makes them
+
+CLOCK_PERIOD = 50e-9
+WAKE_SLEEP = 0.3e-6
+WAKE_WINDOW = 1.2e-6
+WAKE_TRACK = 0.1e-6
+WAKE_READ = 20e-9
+WAKE_HELD = 40e-9
+WAKE_CLOCK = 5e-9
+
+
+def sequencer_wake_cycles(root):
+    """WAKE of rtl/lomrail_seq.sv, the clock cycles from a release to the hold."""
+    path = Path(root) / "rtl" / "lomrail_seq.sv"
+    match = re.search(r"parameter\s+int\s+WAKE\s*=\s*(\d+)", path.read_text())
+    if not match:
+        raise ValueError(f"{path}: no WAKE parameter")
+    return int(match.group(1))
+
+
+def wake_schedule(levels, vdd, vddd, hold_after, edge=1e-9, control_edge=0.2e-9):
+    """Power-down and releases onto each level in turn, first tracked, then held.
+
+    The sampler tracks the last level first, so each release starts with
+    the hold node at the level before. Each power-down takes WAKE_SLEEP,
+    with the input moved to the next level at its start. As lomrail_seq
+    does, pd falls with the rise of sample. In the first round the sampler
+    tracks for WAKE_WINDOW after each release. In the second round sample
+    falls hold_after after each release, the comparator is clocked once the
+    switch has opened, the held value is read WAKE_READ after the hold
+    command, and pd is asserted again WAKE_HELD after it.
+    """
+    if len(levels) < 1 or hold_after + WAKE_HELD >= WAKE_WINDOW:
+        raise ValueError("a wake schedule needs a level and a hold inside its window")
+    vsig = [(0.0, levels[-1])]
+    sample = [(0.0, vddd)]
+    pd = [(0.0, 0.0)]
+    clock = [(0.0, 0.0)]
+    tracked, reads = [], []
+    start = WAKE_TRACK
+    for held in (False, True):
+        for level in levels:
+            release = start + WAKE_SLEEP
+
+            # power down, then move the input
+            if sample[-1][1] > 0:
+                sample += [(start, vddd), (start + control_edge, 0.0)]
+            pd += [(start, 0.0), (start + control_edge, vddd)]
+            vsig += [(start + 10 * edge, vsig[-1][1]), (start + 11 * edge, level)]
+
+            # release into tracking
+            pd += [(release, vddd), (release + control_edge, 0.0)]
+            sample += [(release, 0.0), (release + control_edge, vddd)]
+            if not held:
+                tracked.append((release, level))
+                start = release + WAKE_WINDOW
+                continue
+
+            # hold, clock the comparator and read
+            hold = release + hold_after
+            sample += [(hold, vddd), (hold + control_edge, 0.0)]
+            clock += [(hold + WAKE_CLOCK, 0.0), (hold + WAKE_CLOCK + control_edge, vdd)]
+            clock += [(hold + WAKE_HELD - WAKE_CLOCK, vdd), (hold + WAKE_HELD - WAKE_CLOCK + control_edge, 0.0)]
+            reads.append((hold + WAKE_READ, level))
+            start = hold + WAKE_HELD
+    return {"vsig": vsig, "sample": sample, "pd": pd, "clock": clock,
+            "tracked": tracked, "reads": reads, "stop": start}
+
+
+def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9):
+    """The sampler through the releases of a wake_schedule."""
+    vdd, vddd = setup.vdd, setup.vddd
+    text = preamble(setup, "lomrail wake-up after power-down")
+    text += supplies(f"{vdd:g}", f"{vddd:g}")
+    text += static_codes(code_p, code_n, vdd)
+    text += f"vsignal vsig 0 dc {schedule['vsig'][0][1]:g} {pwl(schedule['vsig'])}\n"
+    text += f"vsample ctl_sample 0 dc {vddd:g} {pwl(schedule['sample'])}\n"
+    text += f"vpowerdown ctl_pd 0 dc 0 {pwl(schedule['pd'])}\n"
+    text += f"vclock ctl_cmp 0 dc 0 {pwl(schedule['clock'])}\n"
+    text += ".option klu rshunt=1e12\n"
+    text += ".control\nset num_threads=1\n"
+    text += "save v(vsig) v(vhold) v(ctl_pd)\n"
+    text += f"tran {step:g} {schedule['stop']:g}\n"
+    text += "set wr_singlescale\nset wr_vecnames\n"
+    text += f"wrdata {file} v(vsig) v(vhold) v(ctl_pd)\n"
+    text += ".endc\n.end\n"
+    return text

@@ -203,9 +203,10 @@ def test_settle_time_rejects_unsettled_records():
         measure.settle_time(t, np.full_like(t, 1.0), 2e-6, 4.8e-3)
 
 
-def wake_record(settle_taus, levels, segment=3e-6):
+def wake_record(settle_taus, levels, segment=1.5e-6, offset=0.0):
     """Power-down released at the start of each segment, the hold node
-    settling from the far end with its own time constant."""
+    settling from the far end with its own time constant onto the level
+    plus offset."""
     t = np.arange(0, segment * len(levels), 0.5e-9)
     pd = np.zeros_like(t)
     vin = np.zeros_like(t)
@@ -214,12 +215,13 @@ def wake_record(settle_taus, levels, segment=3e-6):
         start = number * segment
         inside = (t >= start) & (t < start + segment)
         far = 3.2 if level < 1.6 else 0.1
-        asleep = inside & (t < start + 0.5e-6)
-        awake = inside & (t >= start + 0.5e-6)
+        asleep = inside & (t < start + 0.3e-6)
+        awake = inside & (t >= start + 0.3e-6)
         pd[asleep] = 1.2
         vin[inside] = level
         vhold[asleep] = far
-        vhold[awake] = level + (far - level) * np.exp(-(t[awake] - start - 0.5e-6) / tau)
+        final = level + offset
+        vhold[awake] = final + (far - final) * np.exp(-(t[awake] - start - 0.3e-6) / tau)
     return t, vin, vhold, pd
 
 
@@ -228,20 +230,45 @@ def test_wake_times_in_either_order(taus):
     print(f"wake: time constants {[round(tau * 1e9) for tau in taus]} ns")
     levels = (0.1, 1.65, 3.2)
     t, vin, vhold, pd = wake_record(taus, levels)
-    times = measure.wake_times(t, vin, vhold, pd, 4.8e-3)
+    times = measure.wake_times(t, vin, vhold, pd, 4.8e-3, levels)
     expected = [tau * math.log(3.1 / 4.8e-3) if level != 1.65 else tau * math.log(1.55 / 4.8e-3) for tau, level in zip(taus, levels)]
     assert times == pytest.approx(expected, rel=2e-3)
     assert max(times) == pytest.approx(max(expected), rel=2e-3)
 
 
+def test_wake_counts_from_the_settled_value():
+    # The record settles 4 mV above the input, and a settled value taken at
+    # the input puts the band edge 0.8 mV away instead of 4.8 mV.
+    print("wake: settled value given, not read from the record's end")
+    tau = 60e-9
+    t, vin, vhold, pd = wake_record((tau,), (0.1,), offset=4e-3)
+    [own] = measure.wake_times(t, vin, vhold, pd, 4.8e-3, [0.104])
+    [against_input] = measure.wake_times(t, vin, vhold, pd, 4.8e-3, [0.1])
+    assert own == pytest.approx(tau * math.log(3.096 / 4.8e-3), rel=2e-3)
+    assert against_input == pytest.approx(tau * math.log(3.096 / 0.8e-3), rel=2e-3)
+
+
+def test_wake_gives_the_window_when_never_settled():
+    print("wake: a release still outside the band at the end of its segment")
+    t, vin, vhold, pd = wake_record((40e-9, 40e-9), (0.1, 3.2))
+    times = measure.wake_times(t, vin, vhold, pd, 4.8e-3, [0.1, 3.21])
+    assert times[0] == pytest.approx(40e-9 * math.log(3.1 / 4.8e-3), rel=2e-3)
+    assert times[1] == pytest.approx(1.2e-6, abs=1e-9)
+
+
 def test_wake_rejects_a_dead_sampler():
-    print("wake: hold node stuck at the far end")
+    print("wake: hold node stuck at the far end, or settled values that do not fit")
     t, vin, vhold, pd = wake_record((50e-9, 50e-9), (0.1, 3.2))
     stuck = np.where(vin < 1.6, 3.2, 0.1)
+    assert measure.wake_times(t, vin, stuck, pd, 4.8e-3, [0.1, 3.2]) == pytest.approx([1.2e-6, 1.2e-6], abs=1e-9)
     with pytest.raises(MeasurementError):
-        measure.wake_times(t, vin, stuck, pd, 4.8e-3)
+        measure.wake_times(t, vin, vhold, np.zeros_like(pd), 4.8e-3, [0.1, 3.2])
     with pytest.raises(MeasurementError):
-        measure.wake_times(t, vin, vhold, np.zeros_like(pd), 4.8e-3)
+        measure.wake_times(t, vin, vhold, pd, 4.8e-3, [0.1])
+    with pytest.raises(MeasurementError):
+        measure.wake_times(t, vin, vhold, pd, 4.8e-3, [3.2, 0.1])
+    with pytest.raises(MeasurementError):
+        measure.wake_times(t, vin, vhold, pd, 4.8e-3, [0.1, float("nan")])
 
 
 # Power

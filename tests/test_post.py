@@ -6,7 +6,7 @@ from scipy import optimize
 
 from conftest import CASES, write_wrdata
 from lomrail import post
-from test_measure import acquire_record, injection_runs, two_pole_loop, wake_record
+from test_measure import acquire_record, injection_runs, two_pole_loop
 
 
 def figures_of(capsys):
@@ -54,15 +54,6 @@ def test_acquire_fails_on_a_missing_step(tmp_path, missing):
     write_acquire(tmp_path, [1e-3] * 6, [0.0] * 6, [12.5e-9] * 6)
     (tmp_path / f"acquire_{missing}.txt").unlink()
     assert post.main(["acquire", "--dir", str(tmp_path)]) == 1
-
-
-def test_wake_prints_the_slowest_release(tmp_path, capsys):
-    print("post wake: three releases")
-    taus = (40e-9, 120e-9, 60e-9)
-    t, vin, vhold, pd = wake_record(taus, (0.1, 1.65, 3.2))
-    write_wrdata(tmp_path / "wake.txt", {"time": t, "vin": vin, "vhold": vhold, "pd": pd})
-    assert post.main(["wake", "--dir", str(tmp_path)]) == 0
-    assert figures_of(capsys)["wake_time_ns"] == pytest.approx(120 * np.log(1.55 / 4.8e-3), rel=2e-3)
 
 
 def test_power_sums_the_supplies(tmp_path, capsys):

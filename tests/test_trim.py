@@ -277,6 +277,53 @@ def test_full_schedule():
         assert np.interp(50e-9, sample_times, sample_levels) == vddd
 
 
+def test_wake_schedule():
+    print("wake: tracked releases, then releases held WAKE cycles later, pd falling with the rise of sample")
+    hold_after = 8 * sampler.CLOCK_PERIOD
+    schedule = sampler.wake_schedule((0.1, 3.2), 3.3, 1.2, hold_after)
+    sample = list(zip(*schedule["sample"]))
+    pd = list(zip(*schedule["pd"]))
+    vsig = list(zip(*schedule["vsig"]))
+    for key in ("sample", "pd", "vsig", "clock"):
+        times = [time for time, _ in schedule[key]]
+        assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+
+    # the hold node starts at the other end of each release
+    assert np.interp(0.0, *vsig) == pytest.approx(3.2)
+    releases = [time for time, _ in schedule["tracked"]] + [time - hold_after - sampler.WAKE_READ for time, _ in schedule["reads"]]
+    assert len(releases) == 4
+    for release, level in zip(releases, (0.1, 3.2, 0.1, 3.2)):
+        assert np.interp(release - 1e-9, *pd) == 1.2 and np.interp(release + 1e-9, *pd) == 0.0
+        assert np.interp(release - 1e-9, *sample) == 0.0 and np.interp(release + 1e-9, *sample) == 1.2
+        assert np.interp(release - sampler.WAKE_SLEEP - 1e-9, *vsig) == pytest.approx(3.3 - level)
+        assert np.interp(release, *vsig) == pytest.approx(level)
+
+    # tracked releases stay tracking through their window, held ones hold after WAKE cycles
+    for release, _ in schedule["tracked"]:
+        window = np.linspace(release + 1e-9, release + sampler.WAKE_WINDOW - 1e-9, 200)
+        assert np.all(np.interp(window, *sample) == 1.2) and np.all(np.interp(window, *pd) == 0.0)
+    for read, _ in schedule["reads"]:
+        hold = read - sampler.WAKE_READ
+        assert np.interp(hold - 1e-9, *sample) == 1.2 and np.interp(hold + 1e-9, *sample) == 0.0
+        assert np.interp(read, *sample) == 0.0 and np.interp(read, *pd) == 0.0
+        assert np.interp(read, *zip(*schedule["clock"])) == 3.3
+    with pytest.raises(ValueError):
+        sampler.wake_schedule((0.1, 3.2), 3.3, 1.2, sampler.WAKE_WINDOW)
+
+
+def test_wake_cycles_come_from_the_sequencer(tmp_path):
+    print("wake: WAKE read from the sequencer's RTL, a missing parameter fails")
+    assert sampler.sequencer_wake_cycles(ROOT) >= 1
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "lomrail_seq.sv").write_text("module lomrail_seq #(parameter int WAKE = 6, parameter int TRACK = 2) ();\nendmodule\n")
+    assert sampler.sequencer_wake_cycles(tmp_path) == 6
+    (tmp_path / "rtl" / "lomrail_seq.sv").write_text("module lomrail_seq #(parameter int TRACK = 2) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        sampler.sequencer_wake_cycles(tmp_path)
+    with pytest.raises(OSError):
+        sampler.sequencer_wake_cycles(tmp_path / "missing")
+
+
 # Procedure on a synthetic part
 
 def synthetic_part(vin, code_p, code_n, vdd, temp):
