@@ -147,3 +147,8 @@ The landed design was measured at the four corners and read again against the re
      - moderate
      - Settled values from the switch-closed operating point at each step's final input, one ngspice process per trim, shorter wake and power transients, and .ci/run measures the CPU time of every step against a budget of 120 core-minutes.
      - The CPU and wall time that .ci/run prints, recorded in the README.
+   * - R18
+     - Trim DAC gate lines restart from the rails at 2 uA; at code -31 vhold is still outside 4.8 mV 1.2 us after a release.
+     - serious
+     - Follower-driven gate lines, fully on in power-down.
+     - ``wake`` and ``first_hold`` rows, trimmed and at +31 and -31.

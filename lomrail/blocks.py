@@ -164,16 +164,16 @@ class SamplerRuns:
         data = read_wrdata(self.folder / file, ["time", "vin", "vbuf", "vhold"])
         return {name: np.real(data[name]) for name in ("time", "vin", "vbuf", "vhold")}
 
-    def wake(self, high, low):
-        """Tracking at high, power-down, the input moved to low, release."""
+    def wake(self, high, low, codes=(0, 0)):
+        """Tracking at high, power-down, the input moved to low, release, with the trim codes given."""
         vddd = self.setup.vddd
         vsig = [(0, high), (WAKE_MOVE, high), (WAKE_MOVE + STEP_EDGE, low)]
         pd = [(0, 0), (WAKE_ENTRY, 0), (WAKE_ENTRY + 0.2e-9, vddd), (WAKE_RELEASE, vddd), (WAKE_RELEASE + 0.2e-9, 0)]
         file = self._file("wake")
-        commands = self._sources(vsig, [(0, vddd)], pd)
+        commands = self._sources(vsig, [(0, vddd)], pd) + sampler.code_commands(*codes)
         commands += ["save v(vsig) v(vhold) v(ctl_pd)", f"tran 1n {WAKE_STOP:.6g}",
                      "let vin = v(vsig)", "let vhold = v(vhold)", "let pd = v(ctl_pd)",
-                     f"wrdata {file} vin vhold pd", "save all"]
+                     f"wrdata {file} vin vhold pd", "save all", *sampler.code_commands(0, 0)]
         self.session.run(commands)
         data = read_wrdata(self.folder / file, ["time", "vin", "vhold", "pd"])
         return {name: np.real(data[name]) for name in ("time", "vin", "vhold", "pd")}

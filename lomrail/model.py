@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import blocks, corners, measure
+from . import blocks, corners, measure, sampler
 from .spice import SimulationError, progress
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,10 @@ SFDR_BINS = (83, 1951)
 SFDR_STEP_NS = 0.5
 FIT_POLE_SCALES = (0.7,)
 MODEL_STEP_NS = 0.1
+
+# The release onto the bottom of the range is slowest with both DACs sinking
+# at full scale, so the model's wake is fitted to that case.
+WAKE_CODES = (-sampler.CODE_MAX, -sampler.CODE_MAX)
 SCALARS = ("ugf_mid_hz", "gm_mid", "vos_p", "vos_n", "lsb_p", "lsb_n", "tail_up", "tail_down", "tail_up_ns", "tail_down_ns",
            "pole_scale", "switch_ns", "wake_delay_ns", "wake_ramp_ns", "rail_clip")
 COLUMNS = ("level", "gm_n", "gm_p", "out_share", "margin_deg", "rate_up", "rate_down", "pedestal")
@@ -279,8 +283,8 @@ def fit_tail(model, params, runs, names):
     return trial(result.x)
 
 
-def fit_wake(model, params, wave):
-    """Wake delay and bias ramp that bring the model's release onto the transistors'."""
+def fit_wake(model, params, wave, codes):
+    """Wake delay and bias ramp that bring the model's release onto the transistors', both with the codes given."""
     t, vin, vhold = wave["time"], wave["vin"], wave["vhold"]
     release = blocks.WAKE_RELEASE
     after = (t >= release) & (t <= release + 300e-9)
@@ -294,7 +298,7 @@ def fit_wake(model, params, wave):
 
     def residuals(x):
         trial = dict(params, wake_delay_ns=x[0], wake_ramp_ns=x[1])
-        data = model.play(trial, rows, dump_ns=0.5)
+        data = model.play(trial, rows, dump_ns=0.5, codes=codes)
         mine = np.interp(t[after], data[:, 0] * 1e-9, data[:, 2])
         return (mine - vhold[after]) * 1e3
 
@@ -317,25 +321,25 @@ def collect(setup):
     progress(f"model: input stage gm at {len(levels)} common modes")
     gm_n, gm_p = blocks.input_gm(setup, levels)
     runs = {"levels": levels, "gm_n": gm_n, "gm_p": gm_p, "steps": {}, "settled": {}}
-    with blocks.SamplerRuns(setup) as sampler:
+    with blocks.SamplerRuns(setup) as transistors:
         runs["loop_levels"] = blocks.loop_modes(setup.vdd)
-        runs["ugf"], runs["pm"] = sampler.loop(runs["loop_levels"])
+        runs["ugf"], runs["pm"] = transistors.loop(runs["loop_levels"])
         for name, (low, high) in windows(setup.vdd).items():
             for direction, (start, final) in (("up", (low, high)), ("down", (high, low))):
-                runs["steps"][f"{name}_{direction}"] = sampler.step(start, final)
+                runs["steps"][f"{name}_{direction}"] = transistors.step(start, final)
                 progress(f"model: step {start:.2f} V to {final:.2f} V on the transistors")
 
             # Each step starts from the operating point at the other's final
             # input with the switch closed, so it gives the other's settled value.
             runs["settled"][f"{name}_up"] = float(runs["steps"][f"{name}_down"]["vhold"][0])
             runs["settled"][f"{name}_down"] = float(runs["steps"][f"{name}_up"]["vhold"][0])
-        runs["wake"] = sampler.wake(setup.vdd - blocks.MARGIN, blocks.MARGIN)
+        runs["wake"] = transistors.wake(setup.vdd - blocks.MARGIN, blocks.MARGIN, WAKE_CODES)
         runs["pedestal_levels"] = np.array([blocks.MARGIN, setup.vdd / 2, setup.vdd - blocks.MARGIN])
-        runs["pedestal"] = np.array([sampler.pedestal(level) for level in runs["pedestal_levels"]])
+        runs["pedestal"] = np.array([transistors.pedestal(level) for level in runs["pedestal_levels"]])
         sweep = np.round(np.arange(blocks.MARGIN, setup.vdd - blocks.MARGIN + 1e-6, 0.1), 4)
         runs["offsets"] = {"levels": sweep}
         for codes in ((0, 0), (8, 0), (0, 8)):
-            runs["offsets"][codes] = sampler.offsets(sweep, *codes)
+            runs["offsets"][codes] = transistors.offsets(sweep, *codes)
     return runs
 
 
@@ -344,7 +348,7 @@ def fit(setup, runs, model):
     params = fit_tail(model, params, runs, ("mid_up", "mid_down", "full_up", "full_down"))
     progress(f"model: tail {params['tail_up'] * 1e3:.1f} mV over {params['tail_up_ns']:.1f} ns up, "
              f"{params['tail_down'] * 1e3:.1f} mV over {params['tail_down_ns']:.1f} ns down, second pole x{params['pole_scale']:.2f}")
-    params = fit_wake(model, params, runs["wake"])
+    params = fit_wake(model, params, runs["wake"], WAKE_CODES)
     progress(f"model: wake delay {params['wake_delay_ns']:.1f} ns, ramp {params['wake_ramp_ns']:.1f} ns")
     return params
 

@@ -58,8 +58,8 @@ N 740 -50 740 40 {lab=source_gate}
 N 740 40 740 130 {lab=source_gate}
 N 740 40 900 40 {lab=source_gate}
 N 700 160 660 160 {lab=source_off}
-N 740 190 740 330 {lab=iref}
-N -240 330 740 330 {lab=iref}
+N 740 190 740 330 {lab=pgate}
+N -240 330 740 330 {lab=pgate}
 N 740 -80 800 -80 {lab=vdd}
 N 740 160 800 160 {lab=vdd}
 N 20 -160 740 -160 {lab=vdd}
@@ -101,8 +101,8 @@ N 740 670 740 760 {lab=sink_gate}
 N 740 760 740 850 {lab=sink_gate}
 N 740 760 900 760 {lab=sink_gate}
 N 700 880 660 880 {lab=sink_off}
-N 740 610 740 440 {lab=nbias}
-N -240 440 740 440 {lab=nbias}
+N 740 610 740 440 {lab=ngate}
+N -240 440 740 440 {lab=ngate}
 N 740 910 740 980 {lab=vss}
 N 740 640 800 640 {lab=vss}
 N 740 880 800 880 {lab=vss}
@@ -110,8 +110,8 @@ N 20 560 500 560 {lab=vdd}
 N 20 980 740 980 {lab=vss}
 C {iopin.sym} -240 -360 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -240 -320 0 1 {name=p2 lab=vss}
-C {ipin.sym} -240 330 0 0 {name=p3 lab=iref}
-C {ipin.sym} -240 440 0 0 {name=p4 lab=nbias}
+C {ipin.sym} -240 330 0 0 {name=p3 lab=pgate}
+C {ipin.sym} -240 440 0 0 {name=p4 lab=ngate}
 C {ipin.sym} -240 0 0 0 {name=p5 lab=source_enable}
 C {ipin.sym} -240 720 0 0 {name=p6 lab=sink_enable}
 C {ipin.sym} -320 220 0 0 {name=p7 lab=code}

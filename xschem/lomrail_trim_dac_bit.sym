@@ -18,12 +18,12 @@ T {vdd} 6 -115 1 0 0.2 0.2 {}
 B 5 -2.5 137.5 2.5 142.5 {name=vss dir=inout sim_pinnumber=2}
 L 4 0 120 0 140 {}
 T {vss} 6 90 1 0 0.2 0.2 {}
-B 5 -142.5 -82.5 -137.5 -77.5 {name=iref dir=in sim_pinnumber=3}
+B 5 -142.5 -82.5 -137.5 -77.5 {name=pgate dir=in sim_pinnumber=3}
 L 4 -140 -80 -120 -80 {}
-T {iref} -115 -86 0 0 0.2 0.2 {}
-B 5 -142.5 -42.5 -137.5 -37.5 {name=nbias dir=in sim_pinnumber=4}
+T {pgate} -115 -86 0 0 0.2 0.2 {}
+B 5 -142.5 -42.5 -137.5 -37.5 {name=ngate dir=in sim_pinnumber=4}
 L 4 -140 -40 -120 -40 {}
-T {nbias} -115 -46 0 0 0.2 0.2 {}
+T {ngate} -115 -46 0 0 0.2 0.2 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=source_enable dir=in sim_pinnumber=5}
 L 4 -140 0 -120 0 {}
 T {source_enable} -115 -6 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC in a battery-powered chip. It is built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. After a 2.4 V full-scale step the held value must be within 4.8 mV (0.2%) 100 ns after the step begins, anywhere in the input range.
 
-The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 55 to 85 mV above the P pair's at every corner and supply. A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate.
+The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 55 to 85 mV above the P pair's at every corner and supply. A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release.
 
 ```
  vin ──1k──┬──────────────────────────────┐
@@ -114,13 +114,13 @@ The trim is the production procedure and the same code trims every part before t
 
 ## Benches
 
-The benches are plain ngspice decks in benches/ except trim, thd and full, which are Python command benches in lomrail/ because they trim the part first, and model, logic and flow (see the sections below). Every bench drives the sampler through benches/fixtures/sampler.spice: the signal through 1 kohm with 1 ns edges, sample and pd from vddd through 100 ohm with 0.2 ns edges, 10 uA from a PMOS mirror, and a clocked transistor comparator input on vhold. The benches of signoff/lomrail.toml simulate lomrail_input and lomrail_fold from their extracted layouts and the other blocks from their schematics.
+The benches are plain ngspice decks in benches/ except trim, thd, full and wake, which are Python command benches in lomrail/ because they trim the part first, and model, logic and flow (see the sections below). Every bench drives the sampler through benches/fixtures/sampler.spice: the signal through 1 kohm with 1 ns edges, sample and pd from vddd through 100 ohm with 0.2 ns edges, 10 uA from a PMOS mirror, and a clocked transistor comparator input on vhold. The benches of signoff/lomrail.toml simulate lomrail_input and lomrail_fold from their extracted layouts and the other blocks from their schematics.
 
 | bench | figure | what it does |
 |---|---|---|
 | acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
 | loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 0.1 V steps, switch closed, and vds - vdsat of both output devices |
-| wake | wake_time_ns | three releases of pd after 0.5 us of power-down, with the hold node starting far from the input, each tracked for 1.2 us |
+| wake | wake_time_ns, first_hold_error_mv | trim, then releases of pd onto 0.1 V and vdd - 0.1 V after 0.3 us of power-down, the hold node starting at the other end, with sample rising as pd falls: once tracked for 1.2 us, and once held WAKE cycles after the release and read 20 ns later, each against the operating point at the final input with the codes kept; the nominal part also with both DACs at +31 and at -31 |
 | power | power_mw | mean power of vdd, vddd and the bias mirror over eight whole 5 MS/s periods |
 | pdcurrent | pd_current_ua | supply current in power-down |
 | trim | offset_max_mv | the production trim, then the offset checks |
@@ -146,7 +146,7 @@ The model follows the circuit's equations:
 | slewing | the stage current is error / tau_1, clipped to the slew rate of the direction at the output's level; the rate is higher where both pairs drive | rate_up and rate_down against output level, medians of the rail-to-rail and mid-range buffer steps away from their first 0.5 V and last 0.4 V |
 | tail | when slewing ends a disturbance of tail_up or tail_down is left, decays with its own time constant and reaches the output through the loop | sizes and time constants fitted, with pole_scale, to the settling of the same four buffer steps |
 | switch | vhold follows the buffer through switch_ns while tracking; opening the switch adds the pedestal at the held level | switch_ns from the hold node's lag while slewing; pedestal from holds at 0.1 V, vdd/2 and vdd - 0.1 V |
-| wake | after pd is released the slew rate ramps up from zero after wake_delay_ns over wake_ramp_ns | fitted to a release after the input moved from vdd - 0.1 V to 0.1 V during power-down |
+| wake | after pd is released the slew rate ramps up from zero after wake_delay_ns over wake_ramp_ns | fitted to a release after the input moved from vdd - 0.1 V to 0.1 V during power-down, with both DACs at -31, the slowest release onto 0.1 V |
 | rails | the buffer output stays rail_clip inside each rail | lowest output seen in the falling buffer step |
 
 The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner in two ngspice decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures.

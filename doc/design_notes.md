@@ -110,6 +110,23 @@ The gm spread is the input stage's own (gm of one device of each pair) from `inp
 
 ## Trim DAC
 
+**A trimmed part woke with its trim current missing for 0.4 to over 1.2 us.** In power-down the DAC clamped its source mirror gate to vdd and its sink mirror gate to vss. After a release only the 2 uA reference pulled the source gate line (about 1.7 pF) back down, and only the 1 uA of XM2 charged the sink gate line (about 1.8 pF) once the source side had settled, so the sink current was back about 1 us after the release and the source current 0.4 to 0.6 us after it, while the buffer itself had woken after 120 to 210 ns. The wake bench tied every trim pin to 0 and took its settled value from the end of its window, so the wake rows never saw a DAC current. The wake bench of commit 9956d77 trims the part, takes its settled values from operating points with the codes kept, and holds WAKE cycles after each release. On the DAC of commit ec192e6 it gave (`signoff sim signoff/lomrail.toml wake`, four corners and ten samples at typical):
+
+| case | wake time | first held value |
+|---|---|---|
+| nominal part, trimmed (P -1, N 0), four corners | 175 to 208 ns | 0.3 to 1.4 mV |
+| nominal part, both DACs at +31, four corners | 638 to 785 ns | 16.7 to 41.1 mV |
+| nominal part, both DACs at -31, four corners | not within 4.8 mV 1.2 us after the release | 20.3 to 39.8 mV |
+| ten trimmed samples at typical | 187 to 934 ns | 1.2 to 9.5 mV, four outside 4.8 mV (codes P -9; P -5; P +5 with N -9; P -5 with N +10) |
+
+Three designs were tried, each in a DAC-alone transient (a 2 uA sink from the bias block on iref, the output held at 1.3 V, pd released with 0.2 ns edges) at the four corners:
+
+1. Each gate line driven by a source follower from its mirror device's drain, with the sink units kept at 8 um: the sink loop's phase margin was 0.5 deg at typical, because the 8 um sink gates put about 2 pF on a follower biased at 3 uA while the mirror drain carried about 0.3 pF, and the sink gate wandered by 50 mV for the whole 1.2 us.
+2. The plain diodes with twice the source reference and three times the sink reference, and a 1 or 2 pF capacitor precharged to vss in power-down and switched onto the source gate line at the release, so that the line starts below its final level. The diodes then recover from the overshoot with the line's own time constant at its weak-inversion density (about 50 ns), and the current was within 1% only 170 to 600 ns after the release, while the sink side still slewed at its reference current.
+3. Kept: the followers of the first attempt with the sink units and their reference 4 um long at the same W/L, a quarter of the gate area. MFP (biased at about 10 uA by the diode MBP) pulls the source gate line down and MFN (about 3 uA from MBN) pulls the sink gate line up, each with its drain switched off in power-down by a 4 um device (MPS, MNS) that also limits its first pull. In power-down the mirror drains iref and ndrain are clamped to the rail that leaves each follower fully on, so the follower starts at full strength at the release and its mirror device stops it. A 60 fF MIM on iref holds the source loop at 55 to 67 deg and the sink loop has 54 to 72 deg over the corners and codes of 0, +1, -1, +31 and -31 (AC loop gain broken at each follower's gate). The DAC current was within 1% of its final value 78 to 176 ns after the release at codes of +1, -1, +31 and -31 at the four corners.
+
+With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first held value of 0.68 to 1.52 mV at the four corners with the trimmed codes and both DACs at +31 and -31, and 186 to 195 ns and 0.79 to 1.27 mV on the ten trimmed samples at typical. The worst release is onto vdd - 0.1 V, which is the buffer's own wake, and the release onto 0.1 V with both DACs at -31 is 21 to 53 ns slower than with the trimmed codes. The DAC draws 14 to 26 uA from vdd instead of 5 uA. `signoff sim signoff/lomrail.toml trim_dac` gave a compliance of 96.0 to 99.4% (97.0 to 101.8% before), the least at slow_cold, where the 4 um sink units give 4% less at 0.8 V than their reference does at 1.3 V. `signoff sim signoff/lomrail.toml trim --corner fast --samples 10` gave an offset of 1.48 to 3.87 mV (1.60 to 3.93 mV in run B).
+
 **A weak-inversion source cannot give 95% of its current with 80 mV of headroom when hot.** At 85 C the limit is 1 - exp(-80 mV / UT), about 92.5%, and the first DAC gave 92.3% at slow. The source units were made 5% wider than nominal, so the sourced LSB is about 62.5 nA at vdd/2 and still at least 97% at the top of the N pair's trim range.
 
 ## Switch and control
