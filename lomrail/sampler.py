@@ -236,6 +236,17 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
+def scheduled_sources(schedule, vddd):
+    """The input and control sources of a schedule; pd stays low where it has none."""
+    powerdown = f" {pwl(schedule['pd'])}" if "pd" in schedule else ""
+    return "".join([
+        f"vsignal vsig 0 dc {schedule['vsig'][0][1]:g} {pwl(schedule['vsig'])}\n",
+        f"vsample ctl_sample 0 dc {vddd:g} {pwl(schedule['sample'])}\n",
+        f"vpowerdown ctl_pd 0 dc 0{powerdown}\n",
+        f"vclock ctl_cmp 0 dc 0 {pwl(schedule['clock'])}\n",
+    ])
+
+
 def thd_deck(setup, code_p, code_n, start, stop, frequency=100e3, amplitude=1.3, step=10e-9):
     """The sampler tracking a sine centred on vdd/2, saved from start."""
     vdd = setup.vdd
@@ -262,10 +273,7 @@ def full_deck(setup, code_p, code_n, schedule, step=0.5e-9):
     text = preamble(setup, "lomrail sampling sequence")
     text += supplies(f"{vdd:g}", f"{vddd:g}")
     text += static_codes(code_p, code_n, vdd)
-    text += f"vsignal vsig 0 dc {schedule['vsig'][0][1]:g} {pwl(schedule['vsig'])}\n"
-    text += f"vsample ctl_sample 0 dc {vddd:g} {pwl(schedule['sample'])}\n"
-    text += "vpowerdown ctl_pd 0 dc 0\n"
-    text += f"vclock ctl_cmp 0 dc 0 {pwl(schedule['clock'])}\n"
+    text += scheduled_sources(schedule, vddd)
     text += KLU_OPTION
     text += ".control\nset num_threads=1\n"
     text += "save v(vhold)\n"
@@ -407,10 +415,7 @@ def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9):
     text = preamble(setup, "lomrail wake-up after power-down")
     text += supplies(f"{vdd:g}", f"{vddd:g}")
     text += static_codes(code_p, code_n, vdd)
-    text += f"vsignal vsig 0 dc {schedule['vsig'][0][1]:g} {pwl(schedule['vsig'])}\n"
-    text += f"vsample ctl_sample 0 dc {vddd:g} {pwl(schedule['sample'])}\n"
-    text += f"vpowerdown ctl_pd 0 dc 0 {pwl(schedule['pd'])}\n"
-    text += f"vclock ctl_cmp 0 dc 0 {pwl(schedule['clock'])}\n"
+    text += scheduled_sources(schedule, vddd)
     text += ".option klu rshunt=1e12\n"
     text += ".control\nset num_threads=1\n"
     text += "save v(vsig) v(vhold) v(ctl_pd)\n"

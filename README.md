@@ -22,54 +22,54 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
 
 ## Results
 
-Every figure below comes from run B: `.ci/run` in a fresh clone of commit b5bbbc0 on 2026-12-25, with an empty HOME on 8 cores. All three configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, and the two drawn-cell configurations. lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner.
+Every figure below comes from run C: `.ci/run` in a fresh clone of commit febc947 on 2026-12-26, with an empty HOME on 8 cores. All three configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, and the two drawn-cell configurations. The run as a whole failed its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner.
 
 | row | limit | typical | slow | slow_cold | fast | samples | netlists |
 |---|---|---|---|---|---|---|---|
-| function_typical | at most 4.8 mV | 1.30 | | | | | input and fold extracted |
-| function | at most 4.8 mV | 1.30 | 1.71 | 1.11 | 1.44 | | input and fold extracted |
-| held_value | at most 4.8 mV | 0.92 | 1.31 | 1.16 | 1.41 | 0.85 to 1.07 | input and fold extracted |
-| offset | at most 4 mV | | | | | 0.92 to 2.96 (typical), 0.91 to 2.37 (slow), 1.60 to 3.93 (fast) | input and fold extracted |
-| ugf_flatness | at most 20% | 10.5 | 8.5 | 13.7 | 12.1 | 8.6 to 12.1 | input and fold extracted |
-| phase_margin | at least 55 deg | 58.9 | 59.6 | 58.3 | 57.8 | 58.4 to 60.0 | input and fold extracted |
-| wake | at most 1000 ns | 191 | 208 | 204 | 175 | 187 to 196 | input and fold extracted |
-| thd (3.0 V) | at most -60 dBc | -67.4 | -65.2 | -64.4 | -69.0 | -67.6 to -64.5 | input and fold extracted |
-| power | at most 2.5 mW | 1.51 | | | | 1.46 to 1.56 | input and fold extracted |
-| model_agreement | at most 10% | 3.9 | 3.5 | 4.3 | 7.1 | | model against input and fold extracted |
+| function_typical | at most 4.8 mV | 1.27 | | | | | input and fold extracted |
+| function | at most 4.8 mV | 1.27 | 1.66 | 1.07 | 1.41 | | input and fold extracted |
+| held_value | at most 4.8 mV | 0.96 | 1.29 | 1.13 | 1.36 | 0.87 to 1.00 | input and fold extracted |
+| offset | at most 4 mV | | | | | 1.17 to 2.78 (typical), 0.74 to 2.42 (slow), 1.48 to 3.87 (fast) | input and fold extracted |
+| ugf_flatness | at most 20% | 10.8 | 8.7 | 14.6 | 12.4 | 8.9 to 12.5 | input and fold extracted |
+| phase_margin | at least 55 deg | 59.7 | 60.5 | 58.9 | 58.5 | 59.2 to 60.8 | input and fold extracted |
+| wake | at most 1000 ns | 191 | 208 | 203 | 174 | 186 to 195 | input and fold extracted |
+| thd (3.0 V) | at most -60 dBc | -68.3 | -66.0 | -65.1 | -70.0 | -68.5 to -65.0 | input and fold extracted |
+| power | at most 2.5 mW | 1.60 | | | | 1.55 to 1.65 | input and fold extracted |
+| model_agreement | at most 10% | 3.6 | 3.2 | 8.8 | 5.9 | | model against input and fold extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | RTL with the model |
 | flow_violations | 0 | 0 | | | | | routed netlist |
 | flow_setup, flow_hold | at least 0 ns | 27.78, 0.192 | | | | | routed netlist, slow and fast Liberty |
-| sfdr (stretch) | at least 50 dB | 53.6 | 45.7 | 48.0 | 57.9 | | model, missed at slow and slow_cold |
-| pd_current (stretch, 85 C) | at most 1 uA | | | | 0.015 | | input and fold extracted |
-| held_through_input_move (project) | at most 4.8 mV | 1.23 | 1.64 | 0.97 | 1.16 | | input and fold extracted |
-| trim_dac_headroom (project) | at least 95% | 100.1 | 97.0 | 101.0 | 101.8 | | schematic |
-| settle_error (project) | at most 2.8 mV | 0.38 | 1.93 | 1.57 | 0.16 | | input and fold extracted |
+| sfdr (stretch) | at least 50 dB | 54.3 | 46.4 | 50.2 | 59.0 | | model, missed at slow |
+| pd_current (stretch, 85 C) | at most 1 uA | | | | 0.017 | | input and fold extracted |
+| first_hold (project) | at most 4.8 mV | 1.08 | 0.89 | 1.03 | 1.52 | 0.79 to 1.27 | input and fold extracted |
+| held_through_input_move (project) | at most 4.8 mV | 1.19 | 1.61 | 0.91 | 1.09 | | input and fold extracted |
+| trim_dac_headroom (project) | at least 95% | 98.0 | 96.4 | 96.0 | 97.4 | | schematic |
+| settle_error (project) | at most 2.8 mV | 0.33 | 1.76 | 1.42 | 0.13 | | input and fold extracted |
 | gm_spread (lomrail_input) | at most 20% | 11.7 | 14.2 | 18.0 | 11.0 | | extracted |
 | fold_balance (lomrail_fold) | at most 2% | 0.97 | 0.92 | 1.17 | 0.90 | | extracted |
 
-The UGF at mid-supply was 33.6, 25.8, 31.5 and 43.5 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.9 to 25.8 mV at the four corners), the wake length taken from duty by logic_bench (39 failures), the switch-point replica sized for one pair half by gm_spread, and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.05 mm2. The trimmed offset at fast (3.93 mV on one sample) is the row with the least margin.
+The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 34.2, 26.2, 32.0 and 44.3 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.3 to 21.4 mV at the four corners), the wake length taken from duty by logic_bench (42 failures), the switch-point replica sized for one pair half by gm_spread, and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The trimmed offset at fast (3.87 mV on one sample) is the row with the least margin, and the model's agreement at slow_cold (8.8%) the next.
 
 ## CI time
 
-Run B took 14 min 25 s of wall time and 98.4 core-minutes of CPU on 8 cores, against the 30 minutes and 120 core-minutes that CI is held to. `signoff run signoff/lomrail.toml` took 13 min 32 s and 96.2 core-minutes, the two drawn-cell configurations 0.3 and 1.7 core-minutes, the tests 10 s. The run times of single runs below were read from the times of each run's files, with eight runs at once.
+Run C took 48 min 50 s of wall time and 322.3 core-minutes of CPU on this machine, which is over the 30 minutes and the 120 core-minutes that CI is held to, so `.ci/run` ended with its budget failure although every configuration passed. `signoff run signoff/lomrail.toml` took 46 min 27 s and 315.4 core-minutes, the two drawn-cell configurations 0.9 and 5.7 core-minutes, the tests 12 s. The same machine ran `.ci/run` on a fresh clone of commit ec192e6, before the wake bench and the DAC change: 40 min 37 s and 254.6 core-minutes, also over the budget. On the machine of the earlier sessions that commit had taken 91.6 core-minutes, so the benches run about 2.8 times slower here, and the CI does not fit its budget on this machine. The run times of single runs below were read from the times of each run's files in run C, with eight runs at once.
 
 | bench | runs | shortest | longest | all runs |
 |---|---|---|---|---|
-| loop | 14 | 90 s | 200 s (slow_cold) | 29.2 min |
-| model | 4 | 168 s | 192 s (slow_cold) | 11.8 min |
-| acquire | 14 | 40 s | 62 s | 11.5 min |
-| trim | 30 | 16 s | 30 s | 10.7 min |
-| wake | 14 | 36 s | 44 s | 9.5 min |
-| power | 11 | 38 s | 48 s | 7.8 min |
-| full | 4 | 78 s | 81 s (slow_cold) | 5.3 min |
-| thd | 14 | 18 s | 24 s | 4.8 min |
-| acquire under the fault compensation_doubled | 4 | 43 s | 47 s | 3.0 min |
-| trim_dac | 4 | 16 s | 20 s | 1.2 min |
-| flow | 1 | 50 s | 50 s | 0.9 min |
-| pdcurrent | 1 | 29 s | 29 s | 0.5 min |
-| logic, and under the fault wake_from_duty | 2 | 3 s | 4 s | 0.1 min |
+| loop | 14 | 306 s | 520 s (slow_cold) | 94.2 min |
+| wake | 14 | 176 s | 530 s (slow_cold) | 64.1 min |
+| model | 4 | 554 s | 589 s (slow_cold) | 37.8 min |
+| acquire | 14 | 140 s | 179 s (slow_cold) | 35.6 min |
+| trim | 30 | 42 s | 111 s | 32.3 min |
+| power | 11 | 107 s | 137 s | 21.3 min |
+| thd | 14 | 57 s | 76 s | 15.3 min |
+| full | 4 | 217 s | 239 s (slow_cold) | 15.1 min |
+| trim_dac | 4 | 40 s | 51 s | 3.0 min |
+| flow | 1 | 121 s | 121 s | 2.0 min |
+| pdcurrent | 1 | 83 s | 83 s | 1.4 min |
+| logic | 1 | 9 s | 9 s | 0.2 min |
 
-The longest single run is the loop bench at slow_cold, 200 s, under the 5 minutes that each run is budgeted. A first clean-clone run on commit 14c2426 passed every row but took 124.6 core-minutes, over the budget. The design notes give its causes and the changes that followed.
+The planted faults' runs took 169.5 s of wall time. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 465 to 530 s, and its ten sample runs 176 to 216 s. Every loop run and the wake bench's four nominal runs are over the 5 minutes that each run is budgeted.
 
 ## Pins
 
@@ -151,7 +151,7 @@ The model follows the circuit's equations:
 
 The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner in two ngspice decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures.
 
-The worst step is the top-window fall at fast, where the transistors settle with a second, slower tail of 1 to 4 mV that the model's single tail does not carry, so the model reads a few nanoseconds short.
+In run C the worst step is the bottom-window fall at slow_cold, where the model reads 73.2 ns against the transistors' 67.3 ns (+8.8%). The fit of the tail and the second pole ends in one of several nearby minima, so this figure moves by a few percent with small changes in the block runs; the design notes give an example.
 
 ## Sequencer
 
@@ -176,7 +176,7 @@ lomrail_seq (rtl/lomrail_seq.sv) drives sample and pd from the converter's 20 MH
 
 Both modes pass through the one wake state, and pd is released only on entry to it. Its length follows pd, not the mode, so a continuous request after reset or after a duty-cycled conversion gets the full wake. pd is asserted again only on the edge that takes done, so no power-down edge falls in a conversion. Reset leaves the sequencer idle with pd asserted and sample low, even before the first clock edge.
 
-WAKE is 8 cycles (400 ns). The worst wake time in the results table is 210 ns at slow, and the mismatch samples at typical lie from 190 to 197 ns. 400 ns is about twice the worst figure, which leaves room for the crossings of the ranges that CI does not run, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later, so the first sample after a wake meets the 4.8 mV figure as well.
+WAKE is 8 cycles (400 ns). The wake bench measures the wake on trimmed parts and, on the nominal part, with both trim DACs at +31 and at -31. The worst wake time in the results table is 208 ns at slow, the trimmed mismatch samples at typical lie from 186 to 195 ns, and the crossings fast_hot_low, slow_bcs and fast_wcs of benches/crossings.toml gave 172 to 200 ns (`signoff sim benches/crossings.toml wake` on the circuit of febc947). 400 ns is about twice the worst figure, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later. The wake bench holds at exactly that point, and the first held value lies within 1.52 mV of its settled value (the first_hold rows).
 
 TRACK is 2 cycles (100 ns). This is the shortest track that meets the held-value figure, because the acquire bench holds exactly 100 ns after a 2.4 V step begins. In continuous mode the track also includes the idle cycle after done, so with start held high and done returned in the first hold cycle a conversion takes 4 cycles (5 MS/s), with 150 ns of track and 50 ns of hold.
 

@@ -1,6 +1,6 @@
 # lomrail datasheet
 
-lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC, built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer with a constant-gm input stage drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. While sample is high the hold node tracks the input, and the falling edge of sample holds it. After a 2.4 V step the held value is within 4.8 mV (0.2% of full scale) 100 ns after the step begins, anywhere from 0.1 V to vdd - 0.1 V. Each input pair has its own 6-bit offset trim, set once in production, and a pd pin powers the macro down to about 15 nA while the held value is kept.
+lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC, built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer with a constant-gm input stage drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. While sample is high the hold node tracks the input, and the falling edge of sample holds it. After a 2.4 V step the held value is within 4.8 mV (0.2% of full scale) 100 ns after the step begins, anywhere from 0.1 V to vdd - 0.1 V. Each input pair has its own 6-bit offset trim, set once in production, and a pd pin powers the macro down to about 17 nA while the held value is kept.
 
 The macro comes with lomrail_seq, a 20 MHz sequencer for continuous and duty-cycled sampling, and with a real-number SystemVerilog model for system simulation.
 
@@ -28,33 +28,34 @@ The figures hold at the four corners below, which span the specified process, su
 | slow_cold | ss | 3.0 V | 1.08 V | -40 C | worst case (wcs) |
 | fast | ff | 3.6 V | 1.32 V | -40 C | best case (bcs) |
 
-Gates that swing from rail to rail are at least 0.6 um (NMOS) and 0.5 um (PMOS) long, where the kit rates them to 3.3 V. At the fast corner the supply is 3.6 V, and at fast edges about 200 devices see up to 4.27 V between drain and source for a fraction of a nanosecond (`make stress`). Treat 3.6 V operation as outside the kit's gate rating and the overshoot as an open item.
+Gates that swing from rail to rail are at least 0.6 um (NMOS) and 0.5 um (PMOS) long, where the kit rates them to 3.3 V. At the fast corner the supply is 3.6 V, and 218 devices see up to 4.28 V between two terminals, most of them for less than a nanosecond at an edge and 16 of them for 100 ns or more (`make stress`). Treat 3.6 V operation as outside the kit's gate rating and the overshoot as an open item.
 
 ## Specification
 
-Each row of the specification was measured in run B, `.ci/run` in a fresh clone of commit b5bbbc0 on 2026-12-25 (the README's results). Minimum and maximum are over the four corners and, where the samples column has a range, over ten fixed-seed mismatch samples at typical (at typical, slow and fast for the offset). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, which the source column calls extracted and schematic.
+Each row of the specification was measured in run C, `.ci/run` in a fresh clone of commit febc947 on 2026-12-26 (the README's results). Minimum and maximum are over the four corners and, where the samples column has a range, over ten fixed-seed mismatch samples at typical (at typical, slow and fast for the offset). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, which the source column calls extracted and schematic.
 
 | figure | limit | min | typical | max | mismatch samples | source |
 |---|---|---|---|---|---|---|
-| held value 100 ns after a 2.4 V step begins | at most 4.8 mV | 0.92 mV | 0.92 mV | 1.41 mV (fast) | 0.85 to 1.07 mV | extracted and schematic |
-| held value over a 5 MS/s staircase, whole circuit | at most 4.8 mV | 1.11 mV | 1.30 mV | 1.71 mV (slow) | | extracted and schematic |
-| held value with the input moving 2.4 V during hold | at most 4.8 mV | 0.97 mV | 1.23 mV | 1.64 mV (slow) | | extracted and schematic |
-| tracked error at the hold command | at most 2.8 mV | 0.16 mV | 0.38 mV | 1.93 mV (slow) | | extracted and schematic |
-| offset after trim, -40 to 85 C, 3.0 to 3.6 V, 0.1 V to vdd - 0.1 V | at most 4 mV | 0.91 mV | 0.92 to 2.96 mV | 3.93 mV (fast) | all 30 samples | extracted and schematic |
-| UGF deviation from its mid-supply value | at most 20% | 8.5% | 10.5% | 13.7% (slow_cold) | 8.6 to 12.1% | extracted and schematic |
-| UGF at mid-supply | | 25.8 MHz (slow) | 33.6 MHz | 43.5 MHz (fast) | | extracted and schematic |
-| phase margin | at least 55 deg | 57.8 deg (fast) | 58.9 deg | 59.6 deg | 58.4 to 60.0 deg | extracted and schematic |
-| wake-up from power-down to 4.8 mV | at most 1000 ns | 175 ns | 191 ns | 208 ns (slow) | 187 to 196 ns | extracted and schematic |
-| THD, 2.6 Vpp 100 kHz at 3.0 V | at most -60 dBc | -69.0 dBc | -67.4 dBc | -64.4 dBc (slow_cold) | -67.6 to -64.5 dBc | extracted and schematic |
-| active power at 5 MS/s, 3.3 V | at most 2.5 mW | | 1.51 mW | | 1.46 to 1.56 mW | extracted and schematic |
-| power-down current at fast and 85 C (stretch) | at most 1 uA | | | 0.015 uA | | extracted and schematic |
-| model against transistors, acquisition time | at most 10% | 3.5% | 3.9% | 7.1% (fast) | | model |
-| SFDR at 5 MS/s over 4096 samples (stretch) | at least 50 dB | 45.7 dB (slow, missed) | 53.6 dB | 57.9 dB | | model |
-| trim DAC full-code current over its range | at least 95% | 97.0% (slow) | 100.1% | 101.8% | | schematic |
+| held value 100 ns after a 2.4 V step begins | at most 4.8 mV | 0.96 mV | 0.96 mV | 1.36 mV (fast) | 0.87 to 1.00 mV | extracted and schematic |
+| held value over a 5 MS/s staircase, whole circuit | at most 4.8 mV | 1.07 mV | 1.27 mV | 1.66 mV (slow) | | extracted and schematic |
+| held value with the input moving 2.4 V during hold | at most 4.8 mV | 0.91 mV | 1.19 mV | 1.61 mV (slow) | | extracted and schematic |
+| tracked error at the hold command | at most 2.8 mV | 0.13 mV | 0.33 mV | 1.76 mV (slow) | | extracted and schematic |
+| offset after trim, -40 to 85 C, 3.0 to 3.6 V, 0.1 V to vdd - 0.1 V | at most 4 mV | 0.74 mV | 1.17 to 2.78 mV | 3.87 mV (fast) | all 30 samples | extracted and schematic |
+| UGF deviation from its mid-supply value, at common modes 0.1 V apart | at most 20% | 8.7% | 10.8% | 14.6% (slow_cold) | 8.9 to 12.5% | extracted and schematic |
+| UGF at mid-supply | | 26.2 MHz (slow) | 34.2 MHz | 44.3 MHz (fast) | | extracted and schematic |
+| phase margin | at least 55 deg | 58.5 deg (fast) | 59.7 deg | 60.5 deg | 59.2 to 60.8 deg | extracted and schematic |
+| wake-up from power-down to 4.8 mV, trimmed and with both trim DACs at +31 and -31 | at most 1000 ns | 174 ns | 191 ns | 208 ns (slow) | 186 to 195 ns (trimmed) | extracted and schematic |
+| first held value after a power-down release, held 8 cycles (400 ns) after it | at most 4.8 mV | 0.89 mV | 1.08 mV | 1.52 mV (fast) | 0.79 to 1.27 mV (trimmed) | extracted and schematic |
+| THD, 2.6 Vpp 100 kHz at 3.0 V | at most -60 dBc | -70.0 dBc | -68.3 dBc | -65.1 dBc (slow_cold) | -68.5 to -65.0 dBc | extracted and schematic |
+| active power at 5 MS/s, 3.3 V | at most 2.5 mW | | 1.60 mW | | 1.55 to 1.65 mW | extracted and schematic |
+| power-down current at fast and 85 C (stretch) | at most 1 uA | | | 0.017 uA | | extracted and schematic |
+| model against transistors, acquisition time | at most 10% | 3.2% | 3.6% | 8.8% (slow_cold) | | model |
+| SFDR at 5 MS/s over 4096 samples (stretch) | at least 50 dB | 46.4 dB (slow, missed) | 54.3 dB | 59.0 dB | | model |
+| trim DAC full-code current over its range | at least 95% | 96.0% (slow_cold) | 98.0% | 98.0% | | schematic |
 | logic bench failures, reset test unknown outputs | 0 | | 0, 0 | | | RTL with the model |
 | router violations, setup and hold slack of lomrail_seq | 0, at least 0 ns | | 0, 27.78 ns, 0.192 ns | | | routed netlist, slow and fast Liberty |
 
-The SFDR stretch figure is missed at slow and slow_cold (45.7 and 48.0 dB). In the model it is set at 2.38 MHz by the second pole, which moves with common mode (a phase margin of 59 deg near the rails against 69 deg at mid-supply).
+The SFDR stretch figure is missed at slow (46.4 dB). In the model it is set at 2.38 MHz by the second pole, which moves with common mode (a phase margin of 59 deg near the rails against 69 deg at mid-supply).
 
 ## Acquisition time
 
@@ -96,7 +97,7 @@ The error steps by about 1.1 mV where the P pair hands over to the N pair (1.2 t
 
 ![offset](offset_trim.png)
 
-The offset plot gives the tracked offset at 27 C over the input range before and after the production trim (codes P -1, N 0 at typical, trim bench). After the trim the nominal part stays within 0.44 mV over the range at 27 C and within 1.37 mV over -40 to 85 C and 3.0 to 3.6 V with the codes kept.
+The offset plot gives the tracked offset at 27 C over the input range before and after the production trim (codes P -1, N 0 at typical, trim bench). After the trim the nominal part stays within 0.43 mV over the range at 27 C and within 1.34 mV over -40 to 85 C and 3.0 to 3.6 V with the codes kept. The plot comes from the trim run before the DAC's followers were added, whose figures were 0.44 and 1.37 mV.
 
 ## Aperture delay
 
@@ -162,35 +163,37 @@ Each pair's code was stepped with the other at 0, the P pair at vin = 0.1 V, whe
 
 | code | P pair offset | N pair offset |
 |---|---|---|
-| -31 | +34.42 mV | +20.57 mV |
-| -16 | +17.25 mV | +10.59 mV |
-| -8 | +8.11 mV | +5.26 mV |
-| -4 | +3.54 mV | +2.59 mV |
-| -1 | +0.12 mV | +0.59 mV |
+| -31 | +33.31 mV | +20.54 mV |
+| -16 | +16.67 mV | +10.57 mV |
+| -8 | +7.82 mV | +5.25 mV |
+| -4 | +3.40 mV | +2.59 mV |
+| -1 | +0.08 mV | +0.59 mV |
 | 0 | -1.02 mV | -0.07 mV |
-| +1 | -2.20 mV | -0.72 mV |
-| +4 | -5.75 mV | -2.65 mV |
-| +8 | -10.47 mV | -5.23 mV |
-| +16 | -19.91 mV | -10.39 mV |
-| +31 | -37.55 mV | -20.06 mV |
+| +1 | -2.19 mV | -0.71 mV |
+| +4 | -5.69 mV | -2.62 mV |
+| +8 | -10.35 mV | -5.17 mV |
+| +16 | -19.67 mV | -10.26 mV |
+| +31 | -37.09 mV | -19.81 mV |
 
 | figure | P pair | N pair |
 |---|---|---|
-| step, least-squares line | -1.161 mV per code | -0.655 mV per code |
-| steps between the codes read | -1.182 to -1.140 mV | -0.666 to -0.645 mV |
-| range, code -31 to +31 | 72.0 mV | 40.6 mV |
+| step, least-squares line | -1.136 mV per code | -0.651 mV per code |
+| steps between the codes read | -1.167 to -1.105 mV | -0.665 to -0.637 mV |
+| range, code -31 to +31 | 70.4 mV | 40.4 mV |
 
 The offset is monotonic in the code over the codes read. `make trim` runs the production procedure: the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V, both at 27 C and the part's own supply, and the codes are kept over temperature and the 3.0 to 3.6 V range.
 
 ## Power-down
 
-With pd high the bias is cut, the switch is held open and the sample pin is ignored. The supply current (vdd and vddd) over the last 1 us of power-down, with the input and the sample pin still moving, is 8.4 nA at typical and 27 C, 9.9 nA at typical and 85 C, 10.1 nA at fast and 27 C and 14.8 nA at fast and 85 C (bench pdcurrent). After pd falls the held value is valid again within the wake time of the specification table. lomrail_seq waits 8 cycles (400 ns) before the first hold after a release.
+With pd high the bias is cut, the switch is held open and the sample pin is ignored. The supply current (vdd and vddd) over the last 1 us of power-down, with the input and the sample pin still moving, is 8.5 nA at typical and 27 C, 10.2 nA at typical and 85 C, 11.1 nA at fast and 27 C and 17.2 nA at fast and 85 C (bench pdcurrent).
+
+After pd falls the held value is valid again within the wake time of the specification table, which is measured on trimmed parts and with both trim DACs at +31 and at -31. Each DAC's current is back within about 180 ns of the release, inside the buffer's own wake. lomrail_seq waits 8 cycles (400 ns) before the first hold after a release, and that first held value is within 1.52 mV of its settled value.
 
 ## Loop gain
 
 ![UGF against common mode](ugf_common_mode.png)
 
-The unity-gain frequency of the buffer, tracking into the switch, the hold capacitor and the comparator, is plotted against the common mode at the four corners (loop bench). At mid-supply it is 33.6, 25.8, 31.5 and 43.5 MHz at typical, slow, slow_cold and fast, and it stays within 10.5, 8.5, 13.7 and 12.1% of that value from 0.1 V to vdd - 0.1 V. The phase margin is at least 58.9, 59.6, 58.3 and 57.8 deg. The bumps near 1.1 to 1.7 V are the handover from the P pair to the N pair.
+The unity-gain frequency of the buffer, tracking into the switch, the hold capacitor and the comparator, is plotted against the common mode at the four corners (loop bench on 14c2426). In run C it is 34.2, 26.2, 32.0 and 44.3 MHz at mid-supply at typical, slow, slow_cold and fast, and it stays within 10.8, 8.7, 14.6 and 12.4% of that value at common modes 0.1 V apart from 0.1 V to vdd - 0.1 V. The phase margin is at least 59.7, 60.5, 58.9 and 58.5 deg. The bumps near 1.1 to 1.7 V are the handover from the P pair to the N pair.
 
 ## Distortion
 
@@ -202,15 +205,15 @@ The spectrum gives harmonics 2 to 10 of a trimmed part tracking a 2.6 Vpp 100 kH
 
 model/lomrail_model.sv models the macro pin for pin for system simulation in Icarus (`iverilog -g2012`), with its parameters in a text file named by `+lomrail_params=FILE`. model/lomrail_typical.params is the typical part, generated by `make model-params` from the block runs of the model bench, with the trim codes that trim it. The model covers the summed gm against common mode, each pair's offset and trim weighted by its share of gm, the UGF against common mode, slewing at rates that depend on the direction and the output level, settling with a fitted tail, the switch's RC and pedestal, and the wake after a power-down release. The README gives its equations.
 
-Against the transistors at each corner of run B, on 2.4 V steps in the bottom window (0.1 V to 2.5 V) and the top window (vdd - 2.5 V to vdd - 0.1 V), the acquisition time to 4.8 mV of the final value was:
+Against the transistors at each corner of run C, on 2.4 V steps in the bottom window (0.1 V to 2.5 V) and the top window (vdd - 2.5 V to vdd - 0.1 V), the acquisition time to 4.8 mV of the final value was:
 
 | step | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| bottom, up | 73.6 / 71.5 ns | 88.2 / 85.1 ns | 86.1 / 84.0 ns | 61.3 / 59.5 ns |
-| bottom, down | 65.2 / 66.4 ns | 74.9 / 72.9 ns | 68.0 / 70.9 ns | 56.1 / 56.8 ns |
-| top, up | 77.1 / 78.5 ns | 90.6 / 89.9 ns | 88.0 / 88.1 ns | 65.3 / 68.2 ns |
-| top, down | 60.2 / 57.9 ns | 71.5 / 70.3 ns | 68.2 / 66.0 ns | 49.9 / 46.3 ns |
-| largest difference | 3.9% | 3.5% | 4.3% | 7.1% |
+| bottom, up | 72.5 / 71.1 ns | 86.8 / 84.0 ns | 84.6 / 83.5 ns | 60.4 / 58.1 ns |
+| bottom, down | 64.4 / 66.7 ns | 74.0 / 75.8 ns | 67.3 / 73.2 ns | 55.2 / 57.4 ns |
+| top, up | 76.1 / 78.1 ns | 89.4 / 88.8 ns | 86.7 / 87.8 ns | 64.5 / 66.9 ns |
+| top, down | 60.1 / 58.2 ns | 71.4 / 71.8 ns | 67.9 / 68.1 ns | 49.8 / 46.9 ns |
+| largest difference | 3.6% | 3.2% | 8.8% | 5.9% |
 
 Each cell gives the transistors' time, then the model's. The model's parameters at each corner come from that corner's own block runs, and the committed typical set from the same runs at typical. To use the model in your bench, instance lomrail_model with the macro's pins, pass `+lomrail_params=model/lomrail_typical.params` (or a set that the model bench fitted at another corner, model_fitted.params in its run folder) and drive the trim pins with the codes that the file gives.
 
@@ -222,13 +225,13 @@ lomrail_seq (rtl/lomrail_seq.sv) drives sample and pd from a 20 MHz clock on vdd
 |---|---|
 | clock | 20 MHz, vddd |
 | track after a request, pd low on entry | 2 cycles (100 ns) |
-| track after a request, pd high on entry | 8 cycles (400 ns, about twice the slowest measured wake time of 208 ns) |
+| track after a request, pd high on entry | 8 cycles (400 ns, about twice the slowest wake time of 208 ns, measured on trimmed parts and with both trim DACs at +31 and -31) |
 | sample rate, continuous mode, start held high | 5 MS/s (4 cycles a conversion) |
 | logic bench failures, reset test unknown outputs | 0, 0 |
 | worst setup slack and hold slack, slow and fast Liberty with a 5% derate | 27.78 ns, 0.192 ns |
 | router violations | 0 |
 
-The flow figures come from `flow/run.sh` (the stock OpenROAD flow of the ihp-sg13g2 platform) in run B.
+The flow figures come from `flow/run.sh` (the stock OpenROAD flow of the ihp-sg13g2 platform) in run C.
 
 ## Area
 
@@ -240,14 +243,14 @@ lomrail_input and lomrail_fold are drawn, and their areas are the bounding boxes
 | lomrail_fold | 1 | 178 um2 | 2291 um2 | | drawn |
 | lomrail_bias | 1 | 1323 um2 | 5321 um2 | 4403 to 17058 um2 | estimate |
 | lomrail_output | 1 | 775 um2 | 3119 um2 | 2580 to 9998 um2 | estimate |
-| lomrail_trim_dac | 2 | 2400 um2 | 9653 um2 | 7987 to 30947 um2 | estimate |
+| lomrail_trim_dac | 2 | 1544 um2 | 6211 um2 | 5139 to 19911 um2 | estimate |
 | lomrail_switch | 1 | 22 um2 | 89 um2 | 74 to 286 um2 | estimate |
 | lomrail_ctrl | 1 | 90 um2 | 362 um2 | 299 to 1160 um2 | estimate |
 | hold capacitor | 1 | 1332 um2 | 1640 um2 | | estimate |
-| all blocks | | | 39687 um2 | 34820 to 101885 um2 | sum of copies |
-| macro | | | 49608 um2 | 43525 to 127356 um2 | estimate, all blocks plus 25% |
+| all blocks | | | 32802 um2 | 29123 to 79813 um2 | sum of copies |
+| macro | | | 41002 um2 | 36404 to 99767 um2 | estimate, all blocks plus 25% |
 
-The macro is estimated at about 0.05 mm2. Only the two drawn cells are measured.
+The macro is estimated at about 0.04 mm2. Only the two drawn cells are measured.
 
 ![lomrail_input](lomrail_input_layout.png) ![lomrail_fold](lomrail_fold_layout.png)
 
@@ -269,4 +272,4 @@ Each figure outside the specification table comes from one of the runs below, ma
 | UGF plot and loop figures | `signoff sim signoff/lomrail.toml loop --corner typical,slow,slow_cold,fast --samples 0` | build/datasheet-loop | four corners |
 | area | `make area` | build/layout, build/xschem | |
 
-`make datasheet` repeats these runs.
+The trim DAC was changed on commit febc947, and four of these runs were made again on that commit with the same commands: trim_range, trim, pdcurrent and `make area`. The figures of the Trim and Power-down sections and of the Area table come from those runs. Every other figure outside the specification table, and every plot, comes from the runs on 14c2426 with the earlier DAC and was not made again, so those figures can differ slightly from the present circuit's (the DAC's output capacitance on the trim nodes is smaller now). `make datasheet` repeats all of these runs.

@@ -69,7 +69,7 @@ The kept design lowers the quiescent current to 90 uA (translinear replicas at o
 
 **Falls into the bottom window were the model's worst case before the follower-source clamps.** The transistors' output was held at the ground rail by a 90 mV undershoot for 10 to 15 ns and then came back within a few nanoseconds, while the model undershot less and returned along its tail, so it read 2 to 6 ns long on the 2.5 V to 0.1 V step at every corner. Clipping the tail at the rails changed no figure, because the model's output never reached the rail on that step. With the clamps the shifters no longer clip, that step agrees within 4.3%, and the worst step is the top-window fall at fast (-7.1%), where the transistors settle with a second, slower tail of 1 to 4 mV that the single fitted tail does not carry.
 
-**A change of 0.1 uV in the fitted offsets moved the typical agreement from 3.9 to 5.2%.** When the model bench's offset sweep was first shared with the trim's, it also set the supply and the temperature option again before sweeping, which moved vos_p and vos_n in their sixth digit. The tail fit then ended in a neighbouring minimum (second pole x0.69 instead of x0.66) in a clean-clone run of commit 18d906a. The shared sweep now sets only the trim pins, as before. The fit's sensitivity stays: the agreement row holds at every corner, but its figure can move by a percent or so with small changes in the block runs.
+**A change of 0.1 uV in the fitted offsets moved the typical agreement from 3.9 to 5.2%.** When the model bench's offset sweep was first shared with the trim's, it also set the supply and the temperature option again before sweeping, which moved vos_p and vos_n in their sixth digit. The tail fit then ended in a neighbouring minimum (second pole x0.69 instead of x0.66) in a clean-clone run of commit 18d906a. The shared sweep now sets only the trim pins, as before. The fit's sensitivity stays: the agreement row holds at every corner, but its figure can move by a percent or so with small changes in the block runs. After the trim DAC's followers were added, run C gave 8.8% at slow_cold on the bottom-window fall (73.2 ns in the model against 67.3 ns), where run B had 4.3% and the run of commit ec192e6 on the machine of run C 5.1%.
 
 **The model bench took about 7 minutes a corner.** About 1000 Icarus runs of the fit (three starting points, 0.05 ns steps) and two 4096-sample records at 0.2 ns took two thirds of it. The bench now fits from one start at 0.1 ns steps, records the SFDR at 0.5 ns steps (within 0.1 dB of the 0.2 ns figure at typical) and takes each step's settled value from the paired step's first point instead of an operating point of its own.
 
@@ -110,7 +110,7 @@ The gm spread is the input stage's own (gm of one device of each pair) from `inp
 
 ## Trim DAC
 
-**A trimmed part woke with its trim current missing for 0.4 to over 1.2 us.** In power-down the DAC clamped its source mirror gate to vdd and its sink mirror gate to vss. After a release only the 2 uA reference pulled the source gate line (about 1.7 pF) back down, and only the 1 uA of XM2 charged the sink gate line (about 1.8 pF) once the source side had settled, so the sink current was back about 1 us after the release and the source current 0.4 to 0.6 us after it, while the buffer itself had woken after 120 to 210 ns. The wake bench tied every trim pin to 0 and took its settled value from the end of its window, so the wake rows never saw a DAC current. The wake bench of commit 9956d77 trims the part, takes its settled values from operating points with the codes kept, and holds WAKE cycles after each release. On the DAC of commit ec192e6 it gave (`signoff sim signoff/lomrail.toml wake`, four corners and ten samples at typical):
+**A trimmed part woke with its trim current missing for 0.4 to over 1.2 us.** In power-down the DAC clamped its source mirror gate to vdd and its sink mirror gate to vss. After a release only the 2 uA reference pulled the source gate line (about 1.7 pF) back down, and only the 1 uA of XM2 charged the sink gate line (about 1.8 pF) once the source side had settled, so the source current was within 10% of its final value only 0.4 to 0.75 us after the release and the sink current 0.83 to over 1.2 us after it, while the buffer itself had woken after 120 to 210 ns. The wake bench tied every trim pin to 0 and took its settled value from the end of its window, so the wake rows never saw a DAC current. The wake bench of commit 9956d77 trims the part, takes its settled values from operating points with the codes kept, and holds WAKE cycles after each release. On the DAC of commit ec192e6 it gave (`signoff sim signoff/lomrail.toml wake`, four corners and ten samples at typical):
 
 | case | wake time | first held value |
 |---|---|---|
@@ -122,10 +122,10 @@ The gm spread is the input stage's own (gm of one device of each pair) from `inp
 Three designs were tried, each in a DAC-alone transient (a 2 uA sink from the bias block on iref, the output held at 1.3 V, pd released with 0.2 ns edges) at the four corners:
 
 1. Each gate line driven by a source follower from its mirror device's drain, with the sink units kept at 8 um: the sink loop's phase margin was 0.5 deg at typical, because the 8 um sink gates put about 2 pF on a follower biased at 3 uA while the mirror drain carried about 0.3 pF, and the sink gate wandered by 50 mV for the whole 1.2 us.
-2. The plain diodes with twice the source reference and three times the sink reference, and a 1 or 2 pF capacitor precharged to vss in power-down and switched onto the source gate line at the release, so that the line starts below its final level. The diodes then recover from the overshoot with the line's own time constant at its weak-inversion density (about 50 ns), and the current was within 1% only 170 to 600 ns after the release, while the sink side still slewed at its reference current.
-3. Kept: the followers of the first attempt with the sink units and their reference 4 um long at the same W/L, a quarter of the gate area. MFP (biased at about 10 uA by the diode MBP) pulls the source gate line down and MFN (about 3 uA from MBN) pulls the sink gate line up, each with its drain switched off in power-down by a 4 um device (MPS, MNS) that also limits its first pull. In power-down the mirror drains iref and ndrain are clamped to the rail that leaves each follower fully on, so the follower starts at full strength at the release and its mirror device stops it. A 60 fF MIM on iref holds the source loop at 55 to 67 deg and the sink loop has 54 to 72 deg over the corners and codes of 0, +1, -1, +31 and -31 (AC loop gain broken at each follower's gate). The DAC current was within 1% of its final value 78 to 176 ns after the release at codes of +1, -1, +31 and -31 at the four corners.
+2. The plain diodes with twice the source reference and three times the sink reference, and a 1 or 2 pF capacitor precharged to vss in power-down and switched onto the source gate line at the release, so that the line starts below its final level. The diodes then recover from the overshoot with the line's own time constant at its weak-inversion density (about 50 ns), and the current was within 1% of its final value only 170 to 920 ns after the release at codes of +31 and -31, while the sink side still slewed at its reference current.
+3. Kept: the followers of the first attempt with the sink units and their reference 4 um long at the same W/L, a quarter of the gate area. MFP (biased at about 10 uA by the diode MBP) pulls the source gate line down and MFN (about 3 uA from MBN) pulls the sink gate line up, each with its drain switched off in power-down by a 4 um device (MPS, MNS) that also limits its first pull. In power-down the mirror drains iref and ndrain are clamped to the rail that leaves each follower fully on, so the follower starts at full strength at the release and its mirror device stops it. A 60 fF MIM on iref holds the source loop at 55 to 67 deg and the sink loop has 54 to 72 deg over the corners and codes of 0, +1, -1, +31 and -31 (AC loop gain broken at each follower's gate). The DAC current was within 1% of its final value 78 to 176 ns after the release at codes of +1, -1, +31 and -31 at the four corners (with an ideal 60 fF capacitor in place of the MIM).
 
-With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first held value of 0.68 to 1.52 mV at the four corners with the trimmed codes and both DACs at +31 and -31, and 186 to 195 ns and 0.79 to 1.27 mV on the ten trimmed samples at typical. The worst release is onto vdd - 0.1 V, which is the buffer's own wake, and the release onto 0.1 V with both DACs at -31 is 21 to 53 ns slower than with the trimmed codes. The DAC draws 14 to 26 uA from vdd instead of 5 uA. `signoff sim signoff/lomrail.toml trim_dac` gave a compliance of 96.0 to 99.4% (97.0 to 101.8% before), the least at slow_cold, where the 4 um sink units give 4% less at 0.8 V than their reference does at 1.3 V. `signoff sim signoff/lomrail.toml trim --corner fast --samples 10` gave an offset of 1.48 to 3.87 mV (1.60 to 3.93 mV in run B).
+With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first held value of 0.68 to 1.52 mV at the four corners with the trimmed codes and both DACs at +31 and -31, and 186 to 195 ns and 0.79 to 1.27 mV on the ten trimmed samples at typical. `signoff sim benches/crossings.toml wake` at fast_hot_low, slow_bcs and fast_wcs gave 172, 179 and 200 ns and at most 0.99 mV. The worst release is onto vdd - 0.1 V, which is the buffer's own wake, and the release onto 0.1 V with both DACs at -31 is 21 to 53 ns slower than with the trimmed codes. The DAC draws 14 to 26 uA from vdd instead of 5 uA. `make stress` at fast on the working tree of commit febc947 counts 218 devices above 3.6 V (206 before). At each release iref dips 0.29 V below ground for 10 ns, because MFP's channel follows the source gate line down and XM1 restores iref only once it conducts, and ndrain rises 0.14 V above vdd for 6 ns when MCN lets go, so XM1, MFP and XM3 see up to 3.89 V. `signoff sim signoff/lomrail.toml trim_dac` gave a compliance of 96.0 to 98.0% (97.0 to 101.8% before), the least at slow_cold, where the 4 um sink units, whose reference sits at 1.3 V, give 4% less than nominal at 0.8 V. `signoff sim signoff/lomrail.toml trim --corner fast --samples 10` gave an offset of 1.48 to 3.87 mV (1.60 to 3.93 mV in run B).
 
 **A weak-inversion source cannot give 95% of its current with 80 mV of headroom when hot.** At 85 C the limit is 1 - exp(-80 mV / UT), about 92.5%, and the first DAC gave 92.3% at slow. The source units were made 5% wider than nominal, so the sourced LSB is about 62.5 nA at vdd/2 and still at least 97% at the top of the N pair's trim range.
 
@@ -155,3 +155,4 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 
 **The first clean-clone run with the model went over its CPU budget (124.6 core-minutes against 120).** `.ci/run` on commit 14c2426 ended in SIGNOFF PASS for all three configurations but failed its budget. Read from the run folders, the loop runs took 32.8 core-minutes, the model bench 22.1 (up to 393 s a corner with eight runs at once), the full bench 15.6 (380 s at slow_cold, against 221 s at fast in run A) and the compensation fault's acquire runs 4.3. The full bench at fast took 290 s on its own on that commit, 259 s with the control before the pd gating and 247 s with the input stage before the clamps, and 90 s with KLU, which its deck did not use, with the same figures. The full and thd decks now use KLU, and the model bench runs the loop at seven common modes (the output stage's share is interpolated onto the table's thirteen), its steps at 0.2 ns, its wake at 1 ns, and fits with at most 25 evaluations. At the four corners with four runs at once the model bench then took 183 to 218 s, and the worst step differed by 3.9, 3.5, 4.3 and 7.1% at typical, slow, slow_cold and fast.
 
+**CI is over its CPU budget on the machine of run C.** `.ci/run` in a fresh clone of commit ec192e6, before the wake bench and the DAC change, took 254.6 core-minutes and 40 min 37 s on this 8-core machine, against 91.6 core-minutes on the machine of the earlier sessions, so every bench runs about 2.8 times slower here. Run C (commit febc947) took 322.3 core-minutes and 48 min 50 s, of which the wake bench's 14 runs took 64.1 minutes (24.2 before it trimmed the part and added the codes of +31 and -31 and the held releases). Every configuration passed, but `.ci/run` exits with its budget failure. Nothing in this change brings the CI back under 120 core-minutes on this machine; the loop bench alone takes 94 core-minutes, two operating points with gmin stepping at each of its 32 common modes.
