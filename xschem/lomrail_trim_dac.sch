@@ -16,8 +16,8 @@ T {Takes the 2 uA reference,
 source unit} 160 -740 0 0 0.25 0.25 {layer=4}
 T {Drives the source gates
 from the reference's drain,
-so the gate line settles
-within 100 ns of a release} 460 -500 0 0 0.25 0.25 {layer=4}
+far faster than the 2 uA
+reference alone could} 460 -500 0 0 0.25 0.25 {layer=4}
 T {Enables the follower, 4 um
 long to limit its first pull} 460 -330 0 0 0.25 0.25 {layer=4}
 T {Pulls iref low in power-down,
@@ -32,6 +32,8 @@ long as the sink unit} 540 0 0 0 0.25 0.25 {layer=4}
 T {Holds ndrain at vdd in
 power-down, so the follower
 restarts fully on} 960 -300 0 0 0.25 0.25 {layer=4}
+T {Wire to the
+follower gate} 740 -300 0 0 0.25 0.25 {layer=4}
 T {Enables the follower, 4 um
 long to limit its first pull} 1140 -170 0 0 0.25 0.25 {layer=4}
 T {Drives the sink gates from
