@@ -69,16 +69,17 @@ def wake(setup, arguments):
             settled[name] = [level + bench.read(level, code_p, code_n, setup.vdd, setup.temp) for level in levels]
 
     # each part through a tracked and a held release onto each end of the range
+    schedule = sampler.wake_schedule(levels, setup.vdd, setup.vddd, hold_after)
+    tracked_end = schedule["tracked"][-1][0] + sampler.WAKE_WINDOW
     times, errors = [], []
     for name, code_p, code_n in parts:
         file = f"wake_{name.replace(' ', '_')}.txt"
-        schedule = sampler.wake_schedule(levels, setup.vdd, setup.vddd, hold_after)
         progress(f"wake: {name}, codes P {code_p:+d}, N {code_n:+d}, hold {cycles} cycles after the release")
         run(sampler.wake_deck(setup, code_p, code_n, schedule, file), setup.folder, file[:-4], timeout=3600)
         data = read_wrdata(setup.folder / file, ["time", "vsig", "vhold", "ctl_pd"])
 
         # wake times over the tracked round alone
-        tracked = data["time"] <= schedule["tracked"][-1][0] + sampler.WAKE_WINDOW
+        tracked = data["time"] <= tracked_end
         part_times = measure.wake_times(*(data[key][tracked] for key in ("time", "vsig", "vhold", "ctl_pd")),
                                         WAKE_BAND, settled[name])
         part_errors = measure.held_values(data["time"], data["vhold"],
