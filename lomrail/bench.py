@@ -16,9 +16,11 @@ WAKE_BAND = 4.8e-3
 
 
 def trimmed_codes(setup):
-    with sampler.OffsetBench(setup, "trim") as bench:
-        p_search, n_search = trim.trim_part(bench, setup.vdd)
-    return p_search.code, n_search.code
+    def trim_here():
+        with sampler.OffsetBench(setup, "trim") as bench:
+            return trim.trim_part(bench, setup.vdd)
+    p_search, n_search = trim.shared_trim(setup, trim_here)
+    return p_search["code"], n_search["code"]
 
 
 def thd(setup, arguments):
@@ -58,8 +60,8 @@ def wake(setup, arguments):
     # The nominal part also wakes with both DACs at each end of their range,
     # since a trimmed sample reaches only the codes that its mismatch needs.
     with sampler.OffsetBench(setup, "trim") as bench:
-        p_search, n_search = trim.trim_part(bench, setup.vdd)
-        parts = [("trimmed", p_search.code, n_search.code)]
+        p_search, n_search = trim.shared_trim(setup, lambda: trim.trim_part(bench, setup.vdd))
+        parts = [("trimmed", p_search["code"], n_search["code"])]
         if setup.seed is None:
             parts += [("full source", sampler.CODE_MAX, sampler.CODE_MAX), ("full sink", -sampler.CODE_MAX, -sampler.CODE_MAX)]
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import measure, sampler, spice
+from . import loop, measure, sampler, spice
 from .spice import SimulationError, progress, read_wrdata
 
 STEP_BEGIN = 5e-9
@@ -77,11 +77,10 @@ def input_gm(setup, levels):
 # The sampler, loop open at the feedback wire
 
 def sampler_deck(setup):
-    """The sampler with a zero-volt injection source in its feedback wire.
-
-    The source closes the loop for transients and operating points and
-    breaks it for the AC loop gain. Every control is a source that the
-    session alters, and the trim pins copy vdd through gains of 0 or 1.
+    """The sampler with a zero-volt source in its feedback wire, which
+    closes the loop as the loop bench's deck has it. Every control is a
+    source that the session alters, and the trim pins copy vdd through
+    gains of 0 or 1.
     """
     pins = sampler.TRIM_PINS["p"] + sampler.TRIM_PINS["n"]
     root = setup.root
@@ -98,13 +97,13 @@ def sampler_deck(setup):
     text += "".join(f"e{pin} {pin} 0 vdd 0 0\n" for pin in pins)
     text += "xbench vsig ctl_sample ctl_pd ctl_cmp vhold vout inn vdd vddd vref vcmp "
     text += " ".join(pins) + " bench_sampler_open\n"
-    text += "vmeter j inn dc 0\nvinject j vout dc 0 ac 0\niinject 0 j dc 0 ac 0\n"
+    text += "vmeter j inn dc 0\nvinject j vout dc 0\n"
     text += ".control\nset num_threads=1\n.endc\n.end\n"
     return text
 
 
 class SamplerRuns:
-    """Loop, steps, wake, pedestal and offsets in one ngspice session."""
+    """Steps, wake, pedestal and offsets in one ngspice session, and the loop runs."""
 
     def __init__(self, setup, timeout=1200):
         self.setup = setup
@@ -128,24 +127,11 @@ class SamplerRuns:
         return commands
 
     def loop(self, levels):
-        """UGF and phase margin at each common mode, by voltage and current
-        injection in the feedback wire, as the loop bench measures them."""
-        vddd = self.setup.vddd
+        """UGF and phase margin at each common mode, from the loop bench's
+        own measurement (voltage and current injection in the feedback wire)."""
         ugfs, margins = [], []
-        self.session.run(self._sources([(0, levels[0])], [(0, vddd)], [(0, 0)]))
-        for level in levels:
-            file = self._file("loop")
-            self.session.run([
-                f"alter vsignal dc = {level:.6g}",
-                "alter @vinject[acmag] = 1", "alter @iinject[acmag] = 0", "ac dec 10 100k 1g",
-                "let vx = v(inn)", "let vy = v(vout)", "set voltage_run = $curplot",
-                "alter @vinject[acmag] = 0", "alter @iinject[acmag] = 1", "ac dec 10 100k 1g",
-                "let ix = i(vmeter)", "let iy = -i(vinject)",
-                "let vx = {$voltage_run}.vx", "let vy = {$voltage_run}.vy",
-                f"wrdata {file} vx vy ix iy", "alter @iinject[acmag] = 0"])
-            data = read_wrdata(self.folder / file, ["frequency", "vx", "vy", "ix", "iy"])
-            gain = measure.loop_gain(data["vx"], data["vy"], data["ix"], data["iy"])
-            ugf, margin = measure.crossover(data["frequency"].real, gain)
+        for level, (frequency, gain) in zip(levels, loop.loop_gains(self.setup, list(levels), "model_loop")):
+            ugf, margin = measure.crossover(frequency, gain)
             progress(f"model: loop at {level:.2f} V, UGF {ugf / 1e6:.2f} MHz, PM {margin:.1f} deg")
             ugfs.append(ugf)
             margins.append(margin)
@@ -157,7 +143,7 @@ class SamplerRuns:
         vsig = [(0, start), (STEP_BEGIN, start), (STEP_BEGIN + STEP_EDGE, final)]
         file = self._file("step")
         commands = self._sources(vsig, [(0, vddd)], [(0, 0)])
-        commands += ["save v(vsig) v(vout) v(vhold)", "tran 0.2n {:.6g}".format(STEP_STOP),
+        commands += ["save v(vsig) v(vout) v(vhold)", "tran 0.2n {:.6g} 0 1n".format(STEP_STOP),
                      "let vin = v(vsig)", "let vbuf = v(vout)", "let vhold = v(vhold)",
                      f"wrdata {file} vin vbuf vhold", "save all"]
         self.session.run(commands)
@@ -171,7 +157,7 @@ class SamplerRuns:
         pd = [(0, 0), (WAKE_ENTRY, 0), (WAKE_ENTRY + 0.2e-9, vddd), (WAKE_RELEASE, vddd), (WAKE_RELEASE + 0.2e-9, 0)]
         file = self._file("wake")
         commands = self._sources(vsig, [(0, vddd)], pd) + sampler.code_commands(*codes)
-        commands += ["save v(vsig) v(vhold) v(ctl_pd)", f"tran 1n {WAKE_STOP:.6g}",
+        commands += ["save v(vsig) v(vhold) v(ctl_pd)", f"tran 1n {WAKE_STOP:.6g} 0 10n",
                      "let vin = v(vsig)", "let vhold = v(vhold)", "let pd = v(ctl_pd)",
                      f"wrdata {file} vin vhold pd", "save all", *sampler.code_commands(0, 0)]
         self.session.run(commands)

@@ -36,7 +36,9 @@ def code_levels(code_p, code_n, vdd):
     return levels
 
 
-def preamble(setup, title):
+def preamble(setup, title, instance=None):
+    """Title, models, netlists and fixture, and the fixture's instance
+    (bench_sampler on PORTS unless instance gives another line)."""
     root = setup.root
     lines = [
         f"* {title}",
@@ -46,7 +48,7 @@ def preamble(setup, title):
         f".include {root / 'benches' / 'fixtures' / 'sampler.spice'}",
         ".option method=gear reltol=1e-4",
         "",
-        "xbench " + " ".join(PORTS) + " bench_sampler",
+        instance or "xbench " + " ".join(PORTS) + " bench_sampler",
     ]
     return "\n".join(lines) + "\n"
 
@@ -267,7 +269,7 @@ def thd_deck(setup, code_p, code_n, start, stop, frequency=100e3, amplitude=1.3,
     return text
 
 
-def full_deck(setup, code_p, code_n, schedule, step=0.5e-9):
+def full_deck(setup, code_p, code_n, schedule, step=0.5e-9, max_step=2e-9):
     """The whole sampler at 5 MS/s over a schedule from full_schedule."""
     vdd, vddd = setup.vdd, setup.vddd
     text = preamble(setup, "lomrail sampling sequence")
@@ -277,7 +279,7 @@ def full_deck(setup, code_p, code_n, schedule, step=0.5e-9):
     text += KLU_OPTION
     text += ".control\nset num_threads=1\n"
     text += "save v(vhold)\n"
-    text += f"tran {step:g} {schedule['stop']:g} 0 {step:g}\n"
+    text += f"tran {step:g} {schedule['stop']:g} 0 {max_step:g}\n"
     text += "set wr_singlescale\nset wr_vecnames\n"
     text += "wrdata full.txt v(vhold)\n"
     text += ".endc\n.end\n"
@@ -409,7 +411,7 @@ def wake_schedule(levels, vdd, vddd, hold_after, edge=1e-9, control_edge=0.2e-9)
             "tracked": tracked, "reads": reads, "stop": start}
 
 
-def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9):
+def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9, max_step=10e-9):
     """The sampler through the releases of a wake_schedule."""
     vdd, vddd = setup.vdd, setup.vddd
     text = preamble(setup, "lomrail wake-up after power-down")
@@ -419,7 +421,7 @@ def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9):
     text += ".option klu rshunt=1e12\n"
     text += ".control\nset num_threads=1\n"
     text += "save v(vsig) v(vhold) v(ctl_pd)\n"
-    text += f"tran {step:g} {schedule['stop']:g}\n"
+    text += f"tran {step:g} {schedule['stop']:g} 0 {max_step:g}\n"
     text += "set wr_singlescale\nset wr_vecnames\n"
     text += f"wrdata {file} v(vsig) v(vhold) v(ctl_pd)\n"
     text += ".endc\n.end\n"

@@ -1,9 +1,13 @@
 """Offset trim of the two input pairs."""
 
 import argparse
+import fcntl
+import hashlib
+import json
 import math
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -119,6 +123,58 @@ def trim_part(bench, vdd):
     n_search = search_code(read_n)
     report_search("N", n_search)
     return p_search, n_search
+
+
+# Trim codes shared by the benches of one run
+
+def part_key(setup):
+    """What decides a part's trim: its models, mismatch draw, supply and
+    netlists, and the code that trims it.
+
+    The header's comments and temperature line are left out (the trim sets
+    27 C itself), as are the netlist's comments, which name the bench.
+    """
+    digest = hashlib.sha256()
+    header = [line for line in setup.header.read_text().splitlines()
+              if not line.startswith("*") and not line.lower().startswith(".temp")]
+    netlist = [line for line in setup.netlist.read_text().splitlines() if not line.startswith("*")]
+    digest.update("\n".join(header).encode())
+    digest.update("\n".join(netlist).encode())
+    fixtures = setup.root / "benches" / "fixtures"
+    for path in (setup.root / "spice" / "lomrail.spice", *sorted(fixtures.glob("*.spice")),
+                 Path(__file__), Path(sampler.__file__)):
+        digest.update(path.read_bytes())
+    digest.update(f"vdd={setup.vdd:.6f}".encode())
+    return digest.hexdigest()[:24]
+
+
+def search_record(search):
+    return {"code": search.code, "offset": search.offset, "in_range": search.in_range, "readings": len(search.readings)}
+
+
+def shared_trim(setup, trim):
+    """The part's P and N searches, trimmed once for all benches of a run.
+
+    The first bench of a run to need a part's trim runs trim() and leaves
+    its result beside the run folders of its kind (.../spec/trim_codes);
+    a later bench with the same part_key reads it, and one that starts
+    while it is being trimmed waits for it. Each search comes back as a
+    dict of code, offset, in_range and the number of readings it took.
+    """
+    folder = setup.folder.parent.parent / "trim_codes"
+    folder.mkdir(exist_ok=True)
+    key = part_key(setup)
+    record = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.is_file():
+            searches = json.loads(record.read_text())
+            progress(f"trim: codes of this part ({key}) read from {record}, trimmed by {searches['by']}")
+            return searches["p"], searches["n"]
+        p_search, n_search = trim()
+        searches = {"p": search_record(p_search), "n": search_record(n_search), "by": str(setup.folder)}
+        record.write_text(json.dumps(searches, indent=1) + "\n")
+        return searches["p"], searches["n"]
 
 
 def report_search(pair, search):
@@ -246,8 +302,8 @@ def main(argv=None):
         progress(f"trim: corner {setup.corner}, vdd {setup.vdd:g} V, seed {setup.seed}, in {setup.folder}")
         sweeps = {}
         with sampler.OffsetBench(setup, "trim", check_path(setup.vdd)) as bench:
-            p_search, n_search = trim_part(bench, setup.vdd)
-            figures = check_part(bench, setup.vdd, p_search.code, n_search.code, sweeps)
+            p_search, n_search = shared_trim(setup, lambda: trim_part(bench, setup.vdd))
+            figures = check_part(bench, setup.vdd, p_search["code"], n_search["code"], sweeps)
 
         # keep both sweeps at 27 C for the datasheet's plot
         for name, (inputs, offsets) in sweeps.items():
@@ -256,8 +312,8 @@ def main(argv=None):
     except (SimulationError, measure.MeasurementError, TrimError, corners.SetupError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print(f"code_p = {p_search.code}")
-    print(f"code_n = {n_search.code}")
+    print(f"code_p = {p_search['code']}")
+    print(f"code_n = {n_search['code']}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

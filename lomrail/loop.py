@@ -1,0 +1,208 @@
+"""Loop gain of the sampler across the common-mode range.
+
+The loop is broken between vout and inn and driven by double injection
+(voltage, then current, Tian's method) at each common mode, tracking, with
+the switch, hold capacitor and comparator on vhold.
+
+Every operating point of this circuit needs gmin stepping when ngspice
+starts it from zero, some 800 to 1800 Newton iterations. A DC sweep over
+the common modes costs one such start and a few iterations for each later
+point, and its node voltages, given as nodesets, let an operating point up
+to NODESET_REACH away converge in about a dozen. Nodesets only seed the
+first solution and are then released, so the operating point, and with it
+each loop gain, is the one that gmin stepping finds.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, measure, post, sampler, spice
+from .spice import SimulationError, progress
+
+MARGIN = 0.1
+GRID_STEP = 0.1
+NODESET_REACH = 0.3
+FREQUENCIES = "dec 10 10k 1g"
+OUTPUT_NMOS = "@n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos"
+OUTPUT_PMOS = "@n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos"
+
+
+def common_modes(vdd, step=GRID_STEP):
+    """0.1 V to vdd - 0.1 V in steps of step, the last one exactly vdd - 0.1 V."""
+    top = vdd - MARGIN
+    levels = []
+    index = 1
+    while True:
+        level = round(MARGIN + step * (index - 1), 9)
+        if level > top - 1e-3:
+            levels.append(round(top, 9))
+            return levels
+        levels.append(level)
+        index += 1
+
+
+def deck(setup, nodesets=None):
+    """The sampler with its feedback wire open, tracking, codes 0.
+
+    nodesets maps node names to voltages given as .nodeset lines.
+    """
+    pins = sampler.TRIM_PINS["p"] + sampler.TRIM_PINS["n"]
+    instance = "xbench vsig ctl_sample ctl_pd ctl_cmp vhold vout inn vdd vddd vref vcmp " + " ".join(pins) + " bench_sampler_open"
+    text = sampler.preamble(setup, "lomrail loop gain", instance)
+    text += sampler.supplies(f"{setup.vdd:g}", f"{setup.vddd:g}")
+    text += sampler.static_codes(0, 0, setup.vdd)
+    text += f"vsignal vsig 0 dc {setup.vdd / 2:g}\n"
+    text += f"vsample ctl_sample 0 dc {setup.vddd:g}\n"
+    text += "vpowerdown ctl_pd 0 dc 0\n"
+    text += "vclock ctl_cmp 0 dc 0\n"
+
+    # probes in the feedback wire, injection at node j
+    text += "vmeter j inn dc 0\nvinject j vout dc 0 ac 0\niinject 0 j dc 0 ac 0\n"
+
+    # KLU, and every node tied to ground through 1 Tohm so that nodes held
+    # only by capacitors (extracted wire pieces) leave the matrix regular
+    text += ".option klu rshunt=1e12\n"
+    for name, value in sorted((nodesets or {}).items()):
+        text += f".nodeset v({name})={value:.9g}\n"
+    text += ".control\nset num_threads=1\n.endc\n.end\n"
+    return text
+
+
+def read_ascii_raw(path):
+    """Node voltages of every point of an ASCII raw file, as a list of dicts.
+
+    Only circuit nodes are kept: not the sweep, currents or the internal
+    nodes of devices, whose names hold '#'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        kinds = [lines[start + index].split()[2] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path}: not an ASCII raw file") from None
+
+    fields = " ".join(lines[values_at:]).split()
+    if len(fields) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(fields)} fields for {points} points of {count} variables")
+    table = []
+    for point in range(points):
+        row = fields[point * (count + 1):(point + 1) * (count + 1)]
+        if int(row[0]) != point:
+            raise SimulationError(f"{path}: point {row[0]} where {point} was expected")
+        try:
+            numbers = [float(field.split(",")[0]) for field in row[1:]]
+        except ValueError:
+            raise SimulationError(f"{path}: unparsed value at point {point}") from None
+        table.append({name[2:-1]: value for name, kind, value in zip(names, kinds, numbers)
+                      if kind == "voltage" and name.startswith("v(") and "#" not in name and math.isfinite(value)})
+    return table
+
+
+def anchors(levels, grid, reach=NODESET_REACH):
+    """Groups of levels, each with the grid index whose nodesets start them.
+
+    Each group's levels lie within reach of its anchor grid point. Groups
+    are formed upward from the lowest level.
+    """
+    grid = np.asarray(grid, dtype=float)
+    groups = []
+    for level in sorted(levels):
+        if groups and abs(level - grid[groups[-1][0]]) <= reach + 1e-9:
+            groups[-1][1].append(level)
+            continue
+        # anchor as far up as still reaches this level
+        candidates = np.nonzero(np.abs(grid - level) <= reach + 1e-9)[0]
+        if not len(candidates):
+            raise ValueError(f"no swept point within {reach} V of {level} V")
+        groups.append((int(candidates[-1]), [level]))
+    return groups
+
+
+def sweep_nodes(setup, grid, name):
+    """Node voltages at each grid level, from one DC sweep of vsignal."""
+    step = (grid[-1] - grid[0]) / (len(grid) - 1)
+    if any(abs(level - (grid[0] + index * step)) > 1e-6 for index, level in enumerate(grid)):
+        raise ValueError("the DC sweep needs evenly spaced levels")
+    raw = f"{name}_sweep.raw"
+    with spice.Session(deck(setup), setup.folder, f"{name}_sweep") as session:
+        session.run(["save all", f"dc vsignal {grid[0]:.9g} {grid[-1] + step / 2:.9g} {step:.9g}",
+                     "set filetype=ascii", f"write {raw}"])
+    table = read_ascii_raw(setup.folder / raw)
+    if len(table) != len(grid):
+        raise SimulationError(f"{raw}: {len(table)} points where the sweep asked {len(grid)}")
+    for level, nodes in zip(grid, table):
+        if abs(nodes.get("vsig", math.nan) - level) > 1e-6:
+            raise SimulationError(f"{raw}: vsig is not {level:g} V at its point")
+    return table
+
+
+def injections(session, level, file):
+    """Both injection runs at one common mode, written to file."""
+    session.run([
+        f"alter vsignal dc = {level:.9g}",
+        "alter @vinject[acmag] = 1", "alter @iinject[acmag] = 0", f"ac {FREQUENCIES}",
+        "let vx = v(inn)", "let vy = v(vout)", "set voltage_run = $curplot",
+
+        # the output devices hold this run's own operating point
+        f"let nsat = {OUTPUT_NMOS}[vds] - {OUTPUT_NMOS}[vdss]",
+        f"let psat = {OUTPUT_PMOS}[vds] - {OUTPUT_PMOS}[vdss]",
+        f'echo "output margin at {level:.3f} V: nmos $&nsat V, pmos $&psat V"',
+
+        "alter @vinject[acmag] = 0", "alter @iinject[acmag] = 1", f"ac {FREQUENCIES}",
+        "let ix = i(vmeter)", "let iy = -i(vinject)",
+        "let vx = {$voltage_run}.vx", "let vy = {$voltage_run}.vy",
+        f"wrdata {file} vx vy ix iy",
+    ])
+    data = spice.read_wrdata(Path(session.folder) / file, ["frequency", "vx", "vy", "ix", "iy"])
+    gain = measure.loop_gain(data["vx"], data["vy"], data["ix"], data["iy"])
+    return data["frequency"].real, gain
+
+
+def loop_gains(setup, levels, name="loop"):
+    """Frequencies and loop gain at each level, in the order of levels."""
+    grid = common_modes(setup.vdd)
+    table = sweep_nodes(setup, grid, name)
+    results = {}
+    for group, (anchor, members) in enumerate(anchors(levels, grid)):
+        progress(f"{name}: {len(members)} common modes from the operating point at {grid[anchor]:.2f} V")
+        with spice.Session(deck(setup, table[anchor]), setup.folder, f"{name}_group_{group}") as session:
+            session.run(["set wr_singlescale", "set wr_vecnames"])
+            for level in members:
+                index = levels.index(level)
+                results[index] = injections(session, level, f"{name}_{index}.txt")
+    return [results[index] for index in range(len(levels))]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lomrail.loop",
+                                     description="Loop gain across the common-mode range: UGF spread and worst phase margin. "
+                                                 "Runs under signoff, e.g. signoff sim signoff/lomrail.toml loop --corner typical --samples 0.")
+    parser.parse_args(argv)
+    try:
+        setup = corners.from_signoff()
+        progress(f"loop: corner {setup.corner}, vdd {setup.vdd:g} V, seed {setup.seed}, in {setup.folder}")
+        levels = common_modes(setup.vdd)
+        loop_gains(setup, levels)
+        (setup.folder / "loop_cm.txt").write_text(" ".join(f"{level:.9g}" for level in levels) + "\n")
+        figures = post.loop(setup.folder)
+    except (SimulationError, measure.MeasurementError, corners.SetupError, OSError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
