@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import corners, measure, sampler, trim
+from . import corners, measure, sampler, spice, trim
 from .spice import SimulationError, progress, read_wrdata, run
 
 THD_FREQUENCY = 100e3
@@ -31,7 +31,7 @@ def thd(setup, arguments):
     stop = THD_SETTLE + arguments.periods / THD_FREQUENCY
     deck = sampler.thd_deck(setup, *codes, start=0.9 * THD_SETTLE, stop=stop,
                             frequency=THD_FREQUENCY, amplitude=THD_AMPLITUDE)
-    run(deck, setup.folder, "thd", timeout=3600)
+    sampler.run_fast_first(deck, setup.folder, "thd")
     data = read_wrdata(setup.folder / "thd.txt", ["time", "vhold"])
     value = measure.thd_dbc(data["time"], data["vhold"], THD_FREQUENCY, THD_HARMONICS, arguments.periods)
     name = "thd_untrimmed_dbc" if arguments.untrimmed else "thd_dbc"
@@ -42,7 +42,7 @@ def full(setup, arguments):
     code_p, code_n = trimmed_codes(setup)
     schedule = sampler.full_schedule(setup.vdd, setup.vddd)
     progress(f"full: codes P {code_p:+d}, N {code_n:+d}, {len(schedule['reads'])} samples")
-    run(sampler.full_deck(setup, code_p, code_n, schedule), setup.folder, "full", timeout=3600)
+    sampler.run_fast_first(sampler.full_deck(setup, code_p, code_n, schedule), setup.folder, "full")
     data = read_wrdata(setup.folder / "full.txt", ["time", "vhold"])
     errors = measure.held_values(data["time"], data["vhold"], schedule["reads"])
     for number, ((time, level), error) in enumerate(zip(schedule["reads"], errors)):
@@ -65,10 +65,15 @@ def wake(setup, arguments):
         if setup.seed is None:
             parts += [("full source", sampler.CODE_MAX, sampler.CODE_MAX), ("full sink", -sampler.CODE_MAX, -sampler.CODE_MAX)]
 
-        # settled values from operating points at the corner's temperature
-        settled = {}
+        # Settled values from operating points at the corner's temperature;
+        # the one at the last level is where each wake run starts, so its
+        # node voltages seed that run's operating point.
+        settled, starts = {}, {}
         for name, code_p, code_n in parts:
-            settled[name] = [level + bench.read(level, code_p, code_n, setup.vdd, setup.temp) for level in levels]
+            raw = f"wake_start_{name.replace(' ', '_')}.raw"
+            settled[name] = [level + bench.read(level, code_p, code_n, setup.vdd, setup.temp,
+                                                raw=raw if level == levels[-1] else None) for level in levels]
+            starts[name] = spice.read_raw_nodes(setup.folder / raw)[0]
 
     # each part through a tracked and a held release onto each end of the range
     schedule = sampler.wake_schedule(levels, setup.vdd, setup.vddd, hold_after)
@@ -77,7 +82,7 @@ def wake(setup, arguments):
     for name, code_p, code_n in parts:
         file = f"wake_{name.replace(' ', '_')}.txt"
         progress(f"wake: {name}, codes P {code_p:+d}, N {code_n:+d}, hold {cycles} cycles after the release")
-        run(sampler.wake_deck(setup, code_p, code_n, schedule, file), setup.folder, file[:-4], timeout=3600)
+        run(sampler.wake_deck(setup, code_p, code_n, schedule, file, nodesets=starts[name]), setup.folder, file[:-4], timeout=3600)
         data = read_wrdata(setup.folder / file, ["time", "vsig", "vhold", "ctl_pd"])
 
         # wake times over the tracked round alone

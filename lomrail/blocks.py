@@ -111,9 +111,21 @@ class SamplerRuns:
         self.session = spice.Session(sampler_deck(setup), setup.folder, "model_sampler", timeout)
 
         # Tie every node to ground through 1 Tohm so that nodes held only by
-        # capacitors leave the matrix regular, as in the loop bench.
-        self.session.run(["set wr_singlescale", "set wr_vecnames", "option rshunt=1e12"])
+        # capacitors leave the matrix regular, as in the loop bench, and step
+        # gmin fast, as the offset readings do, for each run's operating point.
+        self.session.run(["set wr_singlescale", "set wr_vecnames", "option rshunt=1e12", sampler.FAST_OPTIONS])
         self.files = 0
+
+    def _run(self, commands):
+        """Run a batch, once more with ngspice's plain settings if it fails,
+        since the fast gmin stepping has lost operating points that those find."""
+        try:
+            return self.session.run(commands)
+        except SimulationError as failure:
+            if self.session.process.poll() is not None:
+                raise
+            progress(f"model: {failure}, repeated with plain settings")
+        return self.session.run([sampler.PLAIN_OPTIONS, *commands, sampler.FAST_OPTIONS])
 
     def _file(self, stem):
         self.files += 1
@@ -146,7 +158,7 @@ class SamplerRuns:
         commands += ["save v(vsig) v(vout) v(vhold)", "tran 0.2n {:.6g} 0 1n".format(STEP_STOP),
                      "let vin = v(vsig)", "let vbuf = v(vout)", "let vhold = v(vhold)",
                      f"wrdata {file} vin vbuf vhold", "save all"]
-        self.session.run(commands)
+        self._run(commands)
         data = read_wrdata(self.folder / file, ["time", "vin", "vbuf", "vhold"])
         return {name: np.real(data[name]) for name in ("time", "vin", "vbuf", "vhold")}
 
@@ -160,7 +172,7 @@ class SamplerRuns:
         commands += ["save v(vsig) v(vhold) v(ctl_pd)", f"tran 1n {WAKE_STOP:.6g} 0 10n",
                      "let vin = v(vsig)", "let vhold = v(vhold)", "let pd = v(ctl_pd)",
                      f"wrdata {file} vin vhold pd", "save all", *sampler.code_commands(0, 0)]
-        self.session.run(commands)
+        self._run(commands)
         data = read_wrdata(self.folder / file, ["time", "vin", "vhold", "pd"])
         return {name: np.real(data[name]) for name in ("time", "vin", "vhold", "pd")}
 
@@ -172,7 +184,7 @@ class SamplerRuns:
         commands = self._sources([(0, level)], sample, [(0, 0)])
         commands += ["save v(vhold)", f"tran 0.2n {HOLD_STOP:.6g}", "let vhold = v(vhold)",
                      f"wrdata {file} vhold", "save all"]
-        self.session.run(commands)
+        self._run(commands)
         data = read_wrdata(self.folder / file, ["time", "vhold"])
         t, v = np.real(data["time"]), np.real(data["vhold"])
         before, after = measure.value_at(t, v, [HOLD_AT - 1e-9, HOLD_STOP - 1e-9])
@@ -182,7 +194,7 @@ class SamplerRuns:
         """Tracked offset vhold - vin at each level, by a DC sweep."""
         commands = self._sources([(0, levels[0])], [(0, self.setup.vddd)], [(0, 0)])
         commands += sampler.code_commands(code_p, code_n)
-        return np.array(sampler.offset_sweep(self.session.run, self.folder, self._file("offset"), levels, commands))
+        return np.array(sampler.offset_sweep(self._run, self.folder, self._file("offset"), levels, commands))
 
     def close(self):
         self.session.close()

@@ -66,47 +66,9 @@ def deck(setup, nodesets=None):
     # KLU, and every node tied to ground through 1 Tohm so that nodes held
     # only by capacitors (extracted wire pieces) leave the matrix regular
     text += ".option klu rshunt=1e12\n"
-    for name, value in sorted((nodesets or {}).items()):
-        text += f".nodeset v({name})={value:.9g}\n"
+    text += spice.nodeset_lines(nodesets or {})
     text += ".control\nset num_threads=1\n.endc\n.end\n"
     return text
-
-
-def read_ascii_raw(path):
-    """Node voltages of every point of an ASCII raw file, as a list of dicts.
-
-    Only circuit nodes are kept: not the sweep, currents or the internal
-    nodes of devices, whose names hold '#'.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1] for index in range(count)]
-        kinds = [lines[start + index].split()[2] for index in range(count)]
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise SimulationError(f"{path}: not an ASCII raw file") from None
-
-    fields = " ".join(lines[values_at:]).split()
-    if len(fields) != points * (count + 1):
-        raise SimulationError(f"{path}: {len(fields)} fields for {points} points of {count} variables")
-    table = []
-    for point in range(points):
-        row = fields[point * (count + 1):(point + 1) * (count + 1)]
-        if int(row[0]) != point:
-            raise SimulationError(f"{path}: point {row[0]} where {point} was expected")
-        try:
-            numbers = [float(field.split(",")[0]) for field in row[1:]]
-        except ValueError:
-            raise SimulationError(f"{path}: unparsed value at point {point}") from None
-        table.append({name[2:-1]: value for name, kind, value in zip(names, kinds, numbers)
-                      if kind == "voltage" and name.startswith("v(") and "#" not in name and math.isfinite(value)})
-    return table
 
 
 def anchors(levels, grid, reach=NODESET_REACH):
@@ -138,7 +100,7 @@ def sweep_nodes(setup, grid, name):
     with spice.Session(deck(setup), setup.folder, f"{name}_sweep") as session:
         session.run(["save all", f"dc vsignal {grid[0]:.9g} {grid[-1] + step / 2:.9g} {step:.9g}",
                      "set filetype=ascii", f"write {raw}"])
-    table = read_ascii_raw(setup.folder / raw)
+    table = spice.read_raw_nodes(setup.folder / raw)
     if len(table) != len(grid):
         raise SimulationError(f"{raw}: {len(table)} points where the sweep asked {len(grid)}")
     for level, nodes in zip(grid, table):

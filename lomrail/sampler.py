@@ -186,9 +186,13 @@ class OffsetBench:
             spice.progress(f"{self.name}: {failure}, repeated with plain settings")
         return self.session.run([PLAIN_OPTIONS, *commands, FAST_OPTIONS], expect)
 
-    def read(self, vin, code_p, code_n, vdd, temp):
+    def read(self, vin, code_p, code_n, vdd, temp, raw=None):
+        """Offset at one input; with raw given, the operating point's node
+        voltages are also written there as an ASCII raw file."""
         commands = condition_commands(code_p, code_n, vdd, temp)
         commands += [f"alter vsignal dc = {vin:.6g}", "op", "let offset = v(vhold) - v(vsig)", 'echo "offset = $&offset"']
+        if raw:
+            commands += ["set filetype=ascii", f"write {raw}", "set filetype=binary"]
         return self.run(commands, expect=["offset"])["offset"]
 
     def sweep(self, levels, code_p, code_n, vdd, temp):
@@ -229,6 +233,21 @@ class OffsetBench:
 
 
 # Transient decks
+
+def run_fast_first(deck, folder, name, timeout=3600):
+    """Run a deck with fast gmin stepping for its operating point, and once
+    more with ngspice's plain settings if that fails."""
+    fast = deck.replace("\n.control\n", f"\n.{FAST_OPTIONS}\n.control\n", 1)
+    if fast == deck:
+        raise ValueError(f"{name}: the deck has no control section")
+    try:
+        return spice.run(fast, folder, name, timeout=timeout)
+    except spice.SimulationError as failure:
+        if "no result within" in str(failure):
+            raise
+        spice.progress(f"{name}: {failure}, repeated with plain settings")
+    return spice.run(deck, folder, name, timeout=timeout)
+
 
 # KLU factors the whole sampler about three times faster than Sparse in the
 # long transients (full at fast: 90 s against 290 s), with the same figures.
@@ -411,14 +430,24 @@ def wake_schedule(levels, vdd, vddd, hold_after, edge=1e-9, control_edge=0.2e-9)
             "tracked": tracked, "reads": reads, "stop": start}
 
 
-def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9, max_step=10e-9):
-    """The sampler through the releases of a wake_schedule."""
+def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9, max_step=10e-9, nodesets=None):
+    """The sampler through the releases of a wake_schedule.
+
+    nodesets, the node voltages of the operating point at the schedule's
+    first input with the same codes and temperature, seed the deck's own
+    operating point, which then takes a dozen Newton iterations instead of
+    gmin stepping; they are released once it has converged. Steps of at
+    most max_step (10 ns) halve the time points of 1 ns steps and move the
+    wake times by under 1.5 ns and the held values by under 0.01 mV (typical,
+    run C's decks).
+    """
     vdd, vddd = setup.vdd, setup.vddd
     text = preamble(setup, "lomrail wake-up after power-down")
     text += supplies(f"{vdd:g}", f"{vddd:g}")
     text += static_codes(code_p, code_n, vdd)
     text += scheduled_sources(schedule, vddd)
     text += ".option klu rshunt=1e12\n"
+    text += spice.nodeset_lines(nodesets or {}, inside="xbench.")
     text += ".control\nset num_threads=1\n"
     text += "save v(vsig) v(vhold) v(ctl_pd)\n"
     text += f"tran {step:g} {schedule['stop']:g} 0 {max_step:g}\n"

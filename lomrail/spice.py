@@ -212,6 +212,53 @@ class Session:
         self.close()
 
 
+def read_raw_nodes(path):
+    """Node voltages of every point of an ASCII raw file, as a list of dicts.
+
+    Only circuit nodes are kept: not the sweep, currents or the internal
+    nodes of devices, whose names hold '#'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        kinds = [lines[start + index].split()[2] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path}: not an ASCII raw file") from None
+
+    fields = " ".join(lines[values_at:]).split()
+    if len(fields) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(fields)} fields for {points} points of {count} variables")
+    table = []
+    for point in range(points):
+        row = fields[point * (count + 1):(point + 1) * (count + 1)]
+        if int(row[0]) != point:
+            raise SimulationError(f"{path}: point {row[0]} where {point} was expected")
+        try:
+            numbers = [float(field.split(",")[0]) for field in row[1:]]
+        except ValueError:
+            raise SimulationError(f"{path}: unparsed value at point {point}") from None
+        table.append({name[2:-1]: value for name, kind, value in zip(names, kinds, numbers)
+                      if kind == "voltage" and name.startswith("v(") and "#" not in name and math.isfinite(value)})
+    return table
+
+
+def nodeset_lines(nodes, inside=None):
+    """.nodeset lines for the node voltages in nodes, a dict of name to volts.
+
+    With inside given, only nodes whose names start with it are set, so that
+    nodes driven by the deck's own sources are left out.
+    """
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(nodes.items())
+                   if inside is None or name.startswith(inside))
+
+
 def _plain_name(name):
     match = re.fullmatch(r"v\((.+)\)", name, re.IGNORECASE)
     return match.group(1) if match else name

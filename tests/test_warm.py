@@ -1,0 +1,157 @@
+"""Operating points started from known node voltages, and trim codes shared within a run."""
+
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES
+from lomrail import corners, loop, sampler, spice, trim
+from lomrail.spice import SimulationError
+
+
+def toy_setup(folder, header=".param vdd=3.3\n.param vddd=1.2\n.temp 27\n", vdd=3.3):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text("* no cells\n")
+    return corners.Setup("typical", vdd, 1.2, 27.0, None, folder / "header.spice", folder / "cells.spice",
+                         folder, CASES / "toy_root")
+
+
+# Common modes and their starting points
+
+@pytest.mark.parametrize("vdd, count, last", [(3.3, 32, 3.2), (3.0, 29, 2.9), (3.6, 35, 3.5), (3.25, 32, 3.15)])
+def test_common_modes_end_exactly_at_vdd_less_margin(vdd, count, last):
+    print(f"loop: common modes at {vdd} V")
+    levels = loop.common_modes(vdd)
+    assert len(levels) == count and levels[0] == pytest.approx(0.1) and levels[-1] == pytest.approx(last)
+    steps = [b - a for a, b in zip(levels, levels[1:])]
+    assert all(0 < step <= 0.1 + 1e-9 for step in steps)
+
+
+def test_anchors_keep_each_level_within_reach():
+    print("loop: groups of common modes, each near the swept point that starts it")
+    grid = loop.common_modes(3.3)
+    for levels, count in ((grid, 5), ([0.1, 0.25, 0.6, 1.65, 2.7, 3.05, 3.2], 3), ([1.65], 1)):
+        groups = loop.anchors(levels, grid)
+        assert len(groups) == count
+        assert sorted(level for _, members in groups for level in members) == sorted(levels)
+        for anchor, members in groups:
+            assert all(abs(level - grid[anchor]) <= loop.NODESET_REACH + 1e-9 for level in members)
+    with pytest.raises(ValueError):
+        loop.anchors([3.9], grid)
+
+
+# Node voltages of an operating point
+
+def test_raw_nodes_of_a_toy_operating_point(tmp_path):
+    # The toy sampler's offset is 0.5 mV per volt of input, 1 mV per volt on
+    # tp0, -2 mV per volt on tn5, 0.1 mV per volt of supply and 10 uV per degree.
+    print("raw: node voltages of an operating point, written by the offset bench")
+    with sampler.OffsetBench(toy_setup(tmp_path), "toy") as bench:
+        offset = bench.read(0.7, 0, 0, 3.3, 27, raw="op.raw")
+    nodes = spice.read_raw_nodes(tmp_path / "op.raw")
+    assert len(nodes) == 1
+    assert nodes[0]["vsig"] == pytest.approx(0.7)
+    assert nodes[0]["vhold"] == pytest.approx(0.7 + offset, abs=1e-9)
+    assert nodes[0]["vdd"] == pytest.approx(3.3)
+    assert not any("#" in name or name.startswith("i(") for name in nodes[0])
+
+
+def test_raw_nodes_fail_on_a_missing_or_cut_file(tmp_path):
+    print("raw: a missing file, a file that is not raw, a file cut short")
+    with pytest.raises(SimulationError):
+        spice.read_raw_nodes(tmp_path / "none.raw")
+    (tmp_path / "text.raw").write_text("offset = 1\n")
+    with pytest.raises(SimulationError):
+        spice.read_raw_nodes(tmp_path / "text.raw")
+    lines = ["Title: t", "Plotname: Operating Point", "Flags: real", "No. Variables: 2", "No. Points: 1",
+             "Variables:", "\t0\tv(a)\tvoltage", "\t1\tv(b)\tvoltage", "Values:", " 0\t1.5"]
+    (tmp_path / "cut.raw").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SimulationError):
+        spice.read_raw_nodes(tmp_path / "cut.raw")
+    (tmp_path / "whole.raw").write_text("\n".join(lines + ["\t2.5"]) + "\n")
+    assert spice.read_raw_nodes(tmp_path / "whole.raw") == [{"a": 1.5, "b": 2.5}]
+
+
+def test_nodeset_lines_keep_the_fixture_nodes_only():
+    print("nodesets: every node, or only those inside the fixture")
+    nodes = {"vdd": 3.3, "xbench.vin": 1.25, "xbench.xdut.vbn": 0.61}
+    assert spice.nodeset_lines(nodes).count(".nodeset") == 3
+    assert spice.nodeset_lines(nodes, inside="xbench.") == ".nodeset v(xbench.vin)=1.25\n.nodeset v(xbench.xdut.vbn)=0.61\n"
+
+
+# Trim codes shared by the benches of one run
+
+class Counted:
+    def __init__(self, code_p, code_n):
+        self.calls = 0
+        self.codes = (code_p, code_n)
+
+    def __call__(self):
+        self.calls += 1
+        return (trim.Search(self.codes[0], 1e-4, True, {0: 1e-3, self.codes[0]: 1e-4}),
+                trim.Search(self.codes[1], -2e-4, True, {0: -1e-3, 1: -5e-4, self.codes[1]: -2e-4}))
+
+
+def test_a_part_is_trimmed_once_a_run(tmp_path):
+    print("shared trim: a second bench reads the first one's codes, another part is trimmed again")
+    spec = tmp_path / "spec"
+    first = Counted(-9, 2)
+    p, n = trim.shared_trim(toy_setup(spec / "wake" / "typical_sample_3"), first)
+    assert (p["code"], n["code"], p["readings"], n["readings"]) == (-9, 2, 2, 3) and first.calls == 1
+
+    # the same part in another bench's folder, its header differing only in comments and temperature
+    second = Counted(5, 5)
+    header = "* typical sample 3, thd bench\n.param vdd=3.3\n.param vddd=1.2\n.temp 85\n"
+    p, n = trim.shared_trim(toy_setup(spec / "thd" / "typical_sample_3", header), second)
+    assert (p["code"], n["code"]) == (-9, 2) and second.calls == 0
+
+    # another mismatch draw and another supply are other parts
+    third = Counted(4, -1)
+    p, n = trim.shared_trim(toy_setup(spec / "trim" / "typical_sample_4", ".option seed=4\n" + header), third)
+    assert (p["code"], n["code"]) == (4, -1) and third.calls == 1
+    fourth = Counted(1, 1)
+    trim.shared_trim(toy_setup(spec / "full" / "slow", vdd=3.0), fourth)
+    assert fourth.calls == 1
+
+
+def test_a_failed_trim_leaves_no_codes(tmp_path):
+    print("shared trim: a trim that fails is tried again by the next bench")
+    spec = tmp_path / "spec"
+
+    def failing():
+        raise trim.TrimError("the trim code does not move the offset")
+
+    with pytest.raises(trim.TrimError):
+        trim.shared_trim(toy_setup(spec / "wake" / "typical"), failing)
+    again = Counted(0, 0)
+    trim.shared_trim(toy_setup(spec / "full" / "typical"), again)
+    assert again.calls == 1
+
+
+# Transient decks tried with fast gmin stepping first
+
+def test_a_failed_fast_operating_point_is_run_again_plainly(tmp_path, monkeypatch):
+    print("fast first: a failed run is repeated with the plain deck, a time-out is not")
+    decks = []
+
+    def failing(message):
+        def attempt(deck, folder, name, timeout=900):
+            decks.append(deck)
+            if len(decks) == 1:
+                raise SimulationError(message)
+            return {"done": 1.0}
+        return attempt
+
+    deck = "* toy\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    monkeypatch.setattr(spice, "run", failing("toy.sp: Error: gmin stepping failed"))
+    assert sampler.run_fast_first(deck, tmp_path, "toy") == {"done": 1.0}
+    assert decks == [deck.replace("\n.control\n", f"\n.{sampler.FAST_OPTIONS}\n.control\n"), deck]
+
+    decks.clear()
+    monkeypatch.setattr(spice, "run", failing("toy.sp: no result within 3600 s"))
+    with pytest.raises(SimulationError):
+        sampler.run_fast_first(deck, tmp_path, "toy")
+    assert len(decks) == 1
+    with pytest.raises(ValueError):
+        sampler.run_fast_first("* no control\n.end\n", tmp_path, "toy")
