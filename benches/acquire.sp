@@ -18,11 +18,13 @@ vcmpclk ctl_cmp 0 pwl(0 0 106n 0 106.2n {vdd})
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 + 0 0 0 0 0 0 0 0 0 0 0 0 bench_sampler
 
-* Every operating point of this circuit needs gmin stepping, since its level
-* shifters defeat plain Newton. Skipping the plain attempt and stepping gmin
-* faster (itl2, gminfactor) saves 15 to 45% of the iterations at the corners
-* tried, and KLU factors faster than Sparse 1.3. None of it moves a result.
-.option method=gear reltol=1e-4 klu noopiter itl2=20 gminfactor=30
+* Every operating point of this circuit needs gmin stepping: plain Newton
+* from zero fails even on the buffer alone with ideal bias and control. The
+* plain attempt is skipped, and gmin is stepped with at most 12 iterations a
+* step and a factor of 10, which took 17% fewer iterations than 20 and 30 over
+* the six starting inputs at five corners and samples. KLU factors faster
+* than Sparse 1.3. None of it moves a result.
+.option method=gear reltol=1e-4 klu noopiter itl2=12 gminfactor=10
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,9 +17,8 @@ vcmpclk ctl_cmp 0 pulse(0 {vdd} 101n 0.2n 0.2n 97.8n 200n)
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 + 0 0 0 0 0 0 0 0 0 0 0 0 bench_sampler
 
-* Every operating point of this circuit needs gmin stepping, so the plain
-* Newton attempt is skipped and gmin stepped faster, as in the acquire deck.
-.option method=gear reltol=1e-4 klu rshunt=1e12 noopiter itl2=20 gminfactor=30
+* gmin stepped as in the acquire deck
+.option method=gear reltol=1e-4 klu rshunt=1e12 noopiter itl2=12 gminfactor=10
 .control
 set num_threads=1
 save v(vdd) v(vddd) v(vref) i(vdd) i(vddd) i(vref)
