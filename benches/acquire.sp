@@ -23,8 +23,10 @@ xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 * plain attempt is skipped, and gmin is stepped with at most 12 iterations a
 * step and a factor of 10, which took 17% fewer iterations than 20 and 30 over
 * the six starting inputs at five corners and samples. KLU factors faster
-* than Sparse 1.3. None of it moves a result.
-.option method=gear reltol=1e-4 klu noopiter itl2=12 gminfactor=10
+* than Sparse 1.3. None of it moves a result. A relative tolerance of 2e-4
+* instead of 1e-4 takes 12% fewer iterations and moved the held and tracked
+* errors by at most 0.014 mV (typical, run C's deck).
+.option method=gear reltol=2e-4 klu noopiter itl2=12 gminfactor=10
 .control
 set num_threads=1
 set wr_singlescale

@@ -291,10 +291,19 @@ def thd_deck(setup, code_p, code_n, start, stop, frequency=100e3, amplitude=1.3,
     return text
 
 
+# The long transients loosen the relative tolerance from 1e-4 to 2e-4, which
+# took 18 to 21% fewer iterations on run C's typical decks and moved the held
+# values by at most 0.032 mV (full) and 0.005 mV (wake), the wake times by
+# at most 1.7 ns.
+TRANSIENT_TOLERANCE = ".option reltol=2e-4\n"
+
+
 def full_deck(setup, code_p, code_n, schedule, step=0.5e-9, max_step=2e-9):
-    """The whole sampler at 5 MS/s over a schedule from full_schedule."""
+    """The whole sampler at 5 MS/s over a schedule from full_schedule, in
+    steps of at most max_step (2 ns), which moved the held values by at
+    most 0.02 mV against 0.5 ns steps (typical, run C's deck)."""
     vdd, vddd = setup.vdd, setup.vddd
-    text = preamble(setup, "lomrail sampling sequence")
+    text = preamble(setup, "lomrail sampling sequence") + TRANSIENT_TOLERANCE
     text += supplies(f"{vdd:g}", f"{vddd:g}")
     text += static_codes(code_p, code_n, vdd)
     text += scheduled_sources(schedule, vddd)
@@ -445,7 +454,7 @@ def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9, max_step=10e-9, 
     run C's decks).
     """
     vdd, vddd = setup.vdd, setup.vddd
-    text = preamble(setup, "lomrail wake-up after power-down")
+    text = preamble(setup, "lomrail wake-up after power-down") + TRANSIENT_TOLERANCE
     text += supplies(f"{vdd:g}", f"{vddd:g}")
     text += static_codes(code_p, code_n, vdd)
     text += scheduled_sources(schedule, vddd)

@@ -22,54 +22,54 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
 
 ## Results
 
-Every figure below comes from run C: `.ci/run` in a fresh clone of commit febc947 on 2026-12-26, with an empty HOME on 8 cores. All three configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, and the two drawn-cell configurations. The run as a whole failed its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner.
+Every figure below comes from run F: `.ci/run` in a fresh clone of commit 567c6e0 on 2026-12-26, with an empty HOME on 8 cores. All three configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, and the two drawn-cell configurations. The run as a whole failed its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner.
 
 | row | limit | typical | slow | slow_cold | fast | samples | netlists |
 |---|---|---|---|---|---|---|---|
 | function_typical | at most 4.8 mV | 1.27 | | | | | input and fold extracted |
 | function | at most 4.8 mV | 1.27 | 1.66 | 1.07 | 1.41 | | input and fold extracted |
-| held_value | at most 4.8 mV | 0.96 | 1.29 | 1.13 | 1.36 | 0.87 to 1.00 | input and fold extracted |
+| held_value | at most 4.8 mV | 0.96 | 1.28 | 1.12 | 1.37 | 0.87 to 1.00 | input and fold extracted |
 | offset | at most 4 mV | | | | | 1.17 to 2.78 (typical), 0.74 to 2.42 (slow), 1.48 to 3.87 (fast) | input and fold extracted |
 | ugf_flatness | at most 20% | 10.8 | 8.7 | 14.6 | 12.4 | 8.9 to 12.5 | input and fold extracted |
 | phase_margin | at least 55 deg | 59.7 | 60.5 | 58.9 | 58.5 | 59.2 to 60.8 | input and fold extracted |
-| wake | at most 1000 ns | 191 | 208 | 203 | 174 | 186 to 195 | input and fold extracted |
+| wake | at most 1000 ns | 190 | 207 | 202 | 174 | 186 to 194 | input and fold extracted |
 | thd (3.0 V) | at most -60 dBc | -68.3 | -66.0 | -65.1 | -70.0 | -68.5 to -65.0 | input and fold extracted |
 | power | at most 2.5 mW | 1.60 | | | | 1.55 to 1.65 | input and fold extracted |
-| model_agreement | at most 10% | 3.6 | 3.2 | 8.8 | 5.9 | | model against input and fold extracted |
+| model_agreement | at most 10% | 5.1 | 4.9 | 8.4 | 7.6 | | model against input and fold extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | RTL with the model |
 | flow_violations | 0 | 0 | | | | | routed netlist |
 | flow_setup, flow_hold | at least 0 ns | 27.78, 0.192 | | | | | routed netlist, slow and fast Liberty |
-| sfdr (stretch) | at least 50 dB | 54.3 | 46.4 | 50.2 | 59.0 | | model, missed at slow |
+| sfdr (stretch) | at least 50 dB | 54.0 | 47.0 | 52.1 | 57.3 | | model, missed at slow |
 | pd_current (stretch, 85 C) | at most 1 uA | | | | 0.017 | | input and fold extracted |
 | first_hold (project) | at most 4.8 mV | 1.08 | 0.89 | 1.03 | 1.52 | 0.79 to 1.27 | input and fold extracted |
 | held_through_input_move (project) | at most 4.8 mV | 1.19 | 1.61 | 0.91 | 1.09 | | input and fold extracted |
 | trim_dac_headroom (project) | at least 95% | 98.0 | 96.4 | 96.0 | 97.4 | | schematic |
-| settle_error (project) | at most 2.8 mV | 0.33 | 1.76 | 1.42 | 0.13 | | input and fold extracted |
+| settle_error (project) | at most 2.8 mV | 0.32 | 1.74 | 1.40 | 0.13 | | input and fold extracted |
 | gm_spread (lomrail_input) | at most 20% | 11.7 | 14.2 | 18.0 | 11.0 | | extracted |
 | fold_balance (lomrail_fold) | at most 2% | 0.97 | 0.92 | 1.17 | 0.90 | | extracted |
 
-The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 34.2, 26.2, 32.0 and 44.3 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.3 to 21.4 mV at the four corners), the wake length taken from duty by logic_bench (42 failures), the switch-point replica sized for one pair half by gm_spread, and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The trimmed offset at fast (3.87 mV on one sample) is the row with the least margin, and the model's agreement at slow_cold (8.8%) the next.
+The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 34.2, 26.2, 32.0 and 44.3 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.3 to 21.5 mV at the four corners), the wake length taken from duty by logic_bench (42 failures), the switch-point replica sized for one pair half by gm_spread, and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The trimmed offset at fast (3.87 mV on one sample) is the row with the least margin, and the model's agreement at slow_cold (8.4%) the next.
 
 ## CI time
 
-Run C took 48 min 50 s of wall time and 322.3 core-minutes of CPU on this machine, which is over the 30 minutes and the 120 core-minutes that CI is held to, so `.ci/run` ended with its budget failure although every configuration passed. `signoff run signoff/lomrail.toml` took 46 min 27 s and 315.4 core-minutes, the two drawn-cell configurations 0.9 and 5.7 core-minutes, the tests 12 s. The same machine ran `.ci/run` on a fresh clone of commit ec192e6, before the wake bench and the DAC change: 40 min 37 s and 254.6 core-minutes, also over the budget. On the machine of the earlier sessions that commit had taken 91.6 core-minutes, so the benches run about 2.8 times slower here, and the CI does not fit its budget on this machine. The run times of single runs below were read from the times of each run's files in run C, with eight runs at once.
+Run F took 26 min 33 s of wall time (the sum of its steps) and 172.6 core-minutes of CPU on this 8-core machine. That is inside the 30 minutes but over the 120 core-minutes that CI is held to, so `.ci/run` ended with its budget failure although every configuration passed. `signoff run signoff/lomrail.toml` took 24 min 12 s and 166.7 core-minutes, the two drawn-cell configurations 0.7 and 4.6 core-minutes, installing the Python packages 0.4 and the tests 0.2. The same machine took 322.3 core-minutes for run C (commit febc947) and 254.6 for commit ec192e6, which the machine of the earlier sessions had run in 91.6, so the benches run about 2.8 times slower here. What brought run C down to run F, what was tried and dropped, and where the time goes now is in the design notes (Benches). The run times of single runs below were read from the times of each run's files in run F, with eight runs at once.
 
-| bench | runs | shortest | longest | all runs |
-|---|---|---|---|---|
-| loop | 14 | 306 s | 520 s (slow_cold) | 94.2 min |
-| wake | 14 | 176 s | 530 s (slow_cold) | 64.1 min |
-| model | 4 | 554 s | 589 s (slow_cold) | 37.8 min |
-| acquire | 14 | 140 s | 179 s (slow_cold) | 35.6 min |
-| trim | 30 | 42 s | 111 s | 32.3 min |
-| power | 11 | 107 s | 137 s | 21.3 min |
-| thd | 14 | 57 s | 76 s | 15.3 min |
-| full | 4 | 217 s | 239 s (slow_cold) | 15.1 min |
-| trim_dac | 4 | 40 s | 51 s | 3.0 min |
-| flow | 1 | 121 s | 121 s | 2.0 min |
-| pdcurrent | 1 | 83 s | 83 s | 1.4 min |
-| logic | 1 | 9 s | 9 s | 0.2 min |
+| bench | runs | shortest | longest | all runs | run C |
+|---|---|---|---|---|---|
+| wake | 14 | 82 s | 357 s (fast) | 37.6 min | 64.1 min |
+| trim | 30 | 38 s | 92 s | 29.1 min | 32.3 min |
+| model | 4 | 303 s | 356 s (fast) | 21.8 min | 37.8 min |
+| acquire | 14 | 72 s | 101 s (fast) | 20.4 min | 35.6 min |
+| power | 11 | 79 s | 100 s | 16.4 min | 21.3 min |
+| loop | 14 | 45 s | 58 s | 12.0 min | 94.2 min |
+| thd | 14 | 24 s | 69 s | 12.1 min | 15.3 min |
+| full | 4 | 159 s | 177 s | 11.1 min | 15.1 min |
+| trim_dac | 4 | 41 s | 52 s | 3.1 min | 3.0 min |
+| flow | 1 | 118 s | 118 s | 2.0 min | 2.0 min |
+| pdcurrent | 1 | 88 s | 88 s | 1.5 min | 1.4 min |
+| logic | 1 | 7 s | 7 s | 0.1 min | 0.2 min |
 
-The planted faults' runs took 169.5 s of wall time. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 465 to 530 s, and its ten sample runs 176 to 216 s. Every loop run and the wake bench's four nominal runs are over the 5 minutes that each run is budgeted.
+The planted faults' runs took 90 s of wall time. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 297 to 357 s, over the 5 minutes that each run is budgeted at slow_cold and fast, and its ten sample runs 82 to 114 s. The model bench spends about half of each run in Icarus (the fit and the two SFDR records).
 
 ## Pins
 
@@ -110,16 +110,16 @@ Run the tests:
 
 ## Trim
 
-The trim is the production procedure and the same code trims every part before the thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and a probe four codes away, then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code (1.14 mV a code for P, 0.67 mV for N at typical), so a search takes 3 or 4 operating points. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together, so all of a trim runs in one ngspice process with about ten full operating points. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
+The trim is the production procedure and the same code trims every part before the wake, thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and a probe four codes away, then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code (1.14 mV a code for P, 0.67 mV for N at typical), so a search takes 3 or 4 operating points. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together, so all of a trim runs in one ngspice process with about ten full operating points. A part is trimmed once a run: the first of the trim, wake, thd and full benches to need a part's codes leaves them beside the run folders (spec/trim_codes, keyed by the part's models, mismatch draw, supply and netlists), and the others read them. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
 
 ## Benches
 
-The benches are plain ngspice decks in benches/ except trim, thd, full and wake, which are Python command benches in lomrail/ because they trim the part first, and model, logic and flow (see the sections below). Every bench drives the sampler through benches/fixtures/sampler.spice: the signal through 1 kohm with 1 ns edges, sample and pd from vddd through 100 ohm with 0.2 ns edges, 10 uA from a PMOS mirror, and a clocked transistor comparator input on vhold. The benches of signoff/lomrail.toml simulate lomrail_input and lomrail_fold from their extracted layouts and the other blocks from their schematics.
+The benches are plain ngspice decks in benches/ except trim, thd, full and wake, which are Python command benches in lomrail/ because they trim the part first, loop, also a command bench because it starts its operating points from the node voltages of a DC sweep, and model, logic and flow (see the sections below). Every bench drives the sampler through benches/fixtures/sampler.spice: the signal through 1 kohm with 1 ns edges, sample and pd from vddd through 100 ohm with 0.2 ns edges, 10 uA from a PMOS mirror, and a clocked transistor comparator input on vhold. The benches of signoff/lomrail.toml simulate lomrail_input and lomrail_fold from their extracted layouts and the other blocks from their schematics.
 
 | bench | figure | what it does |
 |---|---|---|
 | acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
-| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 0.1 V steps, switch closed, and vds - vdsat of both output devices |
+| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 0.1 V steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes gives the node voltages that start the operating points of each group of common modes within 0.3 V as nodesets, released once they have converged |
 | wake | wake_time_ns, first_hold_error_mv | trim, then releases of pd onto 0.1 V and vdd - 0.1 V after 0.3 us of power-down, the hold node starting at the other end, with sample rising as pd falls: once tracked for 1.2 us, and once held WAKE cycles after the release and read 20 ns later, each against the operating point at the final input with the codes kept; the nominal part also with both DACs at +31 and at -31 |
 | power | power_mw | mean power of vdd, vddd and the bias mirror over eight whole 5 MS/s periods |
 | pdcurrent | pd_current_ua | supply current in power-down |

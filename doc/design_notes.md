@@ -149,9 +149,9 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 
 ## Benches
 
-**Loop-gain vectors were lost between analyses.** ngspice keeps `let` vectors in the plot that was current, so a loop counter made after the first `op` disappeared after the first `ac`. The loop deck now counts in a vector made before any analysis and reads the voltage-injection run back by its plot name.
+**Loop-gain vectors were lost between analyses.** ngspice keeps `let` vectors in the plot that was current, so a loop counter made after the first `op` disappeared after the first `ac`. The loop deck then counted in a vector made before any analysis and read the voltage-injection run back by its plot name, as the loop bench that replaced it still reads that run.
 
-**A loop operating point failed in a mismatch sample (typical sample 10 at vdd - 0.1 V).** Faster gmin stepping (noopiter, gminfactor=30), which saved about a fifth of the loop's time, could not find that point, and the source stepping that followed failed too. With plain KLU settings the same point converges, so the loop deck uses those, at about 8% more time.
+**A loop operating point failed in a mismatch sample (typical sample 10 at vdd - 0.1 V).** Faster gmin stepping (noopiter, gminfactor=30), which saved about a fifth of the loop's time, could not find that point, and the source stepping that followed failed too. With plain KLU settings the same point converges, so the loop deck used those, at about 8% more time, and the loop bench that replaced it keeps them.
 
 **The first clean-clone run with the model went over its CPU budget (124.6 core-minutes against 120).** `.ci/run` on commit 14c2426 ended in SIGNOFF PASS for all three configurations but failed its budget. Read from the run folders, the loop runs took 32.8 core-minutes, the model bench 22.1 (up to 393 s a corner with eight runs at once), the full bench 15.6 (380 s at slow_cold, against 221 s at fast in run A) and the compensation fault's acquire runs 4.3. The full bench at fast took 290 s on its own on that commit, 259 s with the control before the pd gating and 247 s with the input stage before the clamps, and 90 s with KLU, which its deck did not use, with the same figures. The full and thd decks now use KLU, and the model bench runs the loop at seven common modes (the output stage's share is interpolated onto the table's thirteen), its steps at 0.2 ns, its wake at 1 ns, and fits with at most 25 evaluations. At the four corners with four runs at once the model bench then took 183 to 218 s, and the worst step differed by 3.9, 3.5, 4.3 and 7.1% at typical, slow, slow_cold and fast.
 
