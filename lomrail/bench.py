@@ -1,11 +1,11 @@
-"""Command benches that trim the part first."""
+"""Command benches: thd, full and wake, which trim the part first, and loop."""
 
 import argparse
 import sys
 
 import numpy as np
 
-from . import corners, measure, sampler, spice, trim
+from . import corners, loop, measure, post, sampler, spice, trim
 from .spice import SimulationError, progress, read_wrdata, run
 
 THD_FREQUENCY = 100e3
@@ -99,12 +99,20 @@ def wake(setup, arguments):
     return {"wake_time_ns": max(times) * 1e9, "first_hold_error_mv": float(np.max(np.abs(errors))) * 1e3}
 
 
-BENCHES = {"thd": thd, "full": full, "wake": wake}
+def loop_gain(setup, arguments):
+    """UGF spread and worst phase margin over the common modes, tracking, codes 0."""
+    levels = loop.common_modes(setup.vdd)
+    loop.loop_gains(setup, levels)
+    (setup.folder / "loop_cm.txt").write_text(" ".join(f"{level:.9g}" for level in levels) + "\n")
+    return post.loop(setup.folder)
+
+
+BENCHES = {"thd": thd, "full": full, "wake": wake, "loop": loop_gain}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lomrail.bench",
-                                     description="Trim the part, then run a transient bench on it. Runs under signoff.")
+                                     description="Run a command bench; thd, full and wake trim the part first. Runs under signoff.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--untrimmed", action="store_true", help="thd: skip the trim and print thd_untrimmed_dbc")
     parser.add_argument("--periods", type=int, default=1, help="thd: whole periods analysed after the settle time")

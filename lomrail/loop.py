@@ -13,14 +13,12 @@ first solution and are then released, so the operating point, and with it
 each loop gain, is the one that gmin stepping finds.
 """
 
-import argparse
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import corners, measure, post, sampler, spice
+from . import measure, sampler, spice
 from .spice import SimulationError, progress
 
 MARGIN = 0.1
@@ -144,27 +142,3 @@ def loop_gains(setup, levels, name="loop"):
                 index = levels.index(level)
                 results[index] = injections(session, level, f"{name}_{index}.txt")
     return [results[index] for index in range(len(levels))]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lomrail.loop",
-                                     description="Loop gain across the common-mode range: UGF spread and worst phase margin. "
-                                                 "Runs under signoff, e.g. signoff sim signoff/lomrail.toml loop --corner typical --samples 0.")
-    parser.parse_args(argv)
-    try:
-        setup = corners.from_signoff()
-        progress(f"loop: corner {setup.corner}, vdd {setup.vdd:g} V, seed {setup.seed}, in {setup.folder}")
-        levels = common_modes(setup.vdd)
-        loop_gains(setup, levels)
-        (setup.folder / "loop_cm.txt").write_text(" ".join(f"{level:.9g}" for level in levels) + "\n")
-        figures = post.loop(setup.folder)
-    except (SimulationError, measure.MeasurementError, corners.SetupError, OSError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

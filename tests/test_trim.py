@@ -471,6 +471,7 @@ def test_commands_fail_outside_signoff(monkeypatch, capsys):
             monkeypatch.delenv(name)
     assert trim.main([]) == 1
     assert bench.main(["full"]) == 1
+    assert bench.main(["loop"]) == 1
     assert bench.main(["thd", "--untrimmed"]) == 1
     assert "$SIGNOFF_HEADER" in capsys.readouterr().err
 

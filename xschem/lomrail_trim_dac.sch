@@ -52,7 +52,7 @@ follower gate} -380 -200 0 0 0.25 0.25 {layer=4}
 T {Sign inverter and enable gates at
 the smallest width and the rated length} 160 1440 0 0 0.25 0.25 {layer=4}
 T {One slice for each magnitude bit,
-bit 4 in xbit4 to bit 0 in xbit0} 1380 1080 0 0 0.25 0.25 {layer=4}
+bit 4 in xbit4 to bit 0 in xbit0} 1780 1080 0 0 0.25 0.25 {layer=4}
 T {1 LSB, 5% above 60 nA so
 that weak inversion at 80 mV
 and 85 C still gives 95%} 2300 80 0 0 0.25 0.25 {layer=4}
@@ -77,6 +77,21 @@ T {16 LSB, sixteen
 unit fingers} 3740 1240 0 0 0.25 0.25 {layer=4}
 T {Output wire to the pair's
 trim resistor} 4060 880 0 0 0.25 0.25 {layer=4}
+T {Source line switch: passes
+pgate to the bits only when
+the sign sets sourcing; 4 um
+for the gate charge of five
+bits at a release} 1340 420 0 0 0.25 0.25 {layer=4}
+T {Holds the source line
+at vdd when the sign
+sets sinking} 1600 540 0 0 0.25 0.25 {layer=4}
+T {Sink line switch: passes
+ngate to the bits only when
+the sign sets sinking; 4 um
+as its source twin} 1000 880 0 0 0.25 0.25 {layer=4}
+T {Holds the sink line
+at vss when the sign
+sets sourcing} 1340 1000 0 0 0.25 0.25 {layer=4}
 N 180 440 160 440 {lab=code5}
 N 160 440 160 520 {lab=code5}
 N 160 520 160 600 {lab=code5}
@@ -112,8 +127,6 @@ N 940 630 940 780 {lab=vss}
 N 940 440 1000 440 {lab=vdd}
 N 940 600 1000 600 {lab=vss}
 N 940 520 1200 520 {lab=source_enable}
-N 1200 520 1200 820 {lab=source_enable}
-N 1200 820 1360 820 {lab=source_enable}
 N 220 360 940 360 {lab=vdd}
 N 220 780 940 780 {lab=vss}
 N 180 1040 160 1040 {lab=code5}
@@ -159,15 +172,14 @@ N 940 1040 1000 1040 {lab=vdd}
 N 940 1200 1000 1200 {lab=vss}
 N 940 1120 1240 1120 {lab=sink_enable}
 N 1240 1120 1240 860 {lab=sink_enable}
-N 1240 860 1360 860 {lab=sink_enable}
 N 220 960 940 960 {lab=vdd}
 N 220 1380 940 1380 {lab=vss}
-N 1500 680 1500 640 {lab=vdd}
-N 1500 960 1500 1000 {lab=vss}
-N 1360 900 1340 900 {lab=code4,code3,code2,code1,code0}
-N 1340 900 1340 1020 {lab=code4,code3,code2,code1,code0}
-N 1640 780 1700 780 {lab=source_gate4,source_gate3,source_gate2,source_gate1,source_gate0}
-N 1640 860 1700 860 {lab=sink_gate4,sink_gate3,sink_gate2,sink_gate1,sink_gate0}
+N 1900 680 1900 640 {lab=vdd}
+N 1900 960 1900 1000 {lab=vss}
+N 1760 900 1740 900 {lab=code4,code3,code2,code1,code0}
+N 1740 900 1740 1020 {lab=code4,code3,code2,code1,code0}
+N 2040 780 2100 780 {lab=source_gate4,source_gate3,source_gate2,source_gate1,source_gate0}
+N 2040 860 2100 860 {lab=sink_gate4,sink_gate3,sink_gate2,sink_gate1,sink_gate0}
 N 2380 300 2340 300 {lab=source_gate0}
 N 2420 270 2420 200 {lab=vdd}
 N 2420 300 2480 300 {lab=vdd}
@@ -233,8 +245,7 @@ N 160 -480 420 -480 {lab=pgate}
 N 420 -480 660 -480 {lab=pgate}
 N 660 -480 1100 -480 {lab=pgate}
 N 1100 -480 1320 -480 {lab=pgate}
-N 1320 -480 1320 740 {lab=pgate}
-N 1320 740 1360 740 {lab=pgate}
+N 1320 -480 1320 560 {lab=pgate}
 N 1100 -480 1100 -450 {lab=pgate}
 N 1100 -390 1100 -370 {lab=vss}
 N -400 -360 -260 -360 {lab=iref}
@@ -285,8 +296,7 @@ N 760 60 820 60 {lab=ngate}
 N 820 60 1060 60 {lab=ngate}
 N 1060 60 1200 60 {lab=ngate}
 N 1200 60 1280 60 {lab=ngate}
-N 1280 60 1280 780 {lab=ngate}
-N 1280 780 1360 780 {lab=ngate}
+N 1280 60 1280 810 {lab=ngate}
 N 820 90 820 60 {lab=ngate}
 N 780 120 760 120 {lab=ngate}
 N 760 120 760 60 {lab=ngate}
@@ -298,6 +308,27 @@ N 1060 150 1060 180 {lab=vss}
 N 1200 150 1200 180 {lab=vss}
 N 820 180 1060 180 {lab=vss}
 N 1060 180 1200 180 {lab=vss}
+N 1320 560 1420 560 {lab=pgate}
+N 1420 560 1420 590 {lab=pgate}
+N 1360 620 1380 620 {lab=source_enable_b}
+N 1420 620 1480 620 {lab=vdd}
+N 1420 650 1420 740 {lab=pgate_on}
+N 1420 740 1560 740 {lab=pgate_on}
+N 1560 740 1760 740 {lab=pgate_on}
+N 1560 630 1560 600 {lab=vdd}
+N 1560 690 1560 740 {lab=pgate_on}
+N 1560 660 1620 660 {lab=vdd}
+N 1500 660 1520 660 {lab=source_enable}
+N 1240 860 1240 840 {lab=sink_enable}
+N 1280 840 1330 840 {lab=vss}
+N 1280 870 1500 870 {lab=ngate_on}
+N 1500 870 1700 870 {lab=ngate_on}
+N 1700 870 1700 780 {lab=ngate_on}
+N 1700 780 1760 780 {lab=ngate_on}
+N 1500 900 1500 870 {lab=ngate_on}
+N 1500 960 1500 990 {lab=vss}
+N 1500 930 1560 930 {lab=vss}
+N 1440 930 1460 930 {lab=sink_enable_b}
 C {iopin.sym} -400 -640 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -400 -600 0 1 {name=p2 lab=vss}
 C {ipin.sym} -400 -40 0 0 {name=p3 lab=pd_h}
@@ -323,7 +354,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 440 1200 0 0 {name=M16 model=sg13_hv_nmos w=0.6u 
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 1340 0 0 {name=M17 model=sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 1040 0 0 {name=M18 model=sg13_hv_pmos w=0.6u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 1200 0 0 {name=M19 model=sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1 spiceprefix=X}
-C {lomrail_trim_dac_bit.sym} 1500 820 0 0 {name=xbit4,xbit3,xbit2,xbit1,xbit0}
+C {lomrail_trim_dac_bit.sym} 1900 820 0 0 {name=xbit4,xbit3,xbit2,xbit1,xbit0}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MSOURCE0 model=sg13_hv_pmos w=6.3u l=2u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1100 0 0 {name=MSINK0 model=sg13_hv_nmos w=1.8u l=4u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 300 0 0 {name=MSOURCE1 model=sg13_hv_pmos w=12.6u l=2u ng=2 m=1 spiceprefix=X}
@@ -356,11 +387,11 @@ C {lab_pin.sym} 1000 1040 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 1200 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 960 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 1380 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1500 640 1 0 {name=l32 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1500 1000 3 0 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1340 1020 3 0 {name=l34 sig_type=std_logic lab=code4,code3,code2,code1,code0}
-C {lab_pin.sym} 1700 780 0 1 {name=l35 sig_type=std_logic lab=source_gate4,source_gate3,source_gate2,source_gate1,source_gate0}
-C {lab_pin.sym} 1700 860 0 1 {name=l36 sig_type=std_logic lab=sink_gate4,sink_gate3,sink_gate2,sink_gate1,sink_gate0}
+C {lab_pin.sym} 1900 640 1 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 1000 3 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 1020 3 0 {name=l34 sig_type=std_logic lab=code4,code3,code2,code1,code0}
+C {lab_pin.sym} 2100 780 0 1 {name=l35 sig_type=std_logic lab=source_gate4,source_gate3,source_gate2,source_gate1,source_gate0}
+C {lab_pin.sym} 2100 860 0 1 {name=l36 sig_type=std_logic lab=sink_gate4,sink_gate3,sink_gate2,sink_gate1,sink_gate0}
 C {lab_pin.sym} 2340 300 0 0 {name=l37 sig_type=std_logic lab=source_gate0}
 C {lab_pin.sym} 2480 300 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2340 1100 0 0 {name=l39 sig_type=std_logic lab=sink_gate0}
@@ -388,7 +419,6 @@ C {lab_wire.sym} 880 520 0 0 {name=l60 sig_type=std_logic lab=source_enable_b}
 C {lab_wire.sym} 400 1120 0 0 {name=l61 sig_type=std_logic lab=sign_b}
 C {lab_wire.sym} 460 1270 0 0 {name=l62 sig_type=std_logic lab=sink_enable_stack}
 C {lab_wire.sym} 880 1120 0 0 {name=l63 sig_type=std_logic lab=sink_enable_b}
-C {lab_wire.sym} 1200 820 0 0 {name=l64 sig_type=std_logic lab=source_enable}
 C {lab_wire.sym} 1240 860 0 0 {name=l65 sig_type=std_logic lab=sink_enable}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=pd_hb}
 C {ipin.sym} -400 -360 0 0 {name=p5 lab=iref}
@@ -437,8 +467,24 @@ C {lab_pin.sym} 820 120 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 120 0 0 {name=l125 sig_type=std_logic lab=pd_h}
 C {lab_pin.sym} 1060 120 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 180 0 0 {name=l127 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1280 780 0 0 {name=l66 sig_type=std_logic lab=ngate}
-C {lab_wire.sym} 1320 740 0 0 {name=l67 sig_type=std_logic lab=pgate}
+C {lab_wire.sym} 1280 300 0 0 {name=l66 sig_type=std_logic lab=ngate}
+C {lab_wire.sym} 1320 400 0 0 {name=l67 sig_type=std_logic lab=pgate}
 C {lab_wire.sym} 860 -100 0 0 {name=l68 sig_type=std_logic lab=ndrain}
 C {lab_wire.sym} 420 -360 0 0 {name=l69 sig_type=std_logic lab=pfollow}
 C {lab_wire.sym} 1060 -90 0 0 {name=l70 sig_type=std_logic lab=nfollow}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 620 2 1 {name=MLP model=sg13_hv_pmos w=4u l=0.5u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 660 0 0 {name=MLPU model=sg13_hv_pmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 840 2 1 {name=MLN model=sg13_hv_nmos w=4u l=0.6u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 930 0 0 {name=MLND model=sg13_hv_nmos w=1u l=0.6u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 520 0 1 {name=l112 sig_type=std_logic lab=source_enable}
+C {lab_pin.sym} 1360 620 0 0 {name=l113 sig_type=std_logic lab=source_enable_b}
+C {lab_pin.sym} 1480 620 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1560 600 1 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 660 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 660 0 0 {name=l117 sig_type=std_logic lab=source_enable}
+C {lab_pin.sym} 1330 840 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 990 3 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1560 930 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 930 0 0 {name=l121 sig_type=std_logic lab=sink_enable_b}
+C {lab_wire.sym} 1660 740 0 0 {name=l122 sig_type=std_logic lab=pgate_on}
+C {lab_wire.sym} 1600 870 0 0 {name=l123 sig_type=std_logic lab=ngate_on}

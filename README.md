@@ -2,7 +2,7 @@
 
 lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC in a battery-powered chip. It is built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. After a 2.4 V full-scale step the held value must be within 4.8 mV (0.2%) 100 ns after the step begins, anywhere in the input range.
 
-The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 55 to 85 mV above the P pair's at every corner and supply. A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release.
+The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 55 to 85 mV above the P pair's at every corner and supply. A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release. The sign bit picks the side with one switch on each gate line, which holds the other side's line at its rail, and each magnitude bit needs only an inverter and a pass and a clamp device on each side.
 
 ```
  vin ──1k──┬──────────────────────────────┐
@@ -106,7 +106,7 @@ Run the tests:
 
 `make model CORNER=slow` fits the real-number model at one corner and compares it with the transistors, `make model-params` refits the committed typical parameter set, and `make logic` and `make flow` run the sequencer's bench and its OpenROAD flow. `make datasheet` makes the runs behind the datasheet (about an hour on two cores) and `make plots` draws its plots from them, which needs matplotlib.
 
-`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
+`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it installs make if it is missing and its Python packages (numpy, scipy, pytest, klayout) into a virtual environment in build/ci-venv, builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
 
 ## Trim
 

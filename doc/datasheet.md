@@ -243,12 +243,12 @@ lomrail_input and lomrail_fold are drawn, and their areas are the bounding boxes
 | lomrail_fold | 1 | 178 um2 | 2291 um2 | | drawn |
 | lomrail_bias | 1 | 1323 um2 | 5321 um2 | 4403 to 17058 um2 | estimate |
 | lomrail_output | 1 | 775 um2 | 3119 um2 | 2580 to 9998 um2 | estimate |
-| lomrail_trim_dac | 2 | 1544 um2 | 6211 um2 | 5139 to 19911 um2 | estimate |
+| lomrail_trim_dac | 2 | 1533 um2 | 6167 um2 | 5102 to 19770 um2 | estimate |
 | lomrail_switch | 1 | 22 um2 | 89 um2 | 74 to 286 um2 | estimate |
 | lomrail_ctrl | 1 | 90 um2 | 362 um2 | 299 to 1160 um2 | estimate |
 | hold capacitor | 1 | 1332 um2 | 1640 um2 | | estimate |
-| all blocks | | | 32802 um2 | 29123 to 79813 um2 | sum of copies |
-| macro | | | 41002 um2 | 36404 to 99767 um2 | estimate, all blocks plus 25% |
+| all blocks | | | 32713 um2 | 29050 to 79530 um2 | sum of copies |
+| macro | | | 40892 um2 | 36313 to 99412 um2 | estimate, all blocks plus 25% |
 
 The macro is estimated at about 0.04 mm2. Only the two drawn cells are measured.
 
@@ -272,4 +272,4 @@ Each figure outside the specification table comes from one of the runs below, ma
 | UGF plot and loop figures | `signoff sim signoff/lomrail.toml loop --corner typical,slow,slow_cold,fast --samples 0` | build/datasheet-loop | four corners |
 | area | `make area` | build/layout, build/xschem | |
 
-The trim DAC was changed on commit febc947, and four of these runs were made again on that commit with the same commands: trim_range, trim, pdcurrent and `make area`. The figures of the Trim and Power-down sections and of the Area table come from those runs. Every other figure outside the specification table, and every plot, comes from the runs on 14c2426 with the earlier DAC and was not made again, so those figures can differ slightly from the present circuit's (the DAC's output capacitance on the trim nodes is smaller now). `make datasheet` repeats all of these runs.
+The trim DAC was changed on commit febc947, and four of these runs were made again on that commit with the same commands: trim_range, trim, pdcurrent and `make area`. The figures of the Trim and Power-down sections come from those runs. The DAC's code logic was then cut to an inverter a bit with one switch on each gate line (design notes, Trim DAC), and `make area` was made again on that change, which gives the Area table. Every other figure outside the specification table, and every plot, comes from the runs on 14c2426 with the earlier DAC and was not made again, so those figures can differ slightly from the present circuit's (the DAC's output capacitance on the trim nodes is smaller now). `make datasheet` repeats all of these runs.

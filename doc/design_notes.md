@@ -127,6 +127,8 @@ Three designs were tried, each in a DAC-alone transient (a 2 uA sink from the bi
 
 With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first held value of 0.68 to 1.52 mV at the four corners with the trimmed codes and both DACs at +31 and -31, and 186 to 195 ns and 0.79 to 1.27 mV on the ten trimmed samples at typical. `signoff sim benches/crossings.toml wake` at fast_hot_low, slow_bcs and fast_wcs gave 172, 179 and 200 ns and at most 0.99 mV. The worst release is onto vdd - 0.1 V, which is the buffer's own wake, and the release onto 0.1 V with both DACs at -31 is 21 to 53 ns slower than with the trimmed codes. The DAC draws 14 to 26 uA from vdd instead of 5 uA. `make stress` at fast on the working tree of commit febc947 counts 218 devices above 3.6 V (206 before). At each release iref dips 0.29 V below ground for 10 ns, because MFP's channel follows the source gate line down and XM1 restores iref only once it conducts, and ndrain rises 0.14 V above vdd for 6 ns when MCN lets go, so XM1, MFP and XM3 see up to 3.89 V. `signoff sim signoff/lomrail.toml trim_dac` gave a compliance of 96.0 to 98.0% (97.0 to 101.8% before), the least at slow_cold, where the 4 um sink units, whose reference sits at 1.3 V, give 4% less than nominal at 0.8 V. `signoff sim signoff/lomrail.toml trim --corner fast --samples 10` gave an offset of 1.48 to 3.87 mV (1.60 to 3.93 mV in run B).
 
+**The code logic of the two DACs was 188 of the sampler's 467 devices, and every Newton iteration of every bench evaluated it.** Each bit had a NAND and an inverter for each side (12 devices) in front of its pass and clamp devices, so that the sign could turn a side off bit by bit. The sign now acts once for each side: a 4 um pass device on each gate line (MLP on the source line, MLN on the sink line), enabled by the sign and power-down, with a clamp that holds the disabled side's line at its rail (MLPU to vdd, MLND to vss), and each bit has one inverter in front of the same four pass and clamp devices. A DAC now has 71 devices instead of 117, and the sampler 375. The logic is the same for every code and in power-down. On the acquire deck of run G at typical the sampler took 27% less CPU (45.7 s against 62.3 s, 5% fewer iterations). `signoff sim signoff/lomrail.toml trim_dac` at the four corners gave the same compliance as run G (97.98, 96.37, 96.00 and 97.35%) and a DNL of 0.016 to 0.027 LSB; `wake --corner typical,fast` gave 110.6 to 189.8 ns and first held values within 1.33 mV with the trimmed codes and both DACs at +31 and -31 (the slowest, -31 onto 0.1 V at typical, 158.4 ns against 153.9 ns in run C, through the extra switch); `trim --corner fast --samples 2` gave 1.95 and 3.78 mV. `make stress` at fast now counts 171 devices above 3.6 V, 82 of them in the DACs (218 and 129 before).
+
 **A weak-inversion source cannot give 95% of its current with 80 mV of headroom when hot.** At 85 C the limit is 1 - exp(-80 mV / UT), about 92.5%, and the first DAC gave 92.3% at slow. The source units were made 5% wider than nominal, so the sourced LSB is about 62.5 nA at vdd/2 and still at least 97% at the top of the N pair's trim range.
 
 ## Switch and control
@@ -155,4 +157,15 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 
 **The first clean-clone run with the model went over its CPU budget (124.6 core-minutes against 120).** `.ci/run` on commit 14c2426 ended in SIGNOFF PASS for all three configurations but failed its budget. Read from the run folders, the loop runs took 32.8 core-minutes, the model bench 22.1 (up to 393 s a corner with eight runs at once), the full bench 15.6 (380 s at slow_cold, against 221 s at fast in run A) and the compensation fault's acquire runs 4.3. The full bench at fast took 290 s on its own on that commit, 259 s with the control before the pd gating and 247 s with the input stage before the clamps, and 90 s with KLU, which its deck did not use, with the same figures. The full and thd decks now use KLU, and the model bench runs the loop at seven common modes (the output stage's share is interpolated onto the table's thirteen), its steps at 0.2 ns, its wake at 1 ns, and fits with at most 25 evaluations. At the four corners with four runs at once the model bench then took 183 to 218 s, and the worst step differed by 3.9, 3.5, 4.3 and 7.1% at typical, slow, slow_cold and fast.
 
-**CI is over its CPU budget on the machine of run C.** `.ci/run` in a fresh clone of commit ec192e6, before the wake bench and the DAC change, took 254.6 core-minutes and 40 min 37 s on this 8-core machine, against 91.6 core-minutes on the machine of the earlier sessions, so every bench runs about 2.8 times slower here. Run C (commit febc947) took 322.3 core-minutes and 48 min 50 s, of which the wake bench's 14 runs took 64.1 minutes (24.2 before it trimmed the part and added the codes of +31 and -31 and the held releases). Every configuration passed, but `.ci/run` exits with its budget failure. Nothing in this change brings the CI back under 120 core-minutes on this machine; the loop bench alone takes 94 core-minutes, two operating points with gmin stepping at each of its 32 common modes.
+**CI is over its CPU budget on the machine of run C.** `.ci/run` in a fresh clone of commit ec192e6, before the wake bench and the DAC change, took 254.6 core-minutes and 40 min 37 s on this 8-core machine, against 91.6 core-minutes on the machine of the earlier sessions, so every bench runs about 2.8 times slower here. Run C (commit febc947) took 322.3 core-minutes and 48 min 50 s: the loop runs 94.2 minutes, the wake runs 64.1, the model 37.8, acquire 35.6, trim 32.3, power 21.3, thd 15.3 and full 15.1. Every configuration passed, but `.ci/run` exits with its budget failure.
+
+**The benches were cut from 322 to 172.6 core-minutes (run F), still over the budget of 120.** Every Newton iteration evaluates 467 PSP devices, 234 of them in the two trim DACs (188 of those their code logic and switches), at about 11 us each on this machine, and every operating point of the sampler needs gmin stepping from zero, about 1,000 to 1,800 iterations with ngspice's settings: plain Newton fails even on the buffer alone with ideal bias and control (it is not only the level shifters, as the acquire deck's comment had it). The loop bench paid that twice at each of its 32 common modes. The changes, each checked on run C's typical decks before it was taken:
+
+- The loop bench is a command bench (`python3 -m lomrail.bench loop`). One DC sweep over the common modes costs one gmin start and a few iterations a point; its node voltages, given as nodesets, start every operating point within 0.3 V of a swept point in 12 to 14 iterations, and ngspice releases them once the point has converged. Nodesets from a point 1.5 V away did not help (gmin stepping again). At typical the UGF and margin at all 32 common modes came out as in run C (within 0.02 MHz and 0.1 deg); the loop runs of run F took 45 to 58 s, against 306 to 520 s in run C. The model bench's loop runs use it.
+- Each wake run starts from the node voltages of the settled reading at its first input, with the same codes and temperature.
+- A part is trimmed once a run: the first bench to need a part's codes leaves them in spec/trim_codes, keyed by the part's models, mismatch draw, supply, netlists and the code that trims, and a bench that needs them while they are being made waits. In run C the trim, wake, thd and full benches had trimmed 62 parts, of which 45 were distinct.
+- Time steps of at most 1 ns in the acquire deck and the model's steps (0.2 ns before), 10 ns in the wake runs and the model's wake (1 ns), 2 ns in the full and power decks (0.5 ns). They halve the time points and moved the held and tracked values by at most 0.02 mV, the wake times by at most 1.5 ns and the power by 0.01 uW.
+- Where the plain Newton attempt is skipped, gmin is stepped with at most 12 iterations a step and a factor of 10 instead of 20 and 30: 17% fewer iterations over the acquire deck's six starting inputs at five corners and samples, 29% over five trim readings. The model bench's session and the full, thd and power runs skip the plain attempt too, and repeat a failed batch or run with ngspice's plain settings.
+- A relative tolerance of 2e-4 instead of 1e-4 in the acquire, power, full and wake transients: 12 to 21% fewer iterations; it moved the held and tracked values by at most 0.032 mV, the wake times by at most 1.7 ns and the power by 0.06 uW. The offset readings, the trim, the loop, the model's runs and the thd bench keep 1e-4.
+
+Run E (commit 910b40a, before the last two items) took 186.2 core-minutes, run F (commit 567c6e0, before the tolerance) 172.6. Tried and dropped: nodesets across a change of trim code (the DACs' logic nodes flip and the point needs gmin stepping again, 800 to 1,400 iterations), nodesets without the DACs' logic nodes (some codes converged, +4 and -31 did not), ngspice's transient operating point (optran, 1,050 to 1,850 iterations), a fixed number of gmin steps (failed), trtol of 20 and 50 (at most 7% less time) and maxord of 3 and 5 (no change), and the kit's PSP source compiled here for this processor (no faster). What is left is mostly fixed by the rows: each ngspice run parses the netlist (3.4 s) and finds at least one operating point by gmin stepping (2 to 6 s), and the transients are set by the events they must resolve (a wake run spends 250 to 300 time points on each power-down entry and each release, and a quarter of its steps are rejected). The wake bench's nominal runs take 297 to 357 s with three sets of codes; the model bench spends about half of its time in Icarus. Reaching 120 core-minutes on this machine would take about a third less again, more than any of the measures above; the next large one would be fewer devices per evaluation.
