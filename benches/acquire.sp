@@ -41,17 +41,18 @@ let lows[1] = supply / 2 - 1.2
 let lows[2] = supply - 2.5
 
 * each window up, then down, from the operating point at the initial input;
-* steps of at most 1 ns instead of the 0.2 ns print step halve the time
-* points and move the held and tracked errors by under 0.01 mV (typical)
+* steps of at most 2 ns instead of the 0.2 ns print step take 60% fewer time
+* points and moved the held and tracked errors by at most 0.02 mV (typical,
+* run C's and run H's decks)
 let index = 0
 foreach window 0 1 2
   let low = lows[$window]
   let high = low + 2.4
   alter @vsig[pwl] = [ 0 $&low 5n $&low 6n $&high ]
-  tran 0.2n 127n 0 1n
+  tran 0.2n 127n 0 2n
   set rising_run = $curplot
   alter @vsig[pwl] = [ 0 $&high 5n $&high 6n $&low ]
-  tran 0.2n 127n 0 1n
+  tran 0.2n 127n 0 2n
   set falling_run = $curplot
 
   * The first point of each step is the operating point at the other step's

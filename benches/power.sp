@@ -23,8 +23,8 @@ xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 .control
 set num_threads=1
 save v(vdd) v(vddd) v(vref) i(vdd) i(vddd) i(vref)
-* steps of at most 2 ns move the power by under 0.01 uW (typical)
-tran 0.5n 1.6u 0 2n
+* steps of at most 5 ns moved the power by under 0.01 uW (typical)
+tran 0.5n 1.6u 0 5n
 let vdd = v(vdd)
 let ivdd = -i(vdd)
 let vddd = v(vddd)

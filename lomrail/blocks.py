@@ -66,7 +66,10 @@ def input_deck(setup, levels):
 
 def input_gm(setup, levels):
     names = [f"gm{pair}_{index}" for index in range(len(levels)) for pair in "np"]
-    values = spice.run(input_deck(setup, levels), setup.folder, "model_input", expect=names, timeout=900)
+    values = sampler.run_fast_first(input_deck(setup, levels), setup.folder, "model_input", timeout=900)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"model_input: no value for {', '.join(missing)}")
     gm_n = np.array([values[f"gmn_{index}"] for index in range(len(levels))])
     gm_p = np.array([values[f"gmp_{index}"] for index in range(len(levels))])
     if np.any(gm_n + gm_p <= 0):

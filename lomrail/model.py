@@ -1,6 +1,8 @@
 """The model bench: block runs, fitted parameters, model against transistors."""
 
 import argparse
+import fcntl
+import hashlib
 import shutil
 import subprocess
 import sys
@@ -79,34 +81,80 @@ def read_params(path):
     return params
 
 
-# Icarus runs
+# Model runs
+
+def build_drive(step_ns, build_root):
+    """The model driver at one time step, built by Verilator once for all
+    model runs that share build_root and wait for it while it is built.
+
+    Verilator gives the same waveforms as Icarus for the same sources (the
+    driver orders its steps after the model's, see lomrail_model_drive.sv)
+    and runs the 4096-sample records about 25 times faster.
+    """
+    for tool in ("verilator", "make"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not on the path")
+    digest = hashlib.sha256(f"STEP_NS={step_ns!r}".encode())
+    for path in SOURCES:
+        digest.update(path.read_bytes())
+    build_root = Path(build_root)
+    build_root.mkdir(parents=True, exist_ok=True)
+    folder = build_root / f"drive_{step_ns:g}_{digest.hexdigest()[:16]}"
+    binary = folder / "lomrail_model_drive"
+    with open(build_root / f"{folder.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if binary.is_file():
+            return binary
+        command = ["verilator", "--binary", "--timing", "--build-jobs", "1", f"-GSTEP_NS={step_ns}",
+                   "--top-module", "lomrail_model_drive", "-Mdir", str(folder), "-o", binary.name, *map(str, SOURCES)]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=900)
+        if result.returncode != 0 or not binary.is_file():
+            raise ModelError(f"verilator failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return binary
+
 
 class Model:
-    """The compiled model driver, run on stimuli in a folder of its own."""
+    """The model driver, run on stimuli in a folder of its own.
 
-    def __init__(self, folder, step_ns=0.05):
+    Steps of the input and the sine records run in the Verilator build.
+    A stimulus that moves pd or sample runs in Icarus: around those edges
+    the two simulators order the model's event blocks and its time step
+    differently, and the held value then differs by a few microvolts.
+    """
+
+    def __init__(self, folder, step_ns=0.05, build_root=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.runs = 0
-        for tool in ("iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise ModelError(f"{tool} is not on the path")
-        self.binary = self.folder / f"model_drive_{step_ns:g}.vvp"
-        command = ["iverilog", "-g2012", f"-Plomrail_model_drive.STEP_NS={step_ns}", "-o", str(self.binary),
-                   *map(str, SOURCES)]
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise ModelError(f"iverilog failed: {result.stdout}{result.stderr}")
+        self.step_ns = step_ns
+        self.binary = build_drive(step_ns, build_root or self.folder / "build")
+        self.icarus = None
 
-    def run(self, params, arguments, timeout=600):
+    def _icarus(self):
+        """The Icarus build of the driver, made on first use."""
+        if self.icarus is None:
+            for tool in ("iverilog", "vvp"):
+                if shutil.which(tool) is None:
+                    raise ModelError(f"{tool} is not on the path")
+            binary = self.folder / f"model_drive_{self.step_ns:g}.vvp"
+            command = ["iverilog", "-g2012", f"-Plomrail_model_drive.STEP_NS={self.step_ns}", "-o", str(binary),
+                       *map(str, SOURCES)]
+            result = subprocess.run(command, capture_output=True, text=True)
+            if result.returncode != 0:
+                raise ModelError(f"iverilog failed: {result.stdout}{result.stderr}")
+            self.icarus = binary
+        return ["vvp", "-n", str(self.icarus)]
+
+    def run(self, params, arguments, timeout=600, icarus=False):
         self.runs += 1
         path = self.folder / f"model_{self.runs}.params"
         out = self.folder / f"model_{self.runs}.out"
         write_params(path, params, ["model parameters of one fit step"])
-        command = ["vvp", "-n", str(self.binary), f"+lomrail_params={path}", f"+out={out}",
-                   f"+vdd={params['vdd']}", *arguments]
+        simulator = self._icarus() if icarus else [str(self.binary)]
+        command = [*simulator, f"+lomrail_params={path}", f"+out={out}", f"+vdd={params['vdd']}", *arguments]
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=self.folder)
-        if result.returncode != 0 or "fatal" in result.stdout.lower() or not out.is_file():
+        text = result.stdout + result.stderr
+        if result.returncode != 0 or "fatal" in text.lower() or "%error" in text.lower() or not out.is_file():
             raise ModelError(f"model run {self.runs} failed: {result.stdout}{result.stderr}")
         try:
             return np.loadtxt(out, ndmin=2)
@@ -124,7 +172,9 @@ class Model:
         """vhold against rows of (time in ns, vin, sample, pd), with the trim codes given."""
         path = self.folder / f"stimulus_{self.runs + 1}.txt"
         path.write_text("".join(f"{t:.6f} {v:.9f} {s:d} {p:d}\n" for t, v, s, p in rows))
-        return self.run(params, [f"+stimulus={path}", f"+dump_ns={dump_ns}", f"+code_p={codes[0]}", f"+code_n={codes[1]}"])
+        edges = any((s, p) != tuple(rows[0][2:]) for _, _, s, p in rows)
+        return self.run(params, [f"+stimulus={path}", f"+dump_ns={dump_ns}", f"+code_p={codes[0]}", f"+code_n={codes[1]}"],
+                        icarus=edges)
 
     def sine(self, params, frequency, code_p, code_n):
         data = self.run(params, [f"+amplitude={SFDR_AMPLITUDE}", f"+frequency={frequency}", f"+rate={SFDR_RATE}",
@@ -376,14 +426,16 @@ def main(argv=None):
         setup = corners.from_signoff()
         progress(f"model: corner {setup.corner}, vdd {setup.vdd:g} V, in {setup.folder}")
         runs = collect(setup)
-        model = Model(setup.folder, step_ns=MODEL_STEP_NS)
+        # one build of each driver for all corners of a sign-off run
+        builds = setup.folder.parent.parent / "model_build"
+        model = Model(setup.folder, step_ns=MODEL_STEP_NS, build_root=builds)
         params = fit(setup, runs, model)
         write_params(setup.folder / "model_fitted.params", params, [
             f"Generated by python3 -m lomrail.model (make model-params) from the block runs at the {setup.corner} corner; do not edit.",
             "The trim codes are the model's own trim of this part's fitted offsets."])
         acq_error = compare(runs, model, params)
         sfdr = []
-        recorder = Model(setup.folder, step_ns=SFDR_STEP_NS)
+        recorder = Model(setup.folder, step_ns=SFDR_STEP_NS, build_root=builds)
         for bin_number in SFDR_BINS:
             frequency = bin_number * SFDR_RATE / SFDR_SAMPLES
             record = recorder.sine(params, frequency, params["trim_p_code"], params["trim_n_code"])

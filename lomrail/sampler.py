@@ -442,16 +442,16 @@ def wake_schedule(levels, vdd, vddd, hold_after, edge=1e-9, control_edge=0.2e-9)
             "tracked": tracked, "reads": reads, "stop": start}
 
 
-def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9, max_step=10e-9, nodesets=None):
+def wake_deck(setup, code_p, code_n, schedule, file, step=1e-9, max_step=20e-9, nodesets=None):
     """The sampler through the releases of a wake_schedule.
 
     nodesets, the node voltages of the operating point at the schedule's
     first input with the same codes and temperature, seed the deck's own
     operating point, which then takes a dozen Newton iterations instead of
     gmin stepping; they are released once it has converged. Steps of at
-    most max_step (10 ns) halve the time points of 1 ns steps and move the
-    wake times by under 1.5 ns and the held values by under 0.01 mV (typical,
-    run C's decks).
+    most max_step (20 ns) take half the time points of 1 ns steps and moved
+    the wake times by under 1.5 ns and the held values by under 0.01 mV
+    (typical, run C's and run H's decks).
     """
     vdd, vddd = setup.vdd, setup.vddd
     text = preamble(setup, "lomrail wake-up after power-down") + TRANSIENT_TOLERANCE

@@ -22,6 +22,12 @@ CONTINUATION_STEP = 0.4
 PROBE_STEP = 4
 SUPPLY_STEP = 0.15
 
+# The offset's step for one code at typical (README, Trim): a search that
+# knows it probes at the code that it predicts, which is most often one of
+# the two codes around the zero, and saves a reading.
+P_SLOPE = -1.14e-3
+N_SLOPE = -0.67e-3
+
 
 class TrimError(RuntimeError):
     pass
@@ -35,16 +41,19 @@ class Search:
     readings: dict = field(default_factory=dict)
 
 
-def search_code(read, limit=sampler.CODE_MAX, probe=PROBE_STEP):
+def search_code(read, limit=sampler.CODE_MAX, probe=PROBE_STEP, slope=None):
     """Code in -limit..limit that brings the offset nearest zero.
 
     read(code) returns the offset in volts, which must be monotonic in
-    the code with either slope sign. Code 0 is read first, then a probe
-    code on the side that the designed (negative) slope would need. The
+    the code with either slope sign. Code 0 is read first, then a probe:
+    with slope (volts a code) given, the code that it predicts (at least
+    one code away), else a code probe away on the side that the designed
+    (negative) slope would need. The
     zero crossing is then predicted by secant, by extrapolation until two
     readings bracket zero and by interpolation within the bracket, until
     two neighbouring codes bracket it. The better of those two is kept.
-    A nearly linear part takes 3 or 4 readings.
+    A nearly linear part takes 3 or 4 readings, most often 3 with its
+    slope given.
     """
     readings = {}
 
@@ -64,7 +73,12 @@ def search_code(read, limit=sampler.CODE_MAX, probe=PROBE_STEP):
     start = offset_at(0)
     if start == 0:
         return Search(0, 0.0, True, readings)
-    if offset_at(probe if start > 0 else -probe) == start:
+    if slope:
+        guess = -start / slope
+        first = min(max(round(guess), -limit), limit) or (1 if guess > 0 else -1)
+    else:
+        first = probe if start > 0 else -probe
+    if offset_at(first) == start:
         raise TrimError("the trim code does not move the offset")
 
     widths = []
@@ -111,7 +125,7 @@ def trim_part(bench, vdd):
         progress(f"trim: P pair at {low:.2f} V, code {code:+d}: {value * 1e3:+.3f} mV")
         return value
 
-    p_search = search_code(read_p)
+    p_search = search_code(read_p, slope=P_SLOPE)
     report_search("P", p_search)
 
     # trim N at the high end with the P code kept
@@ -120,7 +134,7 @@ def trim_part(bench, vdd):
         progress(f"trim: N pair at {high:.2f} V, code {code:+d}: {value * 1e3:+.3f} mV")
         return value
 
-    n_search = search_code(read_n)
+    n_search = search_code(read_n, slope=N_SLOPE)
     report_search("N", n_search)
     return p_search, n_search
 

@@ -51,6 +51,11 @@ module lomrail_model_drive;
     $finish;
   end
 
+  // Each step of the stimulus waits #0 after its delay, so that the model's
+  // own step at the same time has run before the inputs change and vhold is
+  // read, in Icarus and in Verilator alike. (The sine record below moves vin
+  // before the model's step in both without it.)
+
   // Play a piecewise-linear stimulus of "row_time vin sample pd" rows and write vhold
   task automatic play(input string path);
     integer fd, count;
@@ -72,8 +77,8 @@ module lomrail_model_drive;
       end
       row_time.push_back(t);
       row_level.push_back(v);
-      row_sample.push_back(s);
-      row_pd.push_back(p);
+      row_sample.push_back(1'(s));
+      row_pd.push_back(1'(p));
     end
     $fclose(fd);
     if (row_time.size() < 2) begin
@@ -105,6 +110,7 @@ module lomrail_model_drive;
         next_dump = next_dump + dump_ns;
       end
       #(STEP_NS);
+      #0;
     end
   endtask
 

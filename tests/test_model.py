@@ -1,5 +1,7 @@
 """Tests of the real-number model and the figures of the model bench."""
 
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -32,7 +34,7 @@ def params(**changes):
 
 
 @pytest.fixture(scope="module")
-def icarus(tmp_path_factory):
+def drive(tmp_path_factory):
     return model.Model(tmp_path_factory.mktemp("model"))
 
 
@@ -71,50 +73,50 @@ def test_committed_typical_params_read():
 
 # The model in Icarus
 
-def test_model_settles_to_gm_weighted_offset(icarus):
+def test_model_settles_to_gm_weighted_offset(drive):
     # untrimmed, each region shows its own pair's offset
     for level, expected in ((0.5, 2e-3), (2.5, -3e-3)):
-        t, v = icarus.step(params(), level, level)
+        t, v = drive.step(params(), level, level)
         assert v[-1] - level == pytest.approx(expected, abs=20e-6)
 
     # P region: vos_p + 2 codes of -1 mV; N region: vos_n - 6 codes of -0.5 mV
     for level in (0.5, 2.5):
-        t, v = icarus.step(params(), level, level, codes=(2, -6))
+        t, v = drive.step(params(), level, level, codes=(2, -6))
         assert v[-1] - level == pytest.approx(0.0, abs=20e-6)
 
     # halfway between the regions the offsets are weighted by equal gm
-    t, v = icarus.step(params(), 1.6, 1.6)
+    t, v = drive.step(params(), 1.6, 1.6)
     assert v[-1] - 1.6 == pytest.approx(-0.5e-3, abs=20e-6)
 
 
-def test_model_slews_at_table_rates(icarus):
-    t, v = icarus.step(params(), 0.5, 2.9)
+def test_model_slews_at_table_rates(drive):
+    t, v = drive.step(params(), 0.5, 2.9)
     rising = np.polyfit(t[(v > 1.0) & (v < 2.0)], v[(v > 1.0) & (v < 2.0)], 1)[0]
-    t, v = icarus.step(params(), 2.9, 0.5)
+    t, v = drive.step(params(), 2.9, 0.5)
     falling = np.polyfit(t[(v > 1.0) & (v < 2.0)], v[(v > 1.0) & (v < 2.0)], 1)[0]
     assert rising == pytest.approx(50e6, rel=0.03)
     assert falling == pytest.approx(-80e6, rel=0.03)
 
 
-def test_model_pedestal_on_hold(icarus):
-    data = icarus.play(params(), [(0, 1.0, 1, 0), (50, 1.0, 1, 0), (50.01, 1.0, 0, 0), (80, 2.0, 0, 0)])
+def test_model_pedestal_on_hold(drive):
+    data = drive.play(params(), [(0, 1.0, 1, 0), (50, 1.0, 1, 0), (50.01, 1.0, 0, 0), (80, 2.0, 0, 0)])
     before = data[data[:, 0] < 49, 2][-1]
     after = data[-1, 2]
     assert after - before == pytest.approx(1e-3, abs=1e-6)
 
 
-def test_model_wakes_after_delay(icarus):
+def test_model_wakes_after_delay(drive):
     rows = [(0, 2.0, 1, 0), (20, 2.0, 1, 1), (30, 1.0, 1, 1), (100, 1.0, 1, 1), (100.01, 1.0, 1, 0), (300, 1.0, 1, 0)]
-    data = icarus.play(params(tail_up=0.0, tail_down=0.0), rows)
+    data = drive.play(params(tail_up=0.0, tail_down=0.0), rows)
     t, v = data[:, 0], data[:, 2]
     assert np.all(np.abs(v[(t > 25) & (t < 99)] - v[(t > 20) & (t < 21)][0]) < 1e-9)
     assert np.all(np.abs(v[(t > 101) & (t < 119)] - 2.0) < 0.05)
     assert abs(v[-1] - 1.0) < 5e-3
 
 
-def test_model_missing_params_fails(icarus, tmp_path):
+def test_model_missing_params_fails(drive, tmp_path):
     with pytest.raises(model.ModelError):
-        icarus.run(dict(params(), vdd=VDD), ["+stimulus=" + str(tmp_path / "missing.txt")])
+        drive.run(dict(params(), vdd=VDD), ["+stimulus=" + str(tmp_path / "missing.txt")])
 
 
 # Figures
@@ -185,3 +187,38 @@ def test_trim_code_rounds_and_limits():
     assert model.trim_code(1.0, -1e-3) == 31
     with pytest.raises(model.ModelError):
         model.trim_code(1e-3, 0.0)
+
+
+def test_verilator_runs_match_icarus(drive, tmp_path):
+    print("model: the Verilator build gives Icarus's step and sine record; a release runs in Icarus")
+    part = dict(params(), vdd=VDD)
+    rows = [(0, 0.3, 1, 0), (5, 0.3, 1, 0), (6, 2.7, 1, 0), (150, 2.7, 1, 0)]
+    step = drive.play(part, rows, codes=(5, -7))
+    vvp = tmp_path / "drive.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Plomrail_model_drive.STEP_NS=0.05", "-o", str(vvp), *map(str, model.SOURCES)], check=True)
+    path = tmp_path / "part.params"
+    model.write_params(path, part, ["test part"])
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("".join(f"{t:.6f} {v:.9f} {s:d} {p:d}\n" for t, v, s, p in rows))
+
+    def icarus(*arguments):
+        out = tmp_path / "icarus.out"
+        subprocess.run(["vvp", "-n", str(vvp), f"+lomrail_params={path}", f"+out={out}", f"+vdd={VDD}", *arguments],
+                       check=True, capture_output=True)
+        return np.loadtxt(out, ndmin=2)
+
+    reference = icarus(f"+stimulus={stimulus}", "+dump_ns=0.1", "+code_p=5", "+code_n=-7")
+    assert step.shape == reference.shape and len(step) > 1000
+    assert np.max(np.abs(step - reference)) == 0.0
+    record = drive.run(part, ["+amplitude=1.3", "+frequency=2.3e6", "+rate=5e6", "+samples=64", "+code_p=5", "+code_n=-7"])
+    reference = icarus("+amplitude=1.3", "+frequency=2.3e6", "+rate=5e6", "+samples=64", "+code_p=5", "+code_n=-7")
+    assert record.shape == reference.shape == (64, 2)
+    assert np.max(np.abs(record - reference)) <= 1e-9
+    fresh = model.Model(tmp_path / "fresh", build_root=drive.binary.parent.parent)
+    assert fresh.binary == drive.binary
+    fresh.play(part, rows)
+    assert fresh.icarus is None
+    release = [(0, 2.7, 1, 0), (60, 2.7, 1, 0), (60.2, 2.7, 1, 1), (100, 2.7, 1, 1), (101, 0.5, 1, 1),
+               (150, 0.5, 1, 1), (150.2, 0.5, 1, 0), (300, 0.5, 1, 0)]
+    fresh.play(part, release)
+    assert fresh.icarus is not None

@@ -63,6 +63,27 @@ def test_search_takes_four_readings_on_a_linear_curve(slope):
         assert result.code == round(zero) and len(calls) <= 4
 
 
+@pytest.mark.parametrize("slope", [-0.6e-3, -1.1e-3])
+def test_search_with_the_slope_known_takes_three_readings(slope):
+    print(f"search: {slope * 1e3:+.1f} mV per code and told so, every zero from code -30 to 30")
+    counts = []
+    for zero in np.arange(-30.3, 30.3, 0.37):
+        read, calls = counting(linear(-slope * zero, slope))
+        result = search_code(read, slope=slope)
+        assert result.code == round(zero) and len(calls) == len(set(calls)) <= 4
+        counts.append(len(calls))
+    print(f"search: {np.mean(counts):.2f} readings on average")
+    assert np.mean(counts) < 3.2
+
+
+@pytest.mark.parametrize("told", [-0.3e-3, -2.0e-3, 0.6e-3])
+def test_search_with_a_wrong_slope_still_finds_the_code(told):
+    print(f"search: -0.6 mV per code, told {told * 1e3:+.1f}")
+    for zero in np.arange(-30.3, 30.3, 0.37):
+        read, calls = counting(linear(0.6e-3 * zero, -0.6e-3))
+        assert search_code(read, slope=told).code == round(zero)
+
+
 @pytest.mark.parametrize("bend", [0.5, 0.7, 1.5, 2.0, 3.0])
 def test_search_takes_six_readings_on_a_bent_curve(bend):
     print(f"search: slope {bend:g} times the middle one at the ends, every zero from code -30 to 30, at most 6 readings")
@@ -101,12 +122,13 @@ def test_search_matches_brute_force_on_random_curves():
     print("search: 800 random monotonic curves, some strongly bent, against every code")
     generator = np.random.default_rng(7)
     for table in random_curves(generator, 800):
-        read, calls = counting(lambda code: float(table[code]))
-        result = search_code(read)
         best = min(table, key=lambda code: abs(table[code]))
-        assert result.code == best
-        assert result.in_range == (min(table.values()) < 0 < max(table.values()))
-        assert len(calls) == len(set(calls))
+        for slope in (None, -1.14e-3, 0.67e-3):
+            read, calls = counting(lambda code: float(table[code]))
+            result = search_code(read, slope=slope)
+            assert result.code == best
+            assert result.in_range == (min(table.values()) < 0 < max(table.values()))
+            assert len(calls) == len(set(calls))
 
 
 @pytest.mark.parametrize("slope", [-0.6e-3, 0.6e-3])
