@@ -8,7 +8,8 @@ Every operating point of this circuit needs gmin stepping when ngspice
 starts it from zero, some 800 to 1800 Newton iterations. A DC sweep over
 the common modes costs one such start and a few iterations for each later
 point, and its node voltages, given as nodesets, let an operating point up
-to NODESET_REACH away converge in about a dozen. Nodesets only seed the
+to NODESET_REACH (0.6 V) away converge in 13 to 25 iterations (typical; from
+1.5 V away it needs gmin stepping again). Nodesets only seed the
 first solution and are then released, so the operating point, and with it
 each loop gain, is the one that gmin stepping finds.
 """
@@ -23,7 +24,7 @@ from .spice import SimulationError, progress
 
 MARGIN = 0.1
 GRID_STEP = 0.1
-NODESET_REACH = 0.3
+NODESET_REACH = 0.6
 FREQUENCIES = "dec 10 10k 1g"
 OUTPUT_NMOS = "@n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos"
 OUTPUT_PMOS = "@n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos"

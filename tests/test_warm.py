@@ -31,7 +31,7 @@ def test_common_modes_end_exactly_at_vdd_less_margin(vdd, count, last):
 def test_anchors_keep_each_level_within_reach():
     print("loop: groups of common modes, each near the swept point that starts it")
     grid = loop.common_modes(3.3)
-    for levels, count in ((grid, 5), ([0.1, 0.25, 0.6, 1.65, 2.7, 3.05, 3.2], 3), ([1.65], 1)):
+    for levels, count in ((grid, 3), ([0.1, 0.25, 0.6, 1.65, 2.7, 3.05, 3.2], 3), ([1.65], 1)):
         groups = loop.anchors(levels, grid)
         assert len(groups) == count
         assert sorted(level for _, members in groups for level in members) == sorted(levels)

@@ -90,7 +90,7 @@ The subcircuit `lomrail` in spice/lomrail.spice has these pins in this order: vi
 
 ## Getting started
 
-You need the tools of the IHP SG13G2 flow on the machine: ngspice with the kit's OSDI models, xschem, Magic, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that the project needs to judge its figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need the tools of the IHP SG13G2 flow on the machine: ngspice with the kit's OSDI models, xschem, Magic, Icarus Verilog, Verilator, the OpenROAD flow scripts under `$FLOW_HOME`, the kit under `$PDK_ROOT/ihp-sg13g2`, Python 3.11 with numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that the project needs to judge its figures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Build the netlists and the two drawn layouts, and check the project's own layout rules:
 
@@ -110,7 +110,7 @@ Run the tests:
 
 ## Trim
 
-The trim is the production procedure and the same code trims every part before the wake, thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and a probe four codes away, then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code (1.14 mV a code for P, 0.67 mV for N at typical), so a search takes 3 or 4 operating points. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together, so all of a trim runs in one ngspice process with about ten full operating points. A part is trimmed once a run: the first of the trim, wake, thd and full benches to need a part's codes leaves them beside the run folders (spec/trim_codes, keyed by the part's models, mismatch draw, supply and netlists), and the others read them. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
+The trim is the production procedure and the same code trims every part before the wake, thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and then the code that the typical step predicts (1.14 mV a code for P, 0.67 mV for N), then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code, so a search takes 3 or 4 operating points, most often 3. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together, so all of a trim runs in one ngspice process with about ten full operating points. A part is trimmed once a run: the first of the trim, wake, thd and full benches to need a part's codes leaves them beside the run folders (spec/trim_codes, keyed by the part's models, mismatch draw, supply and netlists), and the others read them. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
 
 ## Benches
 
@@ -119,7 +119,7 @@ The benches are plain ngspice decks in benches/ except trim, thd, full and wake,
 | bench | figure | what it does |
 |---|---|---|
 | acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
-| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 0.1 V steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes gives the node voltages that start the operating points of each group of common modes within 0.3 V as nodesets, released once they have converged |
+| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 0.1 V steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes gives the node voltages that start the operating points of each group of common modes within 0.6 V as nodesets, released once they have converged |
 | wake | wake_time_ns, first_hold_error_mv | trim, then releases of pd onto 0.1 V and vdd - 0.1 V after 0.3 us of power-down, the hold node starting at the other end, with sample rising as pd falls: once tracked for 1.2 us, and once held WAKE cycles after the release and read 20 ns later, each against the operating point at the final input with the codes kept; the nominal part also with both DACs at +31 and at -31 |
 | power | power_mw | mean power of vdd, vddd and the bias mirror over eight whole 5 MS/s periods |
 | pdcurrent | pd_current_ua | supply current in power-down |
@@ -135,7 +135,7 @@ Design benches that no row names are run by make targets through benches/design.
 
 ## Model
 
-model/lomrail_model.sv is a real-number SystemVerilog model of the whole macro, pin for pin with lomrail (vin and vhold as real, sample, pd and the two six-bit trim codes as logic, and vdd, vss, vddd and ibias as real). It runs in Icarus (`iverilog -g2012`) and steps its state every 0.05 ns by default (the STEP_NS parameter). Its parameters are read at time zero from the file that the plusarg `+lomrail_params=FILE` names, by default model/lomrail_typical.params. That file is generated by `make model-params`, which runs the model bench at typical and copies its fitted set, and it says so in its first line.
+model/lomrail_model.sv is a real-number SystemVerilog model of the whole macro, pin for pin with lomrail (vin and vhold as real, sample, pd and the two six-bit trim codes as logic, and vdd, vss, vddd and ibias as real). It runs in Icarus (`iverilog -g2012`) and in Verilator (`--binary --timing`), and steps its state every 0.05 ns by default (the STEP_NS parameter). Its parameters are read at time zero from the file that the plusarg `+lomrail_params=FILE` names, by default model/lomrail_typical.params. That file is generated by `make model-params`, which runs the model bench at typical and copies its fitted set, and it says so in its first line.
 
 The model follows the circuit's equations:
 
@@ -149,7 +149,7 @@ The model follows the circuit's equations:
 | wake | after pd is released the slew rate ramps up from zero after wake_delay_ns over wake_ramp_ns | fitted to a release after the input moved from vdd - 0.1 V to 0.1 V during power-down, with both DACs at -31, the slowest release onto 0.1 V |
 | rails | the buffer output stays rail_clip inside each rail | lowest output seen in the falling buffer step |
 
-The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner in two ngspice decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures.
+The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures. The model's runs use one Verilator build of the driver (model/lomrail_model_drive.sv) for each time step, shared by the corners of a sign-off run; it gives the same waveforms as Icarus, which the tests check on a step and a sine record. Stimuli that move pd or sample (the wake fit) run in Icarus, since around those edges the two simulators order the model's event blocks and its time step differently.
 
 In run C the worst step is the bottom-window fall at slow_cold, where the model reads 73.2 ns against the transistors' 67.3 ns (+8.8%). The fit of the tail and the second pole ends in one of several nearby minima, so this figure moves by a few percent with small changes in the block runs; the design notes give an example.
 

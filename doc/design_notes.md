@@ -161,7 +161,7 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 
 **The benches were cut from 322 to 172.6 core-minutes (run F), still over the budget of 120.** Every Newton iteration evaluates 467 PSP devices, 234 of them in the two trim DACs (188 of those their code logic and switches), at about 11 us each on this machine, and every operating point of the sampler needs gmin stepping from zero, about 1,000 to 1,800 iterations with ngspice's settings: plain Newton fails even on the buffer alone with ideal bias and control (it is not only the level shifters, as the acquire deck's comment had it). The loop bench paid that twice at each of its 32 common modes. The changes, each checked on run C's typical decks before it was taken:
 
-- The loop bench is a command bench (`python3 -m lomrail.bench loop`). One DC sweep over the common modes costs one gmin start and a few iterations a point; its node voltages, given as nodesets, start every operating point within 0.3 V of a swept point in 12 to 14 iterations, and ngspice releases them once the point has converged. Nodesets from a point 1.5 V away did not help (gmin stepping again). At typical the UGF and margin at all 32 common modes came out as in run C (within 0.02 MHz and 0.1 deg); the loop runs of run F took 45 to 58 s, against 306 to 520 s in run C. The model bench's loop runs use it.
+- The loop bench is a command bench (`python3 -m lomrail.bench loop`). One DC sweep over the common modes costs one gmin start and a few iterations a point; its node voltages, given as nodesets, start every operating point within 0.6 V of a swept point in 12 to 25 iterations (within 0.3 V in runs E to I), and ngspice releases them once the point has converged. Nodesets from a point 1.5 V away did not help (gmin stepping again). At typical the UGF and margin at all 32 common modes came out as in run C (within 0.02 MHz and 0.1 deg); the loop runs of run F took 45 to 58 s, against 306 to 520 s in run C. The model bench's loop runs use it.
 - Each wake run starts from the node voltages of the settled reading at its first input, with the same codes and temperature.
 - A part is trimmed once a run: the first bench to need a part's codes leaves them in spec/trim_codes, keyed by the part's models, mismatch draw, supply, netlists and the code that trims, and a bench that needs them while they are being made waits. In run C the trim, wake, thd and full benches had trimmed 62 parts, of which 45 were distinct.
 - Time steps of at most 1 ns in the acquire deck and the model's steps (0.2 ns before), 10 ns in the wake runs and the model's wake (1 ns), 2 ns in the full and power decks (0.5 ns). They halve the time points and moved the held and tracked values by at most 0.02 mV, the wake times by at most 1.5 ns and the power by 0.01 uW.
