@@ -22,54 +22,54 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
 
 ## Results
 
-Every figure below comes from run F: `.ci/run` in a fresh clone of commit 567c6e0 on 2026-12-26, with an empty HOME on 8 cores. All three configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, and the two drawn-cell configurations. The run as a whole failed its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner.
+Every figure below comes from run J: `.ci/run` in a fresh clone of commit 9a376b3 on 2026-12-26, with an empty HOME on 8 cores. All three configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, and the two drawn-cell configurations, and the run stayed within its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner.
 
 | row | limit | typical | slow | slow_cold | fast | samples | netlists |
 |---|---|---|---|---|---|---|---|
-| function_typical | at most 4.8 mV | 1.27 | | | | | input and fold extracted |
-| function | at most 4.8 mV | 1.27 | 1.66 | 1.07 | 1.41 | | input and fold extracted |
-| held_value | at most 4.8 mV | 0.96 | 1.28 | 1.12 | 1.37 | 0.87 to 1.00 | input and fold extracted |
-| offset | at most 4 mV | | | | | 1.17 to 2.78 (typical), 0.74 to 2.42 (slow), 1.48 to 3.87 (fast) | input and fold extracted |
-| ugf_flatness | at most 20% | 10.8 | 8.7 | 14.6 | 12.4 | 8.9 to 12.5 | input and fold extracted |
+| function_typical | at most 4.8 mV | 1.28 | | | | | input and fold extracted |
+| function | at most 4.8 mV | 1.28 | 1.67 | 1.07 | 1.42 | | input and fold extracted |
+| held_value | at most 4.8 mV | 0.96 | 1.21 | 1.07 | 1.38 | 0.89 to 1.13 | input and fold extracted |
+| offset | at most 4 mV | | | | | 0.85 to 2.78 (typical), 0.83 to 2.32 (slow), 1.53 to 3.78 (fast) | input and fold extracted |
+| ugf_flatness | at most 20% | 10.8 | 8.7 | 14.6 | 12.4 | 8.9 to 12.4 | input and fold extracted |
 | phase_margin | at least 55 deg | 59.7 | 60.5 | 58.9 | 58.5 | 59.2 to 60.8 | input and fold extracted |
-| wake | at most 1000 ns | 190 | 207 | 202 | 174 | 186 to 194 | input and fold extracted |
+| wake | at most 1000 ns | 190 | 207 | 202 | 174 | 185 to 194 | input and fold extracted |
 | thd (3.0 V) | at most -60 dBc | -68.3 | -66.0 | -65.1 | -70.0 | -68.5 to -65.0 | input and fold extracted |
 | power | at most 2.5 mW | 1.60 | | | | 1.55 to 1.65 | input and fold extracted |
-| model_agreement | at most 10% | 5.1 | 4.9 | 8.4 | 7.6 | | model against input and fold extracted |
+| model_agreement | at most 10% | 3.4 | 5.0 | 7.1 | 6.3 | | model against input and fold extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | RTL with the model |
 | flow_violations | 0 | 0 | | | | | routed netlist |
 | flow_setup, flow_hold | at least 0 ns | 27.78, 0.192 | | | | | routed netlist, slow and fast Liberty |
-| sfdr (stretch) | at least 50 dB | 54.0 | 47.0 | 52.1 | 57.3 | | model, missed at slow |
+| sfdr (stretch) | at least 50 dB | 53.6 | 47.1 | 50.1 | 57.3 | | model, missed at slow |
 | pd_current (stretch, 85 C) | at most 1 uA | | | | 0.017 | | input and fold extracted |
-| first_hold (project) | at most 4.8 mV | 1.08 | 0.89 | 1.03 | 1.52 | 0.79 to 1.27 | input and fold extracted |
-| held_through_input_move (project) | at most 4.8 mV | 1.19 | 1.61 | 0.91 | 1.09 | | input and fold extracted |
+| first_hold (project) | at most 4.8 mV | 1.08 | 0.89 | 1.04 | 1.52 | 0.76 to 1.23 | input and fold extracted |
+| held_through_input_move (project) | at most 4.8 mV | 1.20 | 1.61 | 0.92 | 1.10 | | input and fold extracted |
 | trim_dac_headroom (project) | at least 95% | 98.0 | 96.4 | 96.0 | 97.4 | | schematic |
-| settle_error (project) | at most 2.8 mV | 0.32 | 1.74 | 1.40 | 0.13 | | input and fold extracted |
+| settle_error (project) | at most 2.8 mV | 0.31 | 1.67 | 1.35 | 0.13 | | input and fold extracted |
 | gm_spread (lomrail_input) | at most 20% | 11.7 | 14.2 | 18.0 | 11.0 | | extracted |
 | fold_balance (lomrail_fold) | at most 2% | 0.97 | 0.92 | 1.17 | 0.90 | | extracted |
 
-The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 34.2, 26.2, 32.0 and 44.3 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.3 to 21.5 mV at the four corners), the wake length taken from duty by logic_bench (42 failures), the switch-point replica sized for one pair half by gm_spread, and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The trimmed offset at fast (3.87 mV on one sample) is the row with the least margin, and the model's agreement at slow_cold (8.4%) the next.
+The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 34.2, 26.2, 32.0 and 44.3 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.4 to 21.9 mV at the four corners), the wake length taken from duty by logic_bench (42 failures), the switch-point replica sized for one pair half by gm_spread, and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The trimmed offset at fast (3.78 mV on one sample) is the row with the least margin, and the model's agreement at slow_cold (7.1%) the next.
 
 ## CI time
 
-Run F took 26 min 33 s of wall time (the sum of its steps) and 172.6 core-minutes of CPU on this 8-core machine. That is inside the 30 minutes but over the 120 core-minutes that CI is held to, so `.ci/run` ended with its budget failure although every configuration passed. `signoff run signoff/lomrail.toml` took 24 min 12 s and 166.7 core-minutes, the two drawn-cell configurations 0.7 and 4.6 core-minutes, installing the Python packages 0.4 and the tests 0.2. The same machine took 322.3 core-minutes for run C (commit febc947) and 254.6 for commit ec192e6, which the machine of the earlier sessions had run in 91.6, so the benches run about 2.8 times slower here. What brought run C down to run F, what was tried and dropped, and where the time goes now is in the design notes (Benches). The run times of single runs below were read from the times of each run's files in run F, with eight runs at once.
+Run J took 17 min 8 s of wall time (the sum of its steps) and 111.0 core-minutes of CPU on this 8-core machine, within the 30 minutes and the 120 core-minutes that CI is held to. `signoff run signoff/lomrail.toml` took 14 min 37 s and 105.9 core-minutes, the two drawn-cell configurations 0.8 and 2.9 core-minutes, installing the Python packages 0.6 and the tests 0.7. The same machine took 322.3 core-minutes for run C (commit febc947) and 254.6 for commit ec192e6, which the machine of the earlier sessions had run in 91.6, so the benches run about 2.8 times slower here than there. What brought run C down to run J, what was tried and dropped, and where the time goes now is in the design notes (Benches). The margin is about 7%: the CI's own run of febc947 took 7% more CPU than run C of the same commit here. The run times of single runs below were read from the times of each run's files in run J, with eight runs at once.
 
 | bench | runs | shortest | longest | all runs | run C |
 |---|---|---|---|---|---|
-| wake | 14 | 82 s | 357 s (fast) | 37.6 min | 64.1 min |
-| trim | 30 | 38 s | 92 s | 29.1 min | 32.3 min |
-| model | 4 | 303 s | 356 s (fast) | 21.8 min | 37.8 min |
-| acquire | 14 | 72 s | 101 s (fast) | 20.4 min | 35.6 min |
-| power | 11 | 79 s | 100 s | 16.4 min | 21.3 min |
-| loop | 14 | 45 s | 58 s | 12.0 min | 94.2 min |
-| thd | 14 | 24 s | 69 s | 12.1 min | 15.3 min |
-| full | 4 | 159 s | 177 s | 11.1 min | 15.1 min |
-| trim_dac | 4 | 41 s | 52 s | 3.1 min | 3.0 min |
-| flow | 1 | 118 s | 118 s | 2.0 min | 2.0 min |
-| pdcurrent | 1 | 88 s | 88 s | 1.5 min | 1.4 min |
-| logic | 1 | 7 s | 7 s | 0.1 min | 0.2 min |
+| wake | 14 | 58 s | 229 s (fast) | 24.7 min | 64.1 min |
+| model | 4 | 198 s | 221 s (typical) | 13.9 min | 37.8 min |
+| trim | 30 | 19 s | 36 s | 12.7 min | 32.3 min |
+| power | 11 | 56 s | 65 s | 11.2 min | 21.3 min |
+| acquire | 14 | 31 s | 57 s (slow_cold) | 10.2 min | 35.6 min |
+| loop | 14 | 26 s | 42 s | 8.1 min | 94.2 min |
+| thd | 14 | 20 s | 45 s | 8.1 min | 15.3 min |
+| full | 4 | 114 s | 125 s (slow_cold) | 8.0 min | 15.1 min |
+| flow | 1 | 132 s | 132 s | 2.2 min | 2.0 min |
+| trim_dac | 4 | 28 s | 33 s | 2.0 min | 3.0 min |
+| pdcurrent | 1 | 73 s | 73 s | 1.2 min | 1.4 min |
+| logic | 1 | 11 s | 11 s | 0.2 min | 0.2 min |
 
-The planted faults' runs took 90 s of wall time. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 297 to 357 s, over the 5 minutes that each run is budgeted at slow_cold and fast, and its ten sample runs 82 to 114 s. The model bench spends about half of each run in Icarus (the fit and the two SFDR records).
+The planted faults' runs took 72 s of wall time. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 194 to 229 s, and its ten sample runs 59 to 70 s; every run is inside the 5 minutes that each run is budgeted.
 
 ## Pins
 
@@ -151,7 +151,7 @@ The model follows the circuit's equations:
 
 The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures. The model's runs use one Verilator build of the driver (model/lomrail_model_drive.sv) for each time step, shared by the corners of a sign-off run; it gives the same waveforms as Icarus, which the tests check on a step and a sine record. Stimuli that move pd or sample (the wake fit) run in Icarus, since around those edges the two simulators order the model's event blocks and its time step differently.
 
-In run C the worst step is the bottom-window fall at slow_cold, where the model reads 73.2 ns against the transistors' 67.3 ns (+8.8%). The fit of the tail and the second pole ends in one of several nearby minima, so this figure moves by a few percent with small changes in the block runs; the design notes give an example.
+In run J the worst step is the bottom-window fall at slow_cold, where the model reads 71.8 ns against the transistors' 67.0 ns (+7.1%). The fit of the tail and the second pole ends in one of several nearby minima, so this figure moves by a few percent with small changes in the block runs; the design notes give an example.
 
 ## Sequencer
 

@@ -32,7 +32,7 @@ Gates that swing from rail to rail are at least 0.6 um (NMOS) and 0.5 um (PMOS) 
 
 ## Specification
 
-Each row of the specification was measured in run C, `.ci/run` in a fresh clone of commit febc947 on 2026-12-26 (the README's results). Minimum and maximum are over the four corners and, where the samples column has a range, over ten fixed-seed mismatch samples at typical (at typical, slow and fast for the offset). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, which the source column calls extracted and schematic.
+Each row of the specification was measured in run C, `.ci/run` in a fresh clone of commit febc947 on 2026-12-26. The README's results come from its run J (commit 9a376b3), after the trim DAC's code logic was cut and the benches were made faster; between the two runs the rows moved by at most 0.13 mV in the held and tracked values, 0.32 mV in the trimmed offsets, 1.3 ns in the wake times and 1.7 points in the model's agreement (8.8 to 7.1% at slow_cold), and the SFDR stretch figure by up to 1.7 dB (46.4 to 47.1 dB at slow, still missed). Minimum and maximum are over the four corners and, where the samples column has a range, over ten fixed-seed mismatch samples at typical (at typical, slow and fast for the offset). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, which the source column calls extracted and schematic.
 
 | figure | limit | min | typical | max | mismatch samples | source |
 |---|---|---|---|---|---|---|

@@ -159,7 +159,7 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 
 **CI is over its CPU budget on the machine of run C.** `.ci/run` in a fresh clone of commit ec192e6, before the wake bench and the DAC change, took 254.6 core-minutes and 40 min 37 s on this 8-core machine, against 91.6 core-minutes on the machine of the earlier sessions, so every bench runs about 2.8 times slower here. Run C (commit febc947) took 322.3 core-minutes and 48 min 50 s: the loop runs 94.2 minutes, the wake runs 64.1, the model 37.8, acquire 35.6, trim 32.3, power 21.3, thd 15.3 and full 15.1. Every configuration passed, but `.ci/run` exits with its budget failure.
 
-**The benches were cut from 322 to 172.6 core-minutes (run F), still over the budget of 120.** Every Newton iteration evaluates 467 PSP devices, 234 of them in the two trim DACs (188 of those their code logic and switches), at about 11 us each on this machine, and every operating point of the sampler needs gmin stepping from zero, about 1,000 to 1,800 iterations with ngspice's settings: plain Newton fails even on the buffer alone with ideal bias and control (it is not only the level shifters, as the acquire deck's comment had it). The loop bench paid that twice at each of its 32 common modes. The changes, each checked on run C's typical decks before it was taken:
+**The benches were cut from 322 to 111.0 core-minutes (run J), inside the budget of 120.** Every Newton iteration evaluates 467 PSP devices, 234 of them in the two trim DACs (188 of those their code logic and switches), at about 11 us each on this machine, and every operating point of the sampler needs gmin stepping from zero, about 1,000 to 1,800 iterations with ngspice's settings: plain Newton fails even on the buffer alone with ideal bias and control (it is not only the level shifters, as the acquire deck's comment had it). The loop bench paid that twice at each of its 32 common modes. The changes, each checked on run C's or a later run's typical decks before it was taken:
 
 - The loop bench is a command bench (`python3 -m lomrail.bench loop`). One DC sweep over the common modes costs one gmin start and a few iterations a point; its node voltages, given as nodesets, start every operating point within 0.6 V of a swept point in 12 to 25 iterations (within 0.3 V in runs E to I), and ngspice releases them once the point has converged. Nodesets from a point 1.5 V away did not help (gmin stepping again). At typical the UGF and margin at all 32 common modes came out as in run C (within 0.02 MHz and 0.1 deg); the loop runs of run F took 45 to 58 s, against 306 to 520 s in run C. The model bench's loop runs use it.
 - Each wake run starts from the node voltages of the settled reading at its first input, with the same codes and temperature.
@@ -167,5 +167,11 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 - Time steps of at most 1 ns in the acquire deck and the model's steps (0.2 ns before), 10 ns in the wake runs and the model's wake (1 ns), 2 ns in the full and power decks (0.5 ns). They halve the time points and moved the held and tracked values by at most 0.02 mV, the wake times by at most 1.5 ns and the power by 0.01 uW.
 - Where the plain Newton attempt is skipped, gmin is stepped with at most 12 iterations a step and a factor of 10 instead of 20 and 30: 17% fewer iterations over the acquire deck's six starting inputs at five corners and samples, 29% over five trim readings. The model bench's session and the full, thd and power runs skip the plain attempt too, and repeat a failed batch or run with ngspice's plain settings.
 - A relative tolerance of 2e-4 instead of 1e-4 in the acquire, power, full and wake transients: 12 to 21% fewer iterations; it moved the held and tracked values by at most 0.032 mV, the wake times by at most 1.7 ns and the power by 0.06 uW. The offset readings, the trim, the loop, the model's runs and the thd bench keep 1e-4.
+- The DAC's code logic cut to an inverter a bit behind one switch on each gate line (Trim DAC above): 92 of the 467 devices fewer in every bench.
+- The model's runs in one Verilator build of its driver for each time step, shared by the corners of a run (about 17 s to build), instead of Icarus: a 4096-sample record takes 1.2 s instead of 29 s, with the same samples. The driver waits #0 after each step of a stimulus, so that the model's own step at that time runs first in either simulator; Verilator then gives Icarus's waveforms to the last digit on steps and sine records. Around a move of pd or sample the two still order the model's event blocks differently (4 uV at the edge, up to 3.9 mV during the wake ramp after it), so the wake fit stays in Icarus.
+- The trim search probes at the code that the typical step predicts (1.14 mV a code for P, 0.67 mV for N) instead of four codes away: most often 3 readings a search instead of 3 or 4, with the same codes (the tests check every zero from -30 to 30 and 800 random curves against every code).
+- Fast gmin stepping in the gm_spread deck of lomrail_input and the model's input-gm deck: 35 to 41% fewer iterations at the four corners, the same figures.
+- Time steps of at most 2 ns in the acquire deck, 5 ns in the power deck and 20 ns in the wake runs: 5% fewer iterations each, with the held and tracked values within 0.02 mV, the wake times within 0.3 ns and the power within 0.01 uW.
+- Each group of loop operating points starts from a swept point up to 0.6 V away instead of 0.3 V, so a loop run parses its netlist four times instead of six (2.1 s each); the same figures at typical, slow_cold and fast and on the ten samples, none of them needing gmin stepping.
 
-Run E (commit 910b40a, before the last two items) took 186.2 core-minutes, run F (commit 567c6e0, before the tolerance) 172.6. Tried and dropped: nodesets across a change of trim code (the DACs' logic nodes flip and the point needs gmin stepping again, 800 to 1,400 iterations), nodesets without the DACs' logic nodes (some codes converged, +4 and -31 did not), ngspice's transient operating point (optran, 1,050 to 1,850 iterations), a fixed number of gmin steps (failed), trtol of 20 and 50 (at most 7% less time) and maxord of 3 and 5 (no change), and the kit's PSP source compiled here for this processor (no faster). What is left is mostly fixed by the rows: each ngspice run parses the netlist (3.4 s) and finds at least one operating point by gmin stepping (2 to 6 s), and the transients are set by the events they must resolve (a wake run spends 250 to 300 time points on each power-down entry and each release, and a quarter of its steps are rejected). The wake bench's nominal runs take 297 to 357 s with three sets of codes; the model bench spends about half of its time in Icarus. Reaching 120 core-minutes on this machine would take about a third less again, more than any of the measures above; the next large one would be fewer devices per evaluation.
+The items were added in this order, and `.ci/run` in a fresh clone measured: run E (commit 910b40a, up to the wake runs' nodesets) 186.2 core-minutes, run F (567c6e0, with the gmin settings) 172.6, run G (d55e304, with the tolerance) 148.7, run H (e564058, with the DAC) 131.1, run I (44d4488, up to the time steps) 112.8 and run J (9a376b3, all of them) 111.0. Tried and dropped: nodesets across a change of trim code (the DACs' logic nodes flip and the point needs gmin stepping again, 800 to 1,400 iterations), nodesets without the DACs' logic nodes (some codes converged, +4 and -31 did not), ngspice's transient operating point (optran, 1,050 to 1,850 iterations), a fixed number of gmin steps (failed), trtol of 20 and 50 (at most 7% less time) and maxord of 3 and 5 (no change), and the kit's PSP source compiled here for this processor (no faster). What is left is mostly fixed by the rows: each ngspice run parses the netlist (2.1 s with the smaller DACs) and finds at least one operating point by gmin stepping, and the transients are set by the events they must resolve (a wake run spends about 250 time points on each power-down entry and each release, and a quarter of its steps are rejected). In run J the wake bench took 24.7 of the 111 core-minutes, its nominal runs 194 to 229 s each with three sets of codes. The CI's own run of febc947 took 7% more CPU than run C of the same commit on this machine, so a run close to the budget here can exceed it there.
