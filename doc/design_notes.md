@@ -127,7 +127,7 @@ Three designs were tried, each in a DAC-alone transient (a 2 uA sink from the bi
 
 With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first held value of 0.68 to 1.52 mV at the four corners with the trimmed codes and both DACs at +31 and -31, and 186 to 195 ns and 0.79 to 1.27 mV on the ten trimmed samples at typical. `signoff sim benches/crossings.toml wake` at fast_hot_low, slow_bcs and fast_wcs gave 172, 179 and 200 ns and at most 0.99 mV. The worst release is onto vdd - 0.1 V, which is the buffer's own wake, and the release onto 0.1 V with both DACs at -31 is 21 to 53 ns slower than with the trimmed codes. The DAC draws 14 to 26 uA from vdd instead of 5 uA. `make stress` at fast on the working tree of commit febc947 counts 218 devices above 3.6 V (206 before). At each release iref dips 0.29 V below ground for 10 ns, because MFP's channel follows the source gate line down and XM1 restores iref only once it conducts, and ndrain rises 0.14 V above vdd for 6 ns when MCN lets go, so XM1, MFP and XM3 see up to 3.89 V. `signoff sim signoff/lomrail.toml trim_dac` gave a compliance of 96.0 to 98.0% (97.0 to 101.8% before), the least at slow_cold, where the 4 um sink units, whose reference sits at 1.3 V, give 4% less than nominal at 0.8 V. `signoff sim signoff/lomrail.toml trim --corner fast --samples 10` gave an offset of 1.48 to 3.87 mV (1.60 to 3.93 mV in run B).
 
-**The code logic of the two DACs was 188 of the sampler's 467 devices, and every Newton iteration of every bench evaluated it.** Each bit had a NAND and an inverter for each side (12 devices) in front of its pass and clamp devices, so that the sign could turn a side off bit by bit. The sign now acts once for each side: a 4 um pass device on each gate line (MLP on the source line, MLN on the sink line), enabled by the sign and power-down, with a clamp that holds the disabled side's line at its rail (MLPU to vdd, MLND to vss), and each bit has one inverter in front of the same four pass and clamp devices. A DAC now has 71 devices instead of 117, and the sampler 375. The logic is the same for every code and in power-down. On the acquire deck of run G at typical the sampler took 27% less CPU (45.7 s against 62.3 s, 5% fewer iterations). `signoff sim signoff/lomrail.toml trim_dac` at the four corners gave the same compliance as run G (97.98, 96.37, 96.00 and 97.35%) and a DNL of 0.016 to 0.027 LSB; `wake --corner typical,fast` gave 110.6 to 189.8 ns and first held values within 1.33 mV with the trimmed codes and both DACs at +31 and -31 (the slowest, -31 onto 0.1 V at typical, 158.4 ns against 153.9 ns in run C, through the extra switch); `trim --corner fast --samples 2` gave 1.95 and 3.78 mV. `make stress` at fast now counts 171 devices above 3.6 V, 82 of them in the DACs (218 and 129 before).
+**The code logic of the two DACs was 188 of the sampler's 467 devices, and every Newton iteration of every bench evaluated it.** Each bit had a NAND and an inverter for each side (12 devices) in front of its pass and clamp devices, so that the sign could turn a side off bit by bit. The sign now acts once for each side: a 4 um pass device on each gate line (MLP on the source line, MLN on the sink line), enabled by the sign and power-down, with a clamp that holds the disabled side's line at its rail (MLPU to vdd, MLND to vss), and each bit has one inverter in front of the same four pass and clamp devices. A DAC now has 71 devices instead of 117, and the sampler 375. The logic is the same for every code and in power-down. On the acquire deck of run G at typical the sampler took 27% less CPU (45.7 s against 62.3 s, 5% fewer iterations). `signoff sim signoff/lomrail.toml trim_dac` at the four corners gave the same compliance as run G (97.98, 96.37, 96.00 and 97.35%) and a DNL of 0.016 to 0.027 LSB; `wake --corner typical,fast` gave 110.6 to 189.8 ns and first held values within 1.52 mV with the trimmed codes and both DACs at +31 and -31 (the slowest, -31 onto 0.1 V at typical, 158.4 ns against 153.9 ns in run C, through the extra switch); `trim --corner fast --samples 2` gave 1.95 and 3.78 mV. `make stress` at fast now counts 171 devices above 3.6 V, 82 of them in the DACs (218 and 129 before).
 
 **A weak-inversion source cannot give 95% of its current with 80 mV of headroom when hot.** At 85 C the limit is 1 - exp(-80 mV / UT), about 92.5%, and the first DAC gave 92.3% at slow. The source units were made 5% wider than nominal, so the sourced LSB is about 62.5 nA at vdd/2 and still at least 97% at the top of the N pair's trim range.
 
