@@ -119,16 +119,8 @@ class SamplerRuns:
         self.session.run(["set wr_singlescale", "set wr_vecnames", "option rshunt=1e12", sampler.FAST_OPTIONS])
         self.files = 0
 
-    def _run(self, commands):
-        """Run a batch, once more with ngspice's plain settings if it fails,
-        since the fast gmin stepping has lost operating points that those find."""
-        try:
-            return self.session.run(commands)
-        except SimulationError as failure:
-            if self.session.process.poll() is not None:
-                raise
-            progress(f"model: {failure}, repeated with plain settings")
-        return self.session.run([sampler.PLAIN_OPTIONS, *commands, sampler.FAST_OPTIONS])
+    def _run(self, commands, expect=()):
+        return sampler.run_fast_batch(self.session, commands, expect, "model")
 
     def _file(self, stem):
         self.files += 1

@@ -1,6 +1,8 @@
 """Run setup from the sign-off environment."""
 
+import fcntl
 import os
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +27,22 @@ class Setup:
     netlist: Path
     folder: Path
     root: Path
+
+    def shared(self, name):
+        """A folder beside the run folders of all benches, corners and
+        samples of one sign-off run (.../spec/name), for what they share."""
+        folder = self.folder.parent.parent / name
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder
+
+
+@contextmanager
+def exclusive(lock):
+    """Hold the lock file lock while the block runs; another run that asks
+    for it waits until then."""
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
 
 
 def from_signoff(environment=None, root=None):

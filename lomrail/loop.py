@@ -19,29 +19,19 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, sampler, spice
+from . import measure, sampler, spice, trim
 from .spice import SimulationError, progress
 
-MARGIN = 0.1
-GRID_STEP = 0.1
 NODESET_REACH = 0.6
 FREQUENCIES = "dec 10 10k 1g"
 OUTPUT_NMOS = "@n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos"
 OUTPUT_PMOS = "@n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos"
 
 
-def common_modes(vdd, step=GRID_STEP):
-    """0.1 V to vdd - 0.1 V in steps of step, the last one exactly vdd - 0.1 V."""
-    top = vdd - MARGIN
-    levels = []
-    index = 1
-    while True:
-        level = round(MARGIN + step * (index - 1), 9)
-        if level > top - 1e-3:
-            levels.append(round(top, 9))
-            return levels
-        levels.append(level)
-        index += 1
+def common_modes(vdd):
+    """0.1 V to vdd - 0.1 V in 0.1 V steps, the last one exactly vdd - 0.1 V."""
+    grid, extra = trim.sweep_levels(vdd)
+    return grid + extra
 
 
 def deck(setup, nodesets=None):
@@ -132,7 +122,8 @@ def injections(session, level, file):
 
 def loop_gains(setup, levels, name="loop"):
     """Frequencies and loop gain at each level, in the order of levels."""
-    grid = common_modes(setup.vdd)
+    # sweep the evenly spaced levels; vdd - 0.1 V off that grid is in reach of its last point
+    grid, _ = trim.sweep_levels(setup.vdd)
     table = sweep_nodes(setup, grid, name)
     results = {}
     for group, (anchor, members) in enumerate(anchors(levels, grid)):

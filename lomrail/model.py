@@ -1,7 +1,6 @@
 """The model bench: block runs, fitted parameters, model against transistors."""
 
 import argparse
-import fcntl
 import hashlib
 import shutil
 import subprocess
@@ -101,8 +100,7 @@ def build_drive(step_ns, build_root):
     build_root.mkdir(parents=True, exist_ok=True)
     folder = build_root / f"drive_{step_ns:g}_{digest.hexdigest()[:16]}"
     binary = folder / "lomrail_model_drive"
-    with open(build_root / f"{folder.name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with corners.exclusive(build_root / f"{folder.name}.lock"):
         if binary.is_file():
             return binary
         command = ["verilator", "--binary", "--timing", "--build-jobs", "1", f"-GSTEP_NS={step_ns}",
@@ -427,7 +425,7 @@ def main(argv=None):
         progress(f"model: corner {setup.corner}, vdd {setup.vdd:g} V, in {setup.folder}")
         runs = collect(setup)
         # one build of each driver for all corners of a sign-off run
-        builds = setup.folder.parent.parent / "model_build"
+        builds = setup.shared("model_build")
         model = Model(setup.folder, step_ns=MODEL_STEP_NS, build_root=builds)
         params = fit(setup, runs, model)
         write_params(setup.folder / "model_fitted.params", params, [

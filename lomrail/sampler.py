@@ -76,6 +76,23 @@ FAST_OPTIONS = "option noopiter itl2=12 gminfactor=10"
 PLAIN_OPTIONS = "option noopiter=0 itl2=50 gminfactor=10"
 
 
+def run_fast_batch(session, commands, expect=(), name="session"):
+    """Run a batch in a session with fast gmin stepping, once more with
+    ngspice's plain settings if it fails.
+
+    The fast gmin stepping has lost operating points that the plain
+    settings find, so a failed batch is repeated with them before the
+    bench fails.
+    """
+    try:
+        return session.run(commands, expect)
+    except spice.SimulationError as failure:
+        if session.process.poll() is not None:
+            raise
+        spice.progress(f"{name}: {failure}, repeated with plain settings")
+    return session.run([PLAIN_OPTIONS, *commands, FAST_OPTIONS], expect)
+
+
 def path_table(values):
     return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
 
@@ -175,19 +192,7 @@ class OffsetBench:
         self.session.run(["set wr_singlescale", "set wr_vecnames"])
 
     def run(self, commands, expect=()):
-        """Run a batch, once more with ngspice's plain settings if it fails.
-
-        The fast gmin stepping of the deck has lost operating points that
-        the plain settings find, so a failed batch is repeated with them
-        before the bench fails.
-        """
-        try:
-            return self.session.run(commands, expect)
-        except spice.SimulationError as failure:
-            if self.session.process.poll() is not None:
-                raise
-            spice.progress(f"{self.name}: {failure}, repeated with plain settings")
-        return self.session.run([PLAIN_OPTIONS, *commands, FAST_OPTIONS], expect)
+        return run_fast_batch(self.session, commands, expect, self.name)
 
     def read(self, vin, code_p, code_n, vdd, temp, raw=None):
         """Offset at one input; with raw given, the operating point's node

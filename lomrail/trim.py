@@ -1,7 +1,6 @@
 """Offset trim of the two input pairs."""
 
 import argparse
-import fcntl
 import hashlib
 import json
 import math
@@ -175,12 +174,10 @@ def shared_trim(setup, trim):
     while it is being trimmed waits for it. Each search comes back as a
     dict of code, offset, in_range and the number of readings it took.
     """
-    folder = setup.folder.parent.parent / "trim_codes"
-    folder.mkdir(exist_ok=True)
+    folder = setup.shared("trim_codes")
     key = part_key(setup)
     record = folder / f"{key}.json"
-    with open(folder / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with corners.exclusive(folder / f"{key}.lock"):
         if record.is_file():
             searches = json.loads(record.read_text())
             progress(f"trim: codes of this part ({key}) read from {record}, trimmed by {searches['by']}")

@@ -84,14 +84,16 @@ for the gate charge of five
 bits at a release} 1340 420 0 0 0.25 0.25 {layer=4}
 T {Holds the source line
 at vdd when the sign
-sets sinking} 1600 540 0 0 0.25 0.25 {layer=4}
+sets sinking; 1 um, it
+carries no DC current} 1600 540 0 0 0.25 0.25 {layer=4}
 T {Sink line switch: passes
 ngate to the bits only when
 the sign sets sinking; 4 um
 as its source twin} 1000 880 0 0 0.25 0.25 {layer=4}
 T {Holds the sink line
 at vss when the sign
-sets sourcing} 1340 1000 0 0 0.25 0.25 {layer=4}
+sets sourcing; 1 um, it
+carries no DC current} 1340 1000 0 0 0.25 0.25 {layer=4}
 N 180 440 160 440 {lab=code5}
 N 160 440 160 520 {lab=code5}
 N 160 520 160 600 {lab=code5}
