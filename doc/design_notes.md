@@ -159,7 +159,7 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 
 **CI is over its CPU budget on the machine of run C.** `.ci/run` in a fresh clone of commit ec192e6, before the wake bench and the DAC change, took 254.6 core-minutes and 40 min 37 s on this 8-core machine, against 91.6 core-minutes on the machine of the earlier sessions, so every bench runs about 2.8 times slower here. Run C (commit febc947) took 322.3 core-minutes and 48 min 50 s: the loop runs 94.2 minutes, the wake runs 64.1, the model 37.8, acquire 35.6, trim 32.3, power 21.3, thd 15.3 and full 15.1. Every configuration passed, but `.ci/run` exits with its budget failure.
 
-**The loop bench's DC sweep would have refused a supply whose vdd - 0.1 V lies off the 0.1 V grid (found in review, never run).** Its common modes end exactly at vdd - 0.1 V, so at 3.25 V the last step is 50 mV, and the sweep asked for evenly spaced levels. The sweep now covers only the even grid, as the trim's sweep levels give it, and the last common mode starts from the grid's last point, 50 mV away. The supplies of the corners and crossings (3.0, 3.3 and 3.6 V) all end on the grid.
+**The loop bench's DC sweep would have refused a supply whose vdd - 0.1 V lies off the 0.1 V grid (found in review, never run).** Its common modes end exactly at vdd - 0.1 V, so at 3.25 V the last step is 50 mV, and the sweep asked for evenly spaced levels. The sweep now covers only the even grid, as the trim's sweep levels give it, and the last common mode starts, like the others, from a swept point within 0.6 V. The supplies of the corners and crossings (3.0, 3.3 and 3.6 V) all end on the grid.
 
 **The benches were cut from 322 to 111.0 core-minutes (run J), inside the budget of 120.** Every Newton iteration evaluates 467 PSP devices, 234 of them in the two trim DACs (188 of those their code logic and switches), at about 11 us each on this machine, and every operating point of the sampler needs gmin stepping from zero, about 1,000 to 1,800 iterations with ngspice's settings: plain Newton fails even on the buffer alone with ideal bias and control (it is not only the level shifters, as the acquire deck's comment had it). The loop bench paid that twice at each of its 32 common modes. The changes, each checked on run C's or a later run's typical decks before it was taken:
 
