@@ -52,7 +52,7 @@ The wake and first_hold rows are measured on the trimmed part and, for the nomin
 
 ## CI time
 
-Run J took 17 min 8 s of wall time (the sum of its steps) and 111.0 core-minutes of CPU on this 8-core machine, within the 30 minutes and the 120 core-minutes that CI is held to. `signoff run signoff/lomrail.toml` took 14 min 37 s and 105.9 core-minutes, the two drawn-cell configurations 0.8 and 2.9 core-minutes, installing the Python packages 0.6 and the tests 0.7. The same machine took 322.3 core-minutes for run C (commit febc947) and 254.6 for commit ec192e6, which the machine of the earlier sessions had run in 91.6, so the benches run about 2.8 times slower here than there. What brought run C down to run J, what was tried and dropped, and where the time goes now is in the design notes (Benches). The margin is thin: run K, `.ci/run` in a fresh clone of the next commit (befe1e4, which changed only the docs and the typical model parameters), took 118.4 core-minutes, 7% more than run J, and the CI's own run of febc947 had taken 7% more CPU than run C of the same commit here. The run times of single runs below were read from the times of each run's files in run J, with eight runs at once.
+Run J took 17 min 8 s of wall time (the sum of its steps) and 111.0 core-minutes of CPU on this 8-core machine, within the 30 minutes and the 120 core-minutes that CI is held to. `signoff run signoff/lomrail.toml` took 14 min 37 s and 105.9 core-minutes, the two drawn-cell configurations 0.8 and 2.9 core-minutes, installing the Python packages 0.6 and the tests 0.7. The same machine took 322.3 core-minutes for run C (commit febc947) and 254.6 for commit ec192e6, which the machine of the earlier sessions had run in 91.6, so the benches run about 2.8 times slower here than there. What brought run C down to run J, what was tried and dropped, and where the time goes now is in the design notes (Benches). The margin is thin: run K, `.ci/run` in a fresh clone of the next commit (befe1e4, which changed only the docs and the typical model parameters), took 118.4 core-minutes, 7% more than run J, and the CI's own run of febc947 had taken 7% more CPU than run C of the same commit here. Run L, on commit c806abd after a review that merged three repeated helpers, took 107.9 core-minutes and 16 min 27 s and gave every figure of run J unchanged. The run times of single runs below were read from the times of each run's files in run J, with eight runs at once.
 
 | bench | runs | shortest | longest | all runs | run C |
 |---|---|---|---|---|---|

@@ -176,4 +176,4 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 - Time steps of at most 2 ns in the acquire deck, 5 ns in the power deck and 20 ns in the wake runs: 5% fewer iterations each, with the held and tracked values within 0.02 mV, the wake times within 0.3 ns and the power within 0.01 uW.
 - Each group of loop operating points starts from a swept point up to 0.6 V away instead of 0.3 V, so a loop run parses its netlist four times instead of six (2.1 s each); the same figures at typical, slow_cold and fast and on the ten samples, none of them needing gmin stepping.
 
-The items were added in this order, and `.ci/run` in a fresh clone measured: run E (commit 910b40a, up to the wake runs' nodesets) 186.2 core-minutes, run F (567c6e0, with the gmin settings) 172.6, run G (d55e304, with the tolerance) 148.7, run H (e564058, with the DAC) 131.1, run I (44d4488, up to the time steps) 112.8 and run J (9a376b3, all of them) 111.0; run K (befe1e4, the docs and the typical model parameters from run J) took 118.4, so the same benches vary by about 7% between runs on this machine. Tried and dropped: nodesets across a change of trim code (the DACs' logic nodes flip and the point needs gmin stepping again, 800 to 1,400 iterations), nodesets without the DACs' logic nodes (some codes converged, +4 and -31 did not), ngspice's transient operating point (optran, 1,050 to 1,850 iterations), a fixed number of gmin steps (failed), trtol of 20 and 50 (at most 7% less time) and maxord of 3 and 5 (no change), and the kit's PSP source compiled here for this processor (no faster). What is left is mostly fixed by the rows: each ngspice run parses the netlist (2.1 s with the smaller DACs) and finds at least one operating point by gmin stepping, and the transients are set by the events they must resolve (a wake run spends about 250 time points on each power-down entry and each release, and a quarter of its steps are rejected). In run J the wake bench took 24.7 of the 111 core-minutes, its nominal runs 194 to 229 s each with three sets of codes. The CI's own run of febc947 took 7% more CPU than run C of the same commit on this machine. With runs J and K 1.6 to 9 core-minutes under the budget, a run can still exceed it; the next measures would be the remaining ones of about 1 core-minute each (the untrimmed offset sweep only in the datasheet's trim runs, fast gmin stepping in the trim DAC deck and the loop's DC sweep).
+The items were added in this order, and `.ci/run` in a fresh clone measured: run E (commit 910b40a, up to the wake runs' nodesets) 186.2 core-minutes, run F (567c6e0, with the gmin settings) 172.6, run G (d55e304, with the tolerance) 148.7, run H (e564058, with the DAC) 131.1, run I (44d4488, up to the time steps) 112.8 and run J (9a376b3, all of them) 111.0; run K (befe1e4, the docs and the typical model parameters from run J) took 118.4, so the same benches vary by about 7% between runs on this machine; run L (c806abd, after the review) took 107.9 with every figure as in run J. Tried and dropped: nodesets across a change of trim code (the DACs' logic nodes flip and the point needs gmin stepping again, 800 to 1,400 iterations), nodesets without the DACs' logic nodes (some codes converged, +4 and -31 did not), ngspice's transient operating point (optran, 1,050 to 1,850 iterations), a fixed number of gmin steps (failed), trtol of 20 and 50 (at most 7% less time) and maxord of 3 and 5 (no change), and the kit's PSP source compiled here for this processor (no faster). What is left is mostly fixed by the rows: each ngspice run parses the netlist (2.1 s with the smaller DACs) and finds at least one operating point by gmin stepping, and the transients are set by the events they must resolve (a wake run spends about 250 time points on each power-down entry and each release, and a quarter of its steps are rejected). In run J the wake bench took 24.7 of the 111 core-minutes, its nominal runs 194 to 229 s each with three sets of codes. The CI's own run of febc947 took 7% more CPU than run C of the same commit on this machine. With runs J, K and L 1.6 to 12 core-minutes under the budget, a run can still exceed it; the next measures would be the remaining ones of about 1 core-minute each (the untrimmed offset sweep only in the datasheet's trim runs, fast gmin stepping in the trim DAC deck and the loop's DC sweep).
