@@ -23,14 +23,17 @@ from . import measure, sampler, spice, trim
 from .spice import SimulationError, progress
 
 NODESET_REACH = 0.6
+# The summed gm peaks where the P pair hands over to the N pair, within a
+# few tens of millivolts, so the loop is read at steps of 50 mV.
+STEP = 0.05
 FREQUENCIES = "dec 10 10k 1g"
 OUTPUT_NMOS = "@n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos"
 OUTPUT_PMOS = "@n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos"
 
 
 def common_modes(vdd):
-    """0.1 V to vdd - 0.1 V in 0.1 V steps, the last one exactly vdd - 0.1 V."""
-    grid, extra = trim.sweep_levels(vdd)
+    """0.1 V to vdd - 0.1 V in steps of STEP, the last one exactly vdd - 0.1 V."""
+    grid, extra = trim.sweep_levels(vdd, STEP)
     return grid + extra
 
 

@@ -19,13 +19,13 @@ def toy_setup(folder, header=".param vdd=3.3\n.param vddd=1.2\n.temp 27\n", vdd=
 
 # Common modes and their starting points
 
-@pytest.mark.parametrize("vdd, count, last", [(3.3, 32, 3.2), (3.0, 29, 2.9), (3.6, 35, 3.5), (3.25, 32, 3.15)])
+@pytest.mark.parametrize("vdd, count, last", [(3.3, 63, 3.2), (3.0, 57, 2.9), (3.6, 69, 3.5), (3.25, 62, 3.15)])
 def test_common_modes_end_exactly_at_vdd_less_margin(vdd, count, last):
     print(f"loop: common modes at {vdd} V")
     levels = loop.common_modes(vdd)
     assert len(levels) == count and levels[0] == pytest.approx(0.1) and levels[-1] == pytest.approx(last)
     steps = [b - a for a, b in zip(levels, levels[1:])]
-    assert all(0 < step <= 0.1 + 1e-9 for step in steps)
+    assert all(0 < step <= loop.STEP + 1e-9 for step in steps)
 
 
 def test_anchors_keep_each_level_within_reach():

@@ -119,7 +119,7 @@ The benches are plain ngspice decks in benches/ except trim, thd, full and wake,
 | bench | figure | what it does |
 |---|---|---|
 | acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
-| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 0.1 V steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes gives the node voltages that start the operating points of each group of common modes within 0.6 V as nodesets, released once they have converged |
+| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 50 mV steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes gives the node voltages that start the operating points of each group of common modes within 0.6 V as nodesets, released once they have converged |
 | wake | wake_time_ns, first_hold_error_mv | trim, then releases of pd onto 0.1 V and vdd - 0.1 V after 0.3 us of power-down, the hold node starting at the other end, with sample rising as pd falls: once tracked for 1.2 us, and once held WAKE cycles after the release and read 20 ns later, each against the operating point at the final input with the codes kept; the nominal part also with both DACs at +31 and at -31 |
 | power | power_mw | mean power of vdd, vddd and the bias mirror over eight whole 5 MS/s periods |
 | pdcurrent | pd_current_ua | supply current in power-down |
