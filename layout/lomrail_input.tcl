@@ -10,7 +10,7 @@ set n_pair_l 1
 set n_tail_w 8
 set n_tail_l 2
 set n_tail_nf 8
-set p_pair_w 11
+set p_pair_w 9
 set p_pair_l 0.5
 set p_tail_w 8
 set p_tail_l 2
@@ -37,6 +37,7 @@ set replica_r 14.4
 set shift_r 28.8
 set trim_r 19
 set shift_c 18
+set shift_c_l 26
 set trim_c 26
 
 proc snap {value} { expr {round($value * 200) / 200.0} }
@@ -578,8 +579,8 @@ rect metal1 [expr {$right - 1.6}] $q_bar_y [expr {$right - 0.8}] [expr {$rail + 
 set cap_y [expr {$rail + 3.1}]
 set shift_size [expr {$shift_c + 1.2}]
 device xcnt [expr {$left + 0.5}] $cap_y cap_cmim w $trim_c l $trim_c
-device xcs1 [expr {12.8 - 0.8 - $shift_size}] $cap_y cap_cmim w $shift_c l $shift_c
-device xcs2 [expr {12.8 + 0.8}] $cap_y cap_cmim w $shift_c l $shift_c
+device xcs1 [expr {12.8 - 0.8 - $shift_size}] $cap_y cap_cmim w $shift_c l $shift_c_l
+device xcs2 [expr {12.8 + 0.8}] $cap_y cap_cmim w $shift_c l $shift_c_l
 
 # Bottom plates on a Metal5 tab, top plates on a TopMetal1 tab down to a Metal5 island
 proc bottom_plate {x y} {

@@ -72,9 +72,11 @@ T {P tail replica,
 a quarter of MPT} 4200 40 0 0 0.25 0.25 {layer=4}
 T {Both P-pair halves
 at a quarter} 4200 200 0 0 0.25 0.25 {layer=4}
-T {Sinks 0.275 of the replica
-tail, so the N half point
-sits above the P half point} 3830 690 0 0 0.25 0.25 {layer=4}
+T {Sinks 0.225 of the replica
+tail, so the N half point sits
+far enough above the P half
+point that the summed gm dips
+rather than peaks at the handover} 3830 690 0 0 0.25 0.25 {layer=4}
 T {Holds vbsw against
 the tail kickback} 4270 500 0 0 0.25 0.25 {layer=4}
 T {Pulls vbsw low
@@ -325,8 +327,8 @@ C {sg13g2_pr/rppd.sym} 3800 340 0 0 {name=RR model=rppd w=1u l=230.4u m=1 b=0 bo
 C {sg13g2_pr/sg13_hv_pmos.sym} 3820 560 0 1 {name=MRF model=sg13_hv_pmos w=10u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 380 0 0 {name=MRS model=sg13_hv_pmos w=3u l=2u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4060 100 0 0 {name=MRT model=sg13_hv_pmos w=8u l=2u ng=1 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4060 240 0 0 {name=MRP model=sg13_hv_pmos w=22u l=0.5u ng=2 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4060 660 0 0 {name=MRK model=sg13_hv_nmos w=1.1u l=2u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4060 240 0 0 {name=MRP model=sg13_hv_pmos w=18u l=0.5u ng=2 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4060 660 0 0 {name=MRK model=sg13_hv_nmos w=0.9u l=2u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4240 460 0 0 {name=CRK model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4420 660 0 0 {name=MC7 model=sg13_hv_nmos w=1u l=0.6u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4660 660 0 0 {name=MN6 model=sg13_hv_nmos w=4u l=10u ng=1 m=1 spiceprefix=X}

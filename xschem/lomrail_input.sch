@@ -23,9 +23,10 @@ long for matching but light
 on the shifted gate} 420 680 0 0 0.25 0.25 {layer=4}
 T {Shift resistor,
 15 kohm} 140 840 0 0 0.25 0.25 {layer=4}
-T {Bypass, 0.5 pF, recovers
-in 7.5 ns from shifter
-clipping at high input} 590 840 0 0 0.25 0.25 {layer=4}
+T {Bypass, 0.7 pF, large against
+the DAC drains and MP1 gate on
+trim_p, so trim_p follows sfn
+at the loop's UGF} 590 840 0 0 0.25 0.25 {layer=4}
 T {Follower current,
 15 uA} -100 950 0 0 0.25 0.25 {layer=4}
 T {Follower in its own well, wide
@@ -53,9 +54,9 @@ T {Non-inverting side} -40 580 0 0 0.25 0.25 {layer=4}
 T {P tail, 40 uA,
 four PMOS bias units} 1480 20 0 0 0.25 0.25 {layer=4}
 T {20 uA each, short for a light
-load on the shifter, gm about
-10% over the N pair's for the
-fold's P-path loss} 1760 190 0 0 0.25 0.25 {layer=4}
+load on the shifter; width puts
+the P-only UGF level with the
+N-only one} 1760 190 0 0 0.25 0.25 {layer=4}
 T {Matched to MP1} 1000 270 0 0 0.25 0.25 {layer=4}
 T {Matched to MN1} 840 1310 0 0 0.25 0.25 {layer=4}
 T {20 uA each, wide for a low Vgs
@@ -210,19 +211,19 @@ C {iopin.sym} 820 170 0 0 {name=p13 lab=trim_p}
 C {iopin.sym} -560 360 0 1 {name=p14 lab=trim_n}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 100 0 0 {name=MIR1 model=sg13_hv_pmos w=40u l=2u ng=4 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 260 0 0 {name=RS1 model=rppd w=1u l=57.6u m=1 b=0 body=vss spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 500 260 0 0 {name=CS1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 260 0 0 {name=CS1 model=cap_cmim w=18u l=26u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 500 0 0 {name=MF1 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 380 0 0 {name=MIF1 model=sg13_hv_pmos w=12u l=2u ng=2 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -340 440 0 0 {name=RNT model=rppd w=1u l=38u m=1 b=0 body=vss spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -220 440 0 0 {name=CNT model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 720 0 0 {name=MIR2 model=sg13_hv_pmos w=40u l=2u ng=4 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 300 880 0 0 {name=RS2 model=rppd w=1u l=57.6u m=1 b=0 body=vss spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 500 880 0 0 {name=CS2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 880 0 0 {name=CS2 model=cap_cmim w=18u l=26u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 1120 0 0 {name=MF2 model=sg13_hv_pmos w=40u l=0.5u ng=4 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1000 0 0 {name=MIF2 model=sg13_hv_pmos w=12u l=2u ng=2 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 100 0 0 {name=MPT model=sg13_hv_pmos w=32u l=2u ng=4 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 240 0 0 {name=MP2 model=sg13_hv_pmos w=44u l=0.5u ng=4 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1620 240 0 1 {name=MP1 model=sg13_hv_pmos w=44u l=0.5u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 240 0 0 {name=MP2 model=sg13_hv_pmos w=36u l=0.5u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 240 0 1 {name=MP1 model=sg13_hv_pmos w=36u l=0.5u ng=4 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1280 0 0 {name=MN2 model=sg13_hv_nmos w=16u l=1u ng=4 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1280 0 0 {name=MSW2 model=sg13_hv_nmos w=16u l=1u ng=4 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1280 0 1 {name=MSW1 model=sg13_hv_nmos w=16u l=1u ng=4 m=1 spiceprefix=X}

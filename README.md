@@ -9,7 +9,7 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
            │                              │
    ┌───────▼───────┐ shifted ┌────────────▼──┐   ┌──────────────┐   ┌──────────────┐
    │ PMOS follower ├────────►│ P pair        │──►│ folded       │──►│ class-AB     ├─┬─ vout
-   │ + 15k, 0.5 pF │         │ N pair, tail  │   │ cascode      │   │ output,      │ │
+   │ + 15k, 0.7 pF │         │ N pair, tail  │   │ cascode      │   │ output,      │ │
    └───────▲───────┘         │ switch        │   │ summing      │   │ cascode comp.│ │
            │ inn = vout      └──▲─────────▲──┘   └──────────────┘   └──────────────┘ │
  trim_p ──► DAC P ──────────────┘         │                                          │
