@@ -26,7 +26,9 @@ NODESET_REACH = 0.6
 # The summed gm peaks where the P pair hands over to the N pair, within a
 # few tens of millivolts, so the loop is read at steps of 50 mV.
 STEP = 0.05
-FREQUENCIES = "dec 10 10k 1g"
+# The UGF lies between 20 and 50 MHz at every corner; from 1 MHz the loop
+# gain is above 25 and its phase between -92 and -68 deg.
+FREQUENCIES = "dec 10 1meg 300meg"
 OUTPUT_NMOS = "@n.xbench.xdut.xbuffer.xoutput.xmon.nsg13_hv_nmos"
 OUTPUT_PMOS = "@n.xbench.xdut.xbuffer.xoutput.xmop.nsg13_hv_pmos"
 

@@ -301,8 +301,10 @@ def crossover(f, gain):
         raise MeasurementError("frequencies must be positive")
     magnitude = np.abs(gain)
     phase = np.unwrap(np.angle(gain))
-    if abs(phase[0]) > np.pi / 2:
-        raise MeasurementError("loop gain is not positive at the lowest frequency: sign or injection sides swapped")
+    # below the UGF a negative-feedback loop lags by 0 to 180 deg; a flipped
+    # sign or swapped injection sides lead instead
+    if not -np.pi < phase[0] < 0:
+        raise MeasurementError("loop gain does not lag by 0 to 180 deg at the lowest frequency: sign or injection sides swapped")
     if magnitude[0] <= 1:
         raise MeasurementError("loop gain below one at the lowest frequency")
     below = np.nonzero(magnitude <= 1)[0]

@@ -76,9 +76,10 @@ FAST_OPTIONS = "option noopiter itl2=12 gminfactor=10"
 PLAIN_OPTIONS = "option noopiter=0 itl2=50 gminfactor=10"
 
 
-def run_fast_batch(session, commands, expect=(), name="session"):
+def run_fast_batch(session, commands, expect=(), name="session", after=None):
     """Run a batch in a session with fast gmin stepping, once more with
-    ngspice's plain settings if it fails.
+    ngspice's plain settings if it fails, and then set after (by default
+    the fast settings again).
 
     The fast gmin stepping has lost operating points that the plain
     settings find, so a failed batch is repeated with them before the
@@ -90,14 +91,14 @@ def run_fast_batch(session, commands, expect=(), name="session"):
         if session.process.poll() is not None:
             raise
         spice.progress(f"{name}: {failure}, repeated with plain settings")
-    return session.run([PLAIN_OPTIONS, *commands, FAST_OPTIONS], expect)
+    return session.run([PLAIN_OPTIONS, *commands, after or FAST_OPTIONS], expect)
 
 
 def path_table(values):
     return ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(values))
 
 
-def offset_deck(setup, path=()):
+def offset_deck(setup, path=(), nodesets=None):
     """The sampler tracking at DC, every setting a plain value for alter.
 
     Readings change only the sources and the temperature, so the netlist
@@ -105,14 +106,22 @@ def offset_deck(setup, path=()):
     reference, the comparator supply and the trim pins copy vdd. With a
     path of (vdd, vin) points, sources in series with vsupply and vsignal
     move both along it as vpath runs from 0 to the last point's index, so
-    that one DC sweep walks the whole path.
+    that one DC sweep walks the whole path. nodesets, node voltages given
+    as .nodeset lines, seed the session's operating points.
     """
     pins = TRIM_PINS["p"] + TRIM_PINS["n"]
     text = preamble(setup, "lomrail offset readings")
 
-    # Every operating point needs gmin stepping here, so skip the plain
-    # Newton attempt and step gmin faster. KLU factors faster than Sparse.
-    text += f".{FAST_OPTIONS} klu\n"
+    # Without nodesets every operating point needs gmin stepping, so skip
+    # the plain Newton attempt and step gmin faster. With them the plain
+    # attempt converges; a shunt of 1 Tohm on every node gives each node
+    # the matrix entry that KLU needs for its nodeset. KLU factors faster
+    # than Sparse.
+    if nodesets:
+        text += ".option klu rshunt=1e12\n"
+        text += spice.nodeset_lines(nodesets)
+    else:
+        text += f".{FAST_OPTIONS} klu\n"
 
     # shift the supply and the input along the path
     if len(path) >= 2:
@@ -174,6 +183,39 @@ def offset_sweep(run, folder, file, levels, commands):
     return [float(np.real(value)) for value in data["offset"]]
 
 
+DAC_PREFIX = re.compile(r"^(.*\.xtrim([pn])\.)pgate$")
+
+
+def dac_logic(nodes, code_p, code_n, vdd):
+    """nodes with the logic nodes of both trim DACs set for the codes.
+
+    A DAC's logic nodes sit at a rail, or on one of its two gate lines,
+    by its code: the sign (1 sources) enables the source side and picks
+    pgate onto pgate_on, or else the sink side and ngate onto ngate_on;
+    each magnitude bit k drives xbitk.code_b to its other rail and passes
+    the enabled line onto source_gatek or sink_gatek, whose other side sits
+    at its rail. The lines and every other node keep their values.
+    """
+    nodes = dict(nodes)
+    for name in list(nodes):
+        match = DAC_PREFIX.match(name)
+        if not match:
+            continue
+        prefix, pair = match.group(1), match.group(2)
+        sign, *magnitude = code_bits(code_p if pair == "p" else code_n)
+        pgate_on = nodes[prefix + "pgate"] if sign else vdd
+        ngate_on = 0.0 if sign else nodes[prefix + "ngate"]
+        nodes.update({prefix + "sign_b": vdd * (1 - sign), prefix + "source_enable_b": vdd * (1 - sign),
+                      prefix + "source_enable": vdd * sign, prefix + "sink_enable_b": vdd * sign,
+                      prefix + "sink_enable": vdd * (1 - sign), prefix + "pgate_on": pgate_on,
+                      prefix + "ngate_on": ngate_on})
+        for bit, on in zip(range(CODE_BITS - 1, -1, -1), magnitude):
+            nodes.update({f"{prefix}xbit{bit}.code_b": vdd * (1 - on),
+                          f"{prefix}source_gate{bit}": pgate_on if on else vdd,
+                          f"{prefix}sink_gate{bit}": ngate_on if on else 0.0})
+    return nodes
+
+
 class OffsetBench:
     """Offset readings (vhold - vin, tracking, at DC) in one ngspice session.
 
@@ -181,33 +223,81 @@ class OffsetBench:
     inputs and a walk along the deck's path are DC sweeps, whose points
     after the first start from their neighbour's solution and cost a few
     iterations each.
+
+    An operating point from scratch takes some 500 to 1,000 iterations of
+    gmin stepping, one whose nodes are seeded (nodesets) from another at
+    the same supply and input 15 to 35, at any temperature. The first
+    reading at each supply and input keeps its node voltages, and every
+    later reading, sweep and walk that starts there runs in a session of
+    its own whose deck seeds it with them, the trim DACs' logic nodes set
+    for its codes (dac_logic). Loading such a deck costs about two seconds.
+    Nodesets only seed the first solution and are then released.
     """
 
     def __init__(self, setup, name="offset", path=(), timeout=900):
+        self.setup = setup
         self.folder = setup.folder
         self.name = name
         self.path = [(float(vdd), float(vin)) for vdd, vin in path]
+        self.timeout = timeout
         self.sweeps = 0
+        self.seeds = {}
+        self.seeded = 0
+        self.last_seeded = None
         self.session = spice.Session(offset_deck(setup, self.path), setup.folder, name, timeout)
         self.session.run(["set wr_singlescale", "set wr_vecnames"])
 
     def run(self, commands, expect=()):
         return run_fast_batch(self.session, commands, expect, self.name)
 
+    def _seed(self, vdd, vin):
+        return self.seeds.get((round(float(vdd), 6), round(float(vin), 6)))
+
+    def _run_seeded(self, seed, code_p, code_n, vdd, commands, expect=()):
+        """commands in a session seeded with seed's nodes for the codes; the
+        last such session is kept for the next commands with the same seed,
+        codes and supply (the walks at each temperature)."""
+        key = (id(seed), code_p, code_n, round(float(vdd), 6))
+        if self.last_seeded and self.last_seeded[0] != key:
+            self.last_seeded[1].close()
+            self.last_seeded = None
+        if not self.last_seeded:
+            self.seeded += 1
+            nodes = dac_logic(seed, code_p, code_n, vdd)
+            name = f"{self.name}_seeded_{self.seeded}"
+            session = spice.Session(offset_deck(self.setup, self.path, nodes), self.folder, name, self.timeout)
+            self.last_seeded = (key, session)
+            commands = ["set wr_singlescale", "set wr_vecnames", *commands]
+        session = self.last_seeded[1]
+        return run_fast_batch(session, commands, expect, session.name, PLAIN_OPTIONS)
+
     def read(self, vin, code_p, code_n, vdd, temp, raw=None):
         """Offset at one input; with raw given, the operating point's node
         voltages are also written there as an ASCII raw file."""
+        seed = self._seed(vdd, vin)
+        own = raw or (None if seed else f"{self.name}_start_{len(self.seeds)}.raw")
         commands = condition_commands(code_p, code_n, vdd, temp)
         commands += [f"alter vsignal dc = {vin:.6g}", "op", "let offset = v(vhold) - v(vsig)", 'echo "offset = $&offset"']
-        if raw:
-            commands += ["set filetype=ascii", f"write {raw}", "set filetype=binary"]
-        return self.run(commands, expect=["offset"])["offset"]
+        if own:
+            commands += ["set filetype=ascii", f"write {own}", "set filetype=binary"]
+        if seed:
+            return self._run_seeded(seed, code_p, code_n, vdd, commands, expect=["offset"])["offset"]
+
+        # the first reading here seeds the later ones
+        offset = self.run(commands, expect=["offset"])["offset"]
+        self.seeds[(round(float(vdd), 6), round(float(vin), 6))] = spice.read_raw_nodes(self.folder / own)[0]
+        return offset
 
     def sweep(self, levels, code_p, code_n, vdd, temp):
         """Offsets at levels, which must rise in equal steps."""
         self.sweeps += 1
         file = f"{self.name}_sweep_{self.sweeps}.txt"
-        return offset_sweep(self.run, self.folder, file, levels, condition_commands(code_p, code_n, vdd, temp))
+        seed = self._seed(vdd, levels[0])
+        if seed:
+            run = lambda commands: self._run_seeded(seed, code_p, code_n, vdd, commands)
+        else:
+            run = self.run
+        return offset_sweep(run, self.folder, file, levels, condition_commands(code_p, code_n, vdd, temp))
 
     def walk(self, path, code_p, code_n, temp):
         """Offsets at every (vdd, vin) point of path, the deck's own path."""
@@ -221,7 +311,11 @@ class OffsetBench:
         commands = condition_commands(code_p, code_n, path[0][0], temp)
         commands += [f"alter vsignal dc = {path[0][1]:.9g}", f"dc vpath 0 {len(path) - 0.5} 1",
                      "let offset = v(vhold) - v(vsig)", f"wrdata {file} v(vdd) v(vsig) offset"]
-        self.run(commands)
+        seed = self._seed(*path[0])
+        if seed:
+            self._run_seeded(seed, code_p, code_n, path[0][0], commands)
+        else:
+            self.run(commands)
 
         # read them back and check every point
         data = spice.read_wrdata(self.folder / file, ["vdd", "vsig", "offset"])
@@ -231,6 +325,8 @@ class OffsetBench:
         return [float(value) for value in data["offset"]]
 
     def close(self):
+        if self.last_seeded:
+            self.last_seeded[1].close()
         self.session.close()
 
     def __enter__(self):

@@ -262,10 +262,11 @@ def test_offset_bench_repeats_a_failed_batch_once_with_plain_settings(tmp_path, 
         assert bench.read(0.1, 1, 0, 3.3, 27) == pytest.approx(toy_offset(3.3, 0.1, 1, 0, 27), abs=2e-8)
         assert len(batches) == 2 and batches[1] == [sampler.PLAIN_OPTIONS, *batches[0], sampler.FAST_OPTIONS]
 
+        # a later reading at the same input runs seeded in a session of its own
         batches.clear()
         monkeypatch.setattr(bench.session, "run", failing(2))
         with pytest.raises(SimulationError):
-            bench.read(0.1, 1, 0, 3.3, 27)
+            bench.read(0.2, 1, 0, 3.3, 27)
         assert len(batches) == 2
 
 

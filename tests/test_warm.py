@@ -7,6 +7,7 @@ import pytest
 from conftest import CASES
 from lomrail import corners, loop, sampler, spice, trim
 from lomrail.spice import SimulationError
+from test_trim import toy_offset
 
 
 def toy_setup(folder, header=".param vdd=3.3\n.param vddd=1.2\n.temp 27\n", vdd=3.3):
@@ -55,6 +56,79 @@ def test_raw_nodes_of_a_toy_operating_point(tmp_path):
     assert nodes[0]["vhold"] == pytest.approx(0.7 + offset, abs=1e-9)
     assert nodes[0]["vdd"] == pytest.approx(3.3)
     assert not any("#" in name or name.startswith("i(") for name in nodes[0])
+
+
+def test_later_readings_start_from_the_first_one_at_their_input(tmp_path):
+    print("offset bench: the first reading at an input seeds later readings, sweeps and walks that start there")
+    path = [(3.3, 0.7), (3.3, 1.2), (3.0, 0.4)]
+    with sampler.OffsetBench(toy_setup(tmp_path), "toy", path) as bench:
+        first = bench.read(0.7, 0, 0, 3.3, 27)
+        assert list(bench.seeds) == [(3.3, 0.7)] and bench.seeded == 0
+        later = bench.read(0.7, 3, -2, 3.3, 85)
+        walked = bench.walk(path, 1, 0, -40)
+        again = bench.walk(path, 1, 0, 85)
+        swept = bench.sweep([0.7, 0.9], 0, 1, 3.3, 27)
+        assert bench.seeded == 3, "the second walk at the same codes reuses the first one's session"
+        deck = (tmp_path / "toy_seeded_1.sp").read_text()
+        assert ".nodeset v(vhold)=" in deck and "rshunt=1e12" in deck and "noopiter" not in deck
+
+        # another input is read from scratch and seeds its own
+        other = bench.read(1.2, 0, 0, 3.3, 27)
+        assert sorted(bench.seeds) == [(3.3, 0.7), (3.3, 1.2)] and bench.seeded == 3
+    assert first == pytest.approx(toy_offset(3.3, 0.7, 0, 0, 27), abs=2e-8)
+    assert later == pytest.approx(toy_offset(3.3, 0.7, 3, -2, 85), abs=2e-8)
+    assert walked == pytest.approx([toy_offset(vdd, vin, 1, 0, -40) for vdd, vin in path], abs=1e-9)
+    assert again == pytest.approx([toy_offset(vdd, vin, 1, 0, 85) for vdd, vin in path], abs=1e-9)
+    assert swept == pytest.approx([toy_offset(3.3, vin, 0, 1, 27) for vin in (0.7, 0.9)], abs=1e-9)
+    assert other == pytest.approx(toy_offset(3.3, 1.2, 0, 0, 27), abs=2e-8)
+
+
+DAC_DECK = """* trim DAC alone at one code
+.lib {kit}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib {kit}/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+{netlist}
+.option klu
+vsupply vdd 0 3.3
+vground vss 0 0
+iref iref 0 2u
+vpd pd_h 0 0
+vpdb pd_hb 0 3.3
+{pins}
+vout iout 0 1.5
+xdac vdd vss pd_h pd_hb iref code5 code4 code3 code2 code1 code0 iout lomrail_trim_dac
+.control
+set num_threads=1
+op
+set filetype=ascii
+write dac.raw
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("code", [0, 13, -31, 22])
+def test_dac_logic_matches_the_dac_itself(tmp_path, code):
+    print(f"dac logic: the logic nodes that seed a reading, against the DAC's own operating point at code {code:+d}")
+    netlist = Path(__file__).parent.parent / "build" / "xschem" / "lomrail_trim_dac.spice"
+    assert netlist.is_file(), "make netlists first"
+    pins = "\n".join(f"vcode{5 - index} code{5 - index} 0 {3.3 * bit:g}" for index, bit in enumerate(sampler.code_bits(code)))
+    # xschem writes the top cell's subcircuit lines as comments
+    cell = netlist.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
+    deck = DAC_DECK.format(kit=spice.kit_root(), netlist=cell, pins=pins)
+    spice.run(deck, tmp_path, "dac")
+    nodes = {f"xbench.xdut.xtrimp.{name[len('xdac.'):]}": value
+             for name, value in spice.read_raw_nodes(tmp_path / "dac.raw")[0].items() if name.startswith("xdac.")}
+
+    # the formula from a reading at another code gives this code's logic
+    other = dict(nodes)
+    for name in other:
+        if name.endswith(("code_b", "_enable", "_enable_b", "sign_b", "gate_on")) or "_gate" in name:
+            other[name] = 3.3 - other[name] if not name.endswith("gate_on") else other[name]
+    logic = sampler.dac_logic(other, code, 0, 3.3)
+    changed = [name for name in logic if logic[name] != other[name] or name.endswith(("code_b", "sign_b"))]
+    assert len(changed) >= 12
+    for name in changed:
+        assert logic[name] == pytest.approx(nodes[name], abs=0.05), name
 
 
 def test_raw_nodes_fail_on_a_missing_or_cut_file(tmp_path):
