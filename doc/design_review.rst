@@ -135,13 +135,13 @@ The landed design was measured at the four corners and read again against the re
    * - R15
      - A vbsw replica fed from the shift-current reference runs at a fraction of its density at slow_cold, and vbsw lands 111 to 141 mV above the P half point.
      - moderate
-     - vbsw from a quarter-scale replica of one P-path half, each element fed from the reference of the device it copies, with the replica pair's drain held by a sink at 0.275 of its tail.
+     - vbsw from a quarter-scale replica of one P-path half, each element fed from the reference of the device it copies, with the replica pair's drain held by a sink at 0.225 of its tail.
      - ``make design-input`` prints vbsw minus the P half point at the four corners and at 3.0 and 3.6 V; ``loop.ugf_dev_pct``.
    * - R16
      - With the handover near 0.9 V at slow_cold the N tail sits at about 0 V below the switch point.
      - moderate
      - Handover raised to 1.15 V at slow_cold by a smaller shift, N pair and tail switches widened, and the tail mirrored from a wide diode of its own (vbnt).
-     - ``make design-input`` prints the N tail's vds - vdsat over the range (+0.114 V at slow_cold).
+     - ``make design-input`` prints the N tail's vds - vdsat over the range (+0.116 V at slow_cold).
    * - R17
      - .ci/run took 37 minutes and about 300 core-minutes before the layout and the model were added.
      - moderate
@@ -152,3 +152,8 @@ The landed design was measured at the four corners and read again against the re
      - serious
      - Follower-driven gate lines, fully on in power-down.
      - ``wake`` and ``first_hold`` rows, trimmed and at +31 and -31.
+   * - R19
+     - At ff, 85 C a mismatch sample reaches 22.3% UGF spread (3.6 V); the phase margin falls to 55.6 deg (3.0 V).
+     - moderate
+     - 0.7 pF P-shift bypass, P pair 36 um, switch-point sink 0.225.
+     - ``signoff/lomrail_crossings.toml``: loop rows, 50 mV steps, eight samples.

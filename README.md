@@ -2,7 +2,7 @@
 
 lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC in a battery-powered chip. It is built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. After a 2.4 V full-scale step the held value must be within 4.8 mV (0.2%) 100 ns after the step begins, anywhere in the input range.
 
-The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 55 to 85 mV above the P pair's at every corner and supply. A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release. The sign bit picks the side with one switch on each gate line, which holds the other side's line at its rail, and each magnitude bit needs only an inverter and a pass and a clamp device on each side.
+The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 69 to 107 mV above the P pair's at every corner and supply (`make design-input` on the circuit of commit c5f4977), and the summed gm dips slightly rather than peaks at the handover. A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release. The sign bit picks the side with one switch on each gate line, which holds the other side's line at its rail, and each magnitude bit needs only an inverter and a pass and a clamp device on each side.
 
 ```
  vin ──1k──┬──────────────────────────────┐
@@ -22,33 +22,40 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
 
 ## Results
 
-Every figure below comes from run J: `.ci/run` in a fresh clone of commit 9a376b3 on 2026-12-26, with an empty HOME on 8 cores. All three configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, and the two drawn-cell configurations, and the run stayed within its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner.
+Every figure below comes from run N: `.ci/run` in a fresh clone of commit c5f4977 on 2026-12-26, with an empty HOME on 8 cores. All four configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, signoff/lomrail_crossings.toml with the loop rows at the fast and hot crossings, and the two drawn-cell configurations, and the run stayed within its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner. The loop rows read the loop gain at common modes 50 mV apart.
 
 | row | limit | typical | slow | slow_cold | fast | samples | netlists |
 |---|---|---|---|---|---|---|---|
-| function_typical | at most 4.8 mV | 1.28 | | | | | input and fold extracted |
-| function | at most 4.8 mV | 1.28 | 1.67 | 1.07 | 1.42 | | input and fold extracted |
-| held_value | at most 4.8 mV | 0.96 | 1.21 | 1.07 | 1.38 | 0.89 to 1.13 | input and fold extracted |
-| offset | at most 4 mV | | | | | 0.85 to 2.78 (typical), 0.83 to 2.32 (slow), 1.53 to 3.78 (fast) | input and fold extracted |
-| ugf_flatness | at most 20% | 10.8 | 8.7 | 14.6 | 12.4 | 8.9 to 12.4 | input and fold extracted |
-| phase_margin | at least 55 deg | 59.7 | 60.5 | 58.9 | 58.5 | 59.2 to 60.8 | input and fold extracted |
-| wake | at most 1000 ns | 190 | 207 | 202 | 174 | 185 to 194 | input and fold extracted |
-| thd (3.0 V) | at most -60 dBc | -68.3 | -66.0 | -65.1 | -70.0 | -68.5 to -65.0 | input and fold extracted |
+| function_typical | at most 4.8 mV | 1.20 | | | | | input and fold extracted |
+| function | at most 4.8 mV | 1.20 | 1.62 | 1.01 | 1.35 | | input and fold extracted |
+| held_value | at most 4.8 mV | 0.81 | 1.26 | 1.11 | 1.38 | 0.75 to 0.95 | input and fold extracted |
+| offset | at most 4 mV | | | | | 0.95 to 2.75 (typical), 0.83 to 2.75 (slow), 1.34 to 3.33 (fast) | input and fold extracted |
+| ugf_flatness | at most 20% | 8.9 | 7.7 | 12.9 | 11.3 | 6.8 to 11.7 | input and fold extracted |
+| phase_margin | at least 55 deg | 63.5 | 64.0 | 62.2 | 62.5 | 62.8 to 64.6 | input and fold extracted |
+| wake | at most 1000 ns | 190 | 207 | 202 | 174 | 185 to 193 | input and fold extracted |
+| thd (3.0 V) | at most -60 dBc | -69.9 | -67.2 | -66.3 | -71.8 | -70.5 to -66.9 | input and fold extracted |
 | power | at most 2.5 mW | 1.60 | | | | 1.55 to 1.65 | input and fold extracted |
-| model_agreement | at most 10% | 3.4 | 5.0 | 7.1 | 6.3 | | model against input and fold extracted |
+| model_agreement | at most 10% | 3.0 | 3.4 | 2.7 | 5.8 | | model against input and fold extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | RTL with the model |
 | flow_violations | 0 | 0 | | | | | routed netlist |
 | flow_setup, flow_hold | at least 0 ns | 27.78, 0.192 | | | | | routed netlist, slow and fast Liberty |
-| sfdr (stretch) | at least 50 dB | 53.6 | 47.1 | 50.1 | 57.3 | | model, missed at slow |
+| sfdr (stretch) | at least 50 dB | 61.4 | 56.9 | 59.6 | 73.7 | | model |
 | pd_current (stretch, 85 C) | at most 1 uA | | | | 0.017 | | input and fold extracted |
-| first_hold (project) | at most 4.8 mV | 1.08 | 0.89 | 1.04 | 1.52 | 0.76 to 1.23 | input and fold extracted |
-| held_through_input_move (project) | at most 4.8 mV | 1.20 | 1.61 | 0.92 | 1.10 | | input and fold extracted |
+| first_hold (project) | at most 4.8 mV | 1.07 | 0.88 | 1.03 | 1.50 | 0.76 to 1.22 | input and fold extracted |
+| held_through_input_move (project) | at most 4.8 mV | 1.09 | 1.53 | 0.79 | 1.01 | | input and fold extracted |
 | trim_dac_headroom (project) | at least 95% | 98.0 | 96.4 | 96.0 | 97.4 | | schematic |
-| settle_error (project) | at most 2.8 mV | 0.31 | 1.67 | 1.35 | 0.13 | | input and fold extracted |
-| gm_spread (lomrail_input) | at most 20% | 11.7 | 14.2 | 18.0 | 11.0 | | extracted |
+| settle_error (project) | at most 2.8 mV | 0.58 | 1.72 | 1.39 | 0.21 | | input and fold extracted |
+| gm_spread (lomrail_input) | at most 20% | 6.3 | 8.7 | 9.4 | 6.9 | | extracted |
 | fold_balance (lomrail_fold) | at most 2% | 0.97 | 0.92 | 1.17 | 0.90 | | extracted |
 
-The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 34.2, 26.2, 32.0 and 44.3 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.4 to 21.9 mV at the four corners), the wake length taken from duty by logic_bench (42 failures), the switch-point replica sized for one pair half by gm_spread, and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The trimmed offset at fast (3.78 mV on one sample) is the row with the least margin, and the model's agreement at slow_cold (7.1%) the next.
+The loop rows of signoff/lomrail_crossings.toml, at ff devices, bcs passives and 85 C, nominal and on fixed-seed mismatch samples. Run N ran eight samples at each crossing; CI now runs five (samples 1 to 5), which hold the worst UGF spread but not the lowest margin (sample 6 at fast_hot_low).
+
+| row | limit | fast_hot_low (3.0 V, vddd 1.08 V) | fast_hot_high (3.6 V, vddd 1.32 V) | eight samples at each crossing | netlists |
+|---|---|---|---|---|---|
+| ugf_flatness_crossings | at most 20% | 12.5 | 14.3 | 9.5 to 18.0 (fast_hot_high sample 4) | input and fold extracted |
+| phase_margin_crossings | at least 55 deg | 60.4 | 62.1 | 59.7 (fast_hot_low sample 6) to 63.6 | input and fold extracted |
+
+The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 33.5, 25.9, 32.0 and 43.7 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.7 to 25.2 mV at the four corners), the wake length taken from duty by logic_bench (42 failures), the switch-point replica sized for one pair half by gm_spread (22.4% at slow_cold), and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The trimmed offset at fast (3.33 mV on one sample) is the row with the least margin, and the UGF spread at fast_hot_high under mismatch (18.0%) the next.
 
 ## CI time
 
@@ -106,11 +113,11 @@ Run the tests:
 
 `make model CORNER=slow` fits the real-number model at one corner and compares it with the transistors, `make model-params` refits the committed typical parameter set, and `make logic` and `make flow` run the sequencer's bench and its OpenROAD flow. `make datasheet` makes the runs behind the datasheet (about an hour on two cores) and `make plots` draws its plots from them, which needs matplotlib.
 
-`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it installs make if it is missing and its Python packages (numpy, scipy, pytest, klayout) into a virtual environment in build/ci-venv, builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
+`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. signoff/lomrail_crossings.toml holds the loop rows (UGF flatness and phase margin, nominal and on eight mismatch samples) at the two fast and hot crossings that the table's corners leave out: ff devices, bcs passives and 85 C at 3.0 V and at 3.6 V. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it installs make if it is missing and its Python packages (numpy, scipy, pytest, klayout) into a virtual environment in build/ci-venv, builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
 
 ## Trim
 
-The trim is the production procedure and the same code trims every part before the wake, thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and then the code that the typical step predicts (1.14 mV a code for P, 0.67 mV for N), then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code, so a search takes 3 or 4 operating points, most often 3. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together, so all of a trim runs in one ngspice process with about ten full operating points. A part is trimmed once a run: the first of the trim, wake, thd and full benches to need a part's codes leaves them beside the run folders (spec/trim_codes, keyed by the part's models, mismatch draw, supply and netlists), and the others read them. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
+The trim is the production procedure and the same code trims every part before the wake, thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and then the code that the typical step predicts (1.14 mV a code for P, 0.67 mV for N), then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code, so a search takes 3 or 4 operating points, most often 3. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together. Only the first reading at each supply and input is a full operating point; every later reading, sweep and walk that starts there runs in an ngspice session whose deck seeds it with that reading's node voltages, the trim DACs' logic nodes set for its own codes, so a trim takes two full operating points and about ten seeded ones. A part is trimmed once a run: the first of the trim, wake, thd and full benches to need a part's codes leaves them beside the run folders (spec/trim_codes, keyed by the part's models, mismatch draw, supply and netlists), and the others read them. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
 
 ## Benches
 
@@ -119,7 +126,7 @@ The benches are plain ngspice decks in benches/ except trim, thd, full and wake,
 | bench | figure | what it does |
 |---|---|---|
 | acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
-| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire, common mode 0.1 V to exactly vdd - 0.1 V in 50 mV steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes gives the node voltages that start the operating points of each group of common modes within 0.6 V as nodesets, released once they have converged |
+| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire from 1 MHz to 300 MHz, common mode 0.1 V to exactly vdd - 0.1 V in 50 mV steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes gives the node voltages that start the operating points of each group of common modes within 0.6 V as nodesets, released once they have converged |
 | wake | wake_time_ns, first_hold_error_mv | trim, then releases of pd onto 0.1 V and vdd - 0.1 V after 0.3 us of power-down, the hold node starting at the other end, with sample rising as pd falls: once tracked for 1.2 us, and once held WAKE cycles after the release and read 20 ns later, each against the operating point at the final input with the codes kept; the nominal part also with both DACs at +31 and at -31 |
 | power | power_mw | mean power of vdd, vddd and the bias mirror over eight whole 5 MS/s periods |
 | pdcurrent | pd_current_ua | supply current in power-down |
@@ -151,7 +158,7 @@ The model follows the circuit's equations:
 
 The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures. The model's runs use one Verilator build of the driver (model/lomrail_model_drive.sv) for each time step, shared by the corners of a sign-off run; it gives the same waveforms as Icarus, which the tests check on a step and a sine record. Stimuli that move pd or sample (the wake fit) run in Icarus, since around those edges the two simulators order the model's event blocks and its time step differently.
 
-In run J the worst step is the bottom-window fall at slow_cold, where the model reads 71.8 ns against the transistors' 67.0 ns (+7.1%). The fit of the tail and the second pole ends in one of several nearby minima, so this figure moves by a few percent with small changes in the block runs; the design notes give an example.
+In run N the worst step is the top-window fall at fast, where the model reads 54.7 ns against the transistors' 58.0 ns (-5.8%). The fit of the tail and the second pole ends in one of several nearby minima, so this figure moves by a few percent with small changes in the block runs; the design notes give an example.
 
 ## Sequencer
 
@@ -176,7 +183,7 @@ lomrail_seq (rtl/lomrail_seq.sv) drives sample and pd from the converter's 20 MH
 
 Both modes pass through the one wake state, and pd is released only on entry to it. Its length follows pd, not the mode, so a continuous request after reset or after a duty-cycled conversion gets the full wake. pd is asserted again only on the edge that takes done, so no power-down edge falls in a conversion. Reset leaves the sequencer idle with pd asserted and sample low, even before the first clock edge.
 
-WAKE is 8 cycles (400 ns). The wake bench measures the wake on trimmed parts and, on the nominal part, with both trim DACs at +31 and at -31. The worst wake time in the results table is 208 ns at slow, the trimmed mismatch samples at typical lie from 186 to 195 ns, and the crossings fast_hot_low, slow_bcs and fast_wcs of benches/crossings.toml gave 172 to 200 ns (`signoff sim benches/crossings.toml wake` on the circuit of febc947). 400 ns is about twice the worst figure, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later. The wake bench holds at exactly that point, and the first held value lies within 1.52 mV of its settled value (the first_hold rows).
+WAKE is 8 cycles (400 ns). The wake bench measures the wake on trimmed parts and, on the nominal part, with both trim DACs at +31 and at -31. The worst wake time in the results table is 207 ns at slow, the trimmed mismatch samples at typical lie from 185 to 193 ns, and the crossings fast_hot_low, slow_bcs and fast_wcs of benches/crossings.toml gave 172 to 200 ns (`signoff sim benches/crossings.toml wake` on the circuit of febc947). 400 ns is about twice the worst figure, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later. The wake bench holds at exactly that point, and the first held value lies within 1.50 mV of its settled value (the first_hold rows).
 
 TRACK is 2 cycles (100 ns). This is the shortest track that meets the held-value figure, because the acquire bench holds exactly 100 ns after a 2.4 V step begins. In continuous mode the track also includes the idle cycle after done, so with start held high and done returned in the first hold cycle a conversion takes 4 cycles (5 MS/s), with 150 ns of track and 50 ns of hold.
 

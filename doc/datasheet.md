@@ -28,34 +28,36 @@ The figures hold at the four corners below, which span the specified process, su
 | slow_cold | ss | 3.0 V | 1.08 V | -40 C | worst case (wcs) |
 | fast | ff | 3.6 V | 1.32 V | -40 C | best case (bcs) |
 
-Gates that swing from rail to rail are at least 0.6 um (NMOS) and 0.5 um (PMOS) long, where the kit rates them to 3.3 V. At the fast corner the supply is 3.6 V, and 218 devices see up to 4.28 V between two terminals, most of them for less than a nanosecond at an edge and 16 of them for 100 ns or more (`make stress`). Treat 3.6 V operation as outside the kit's gate rating and the overshoot as an open item.
+Gates that swing from rail to rail are at least 0.6 um (NMOS) and 0.5 um (PMOS) long, where the kit rates them to 3.3 V. At the fast corner the supply is 3.6 V, and 171 devices see up to 4.30 V between two terminals, most of them for less than a nanosecond at an edge and 16 of them for 100 ns or more (`make stress` on the circuit of commit c5f4977). Treat 3.6 V operation as outside the kit's gate rating and the overshoot as an open item.
 
 ## Specification
 
-Each row of the specification was measured in run C, `.ci/run` in a fresh clone of commit febc947 on 2026-12-26. The README's results come from its run J (commit 9a376b3), after the trim DAC's code logic was cut and the benches were made faster; between the two runs the rows moved by at most 0.13 mV in the held and tracked values, 0.32 mV in the trimmed offsets, 1.3 ns in the wake times and 1.7 points in the model's agreement (8.8 to 7.1% at slow_cold), and the SFDR stretch figure by up to 1.7 dB (46.4 to 47.1 dB at slow, still missed). Minimum and maximum are over the four corners and, where the samples column has a range, over ten fixed-seed mismatch samples at typical (at typical, slow and fast for the offset). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, which the source column calls extracted and schematic.
+Each row of the specification was measured in run N, `.ci/run` in a fresh clone of commit c5f4977 on 2026-12-26, which is also the run of the README's results. The loop rows read the loop gain at common modes 50 mV apart. The two rows marked crossings come from signoff/lomrail_crossings.toml in the same run, at ff devices, bcs passives and 85 C with vdd 3.0 V (fast_hot_low) and 3.6 V (fast_hot_high), on eight fixed-seed mismatch samples at each.
 
 | figure | limit | min | typical | max | mismatch samples | source |
 |---|---|---|---|---|---|---|
-| held value 100 ns after a 2.4 V step begins | at most 4.8 mV | 0.96 mV | 0.96 mV | 1.36 mV (fast) | 0.87 to 1.00 mV | extracted and schematic |
-| held value over a 5 MS/s staircase, whole circuit | at most 4.8 mV | 1.07 mV | 1.27 mV | 1.66 mV (slow) | | extracted and schematic |
-| held value with the input moving 2.4 V during hold | at most 4.8 mV | 0.91 mV | 1.19 mV | 1.61 mV (slow) | | extracted and schematic |
-| tracked error at the hold command | at most 2.8 mV | 0.13 mV | 0.33 mV | 1.76 mV (slow) | | extracted and schematic |
-| offset after trim, -40 to 85 C, 3.0 to 3.6 V, 0.1 V to vdd - 0.1 V | at most 4 mV | 0.74 mV | 1.17 to 2.78 mV | 3.87 mV (fast) | all 30 samples | extracted and schematic |
-| UGF deviation from its mid-supply value, at common modes 0.1 V apart | at most 20% | 8.7% | 10.8% | 14.6% (slow_cold) | 8.9 to 12.5% | extracted and schematic |
-| UGF at mid-supply | | 26.2 MHz (slow) | 34.2 MHz | 44.3 MHz (fast) | | extracted and schematic |
-| phase margin | at least 55 deg | 58.5 deg (fast) | 59.7 deg | 60.5 deg | 59.2 to 60.8 deg | extracted and schematic |
-| wake-up from power-down to 4.8 mV, trimmed and with both trim DACs at +31 and -31 | at most 1000 ns | 174 ns | 191 ns | 208 ns (slow) | 186 to 195 ns (trimmed) | extracted and schematic |
-| first held value after a power-down release, held 8 cycles (400 ns) after it | at most 4.8 mV | 0.89 mV | 1.08 mV | 1.52 mV (fast) | 0.79 to 1.27 mV (trimmed) | extracted and schematic |
-| THD, 2.6 Vpp 100 kHz at 3.0 V | at most -60 dBc | -70.0 dBc | -68.3 dBc | -65.1 dBc (slow_cold) | -68.5 to -65.0 dBc | extracted and schematic |
+| held value 100 ns after a 2.4 V step begins | at most 4.8 mV | 0.81 mV | 0.81 mV | 1.38 mV (fast) | 0.75 to 0.95 mV | extracted and schematic |
+| held value over a 5 MS/s staircase, whole circuit | at most 4.8 mV | 1.01 mV | 1.20 mV | 1.62 mV (slow) | | extracted and schematic |
+| held value with the input moving 2.4 V during hold | at most 4.8 mV | 0.79 mV | 1.09 mV | 1.53 mV (slow) | | extracted and schematic |
+| tracked error at the hold command | at most 2.8 mV | 0.21 mV | 0.58 mV | 1.72 mV (slow) | | extracted and schematic |
+| offset after trim, -40 to 85 C, 3.0 to 3.6 V, 0.1 V to vdd - 0.1 V | at most 4 mV | 0.83 mV | 0.95 to 2.75 mV | 3.33 mV (fast) | all 30 samples | extracted and schematic |
+| UGF deviation from its mid-supply value, at common modes 50 mV apart | at most 20% | 7.7% | 8.9% | 12.9% (slow_cold) | 6.8 to 11.7% | extracted and schematic |
+| UGF deviation at the crossings | at most 20% | 12.5% (3.0 V) | | 14.3% (3.6 V) | 9.5 to 18.0% | extracted and schematic |
+| UGF at mid-supply | | 25.9 MHz (slow) | 33.5 MHz | 43.7 MHz (fast) | | extracted and schematic |
+| phase margin | at least 55 deg | 62.2 deg (slow_cold) | 63.5 deg | 64.0 deg | 62.8 to 64.6 deg | extracted and schematic |
+| phase margin at the crossings | at least 55 deg | 60.4 deg (3.0 V) | | 62.1 deg (3.6 V) | 59.7 to 63.6 deg | extracted and schematic |
+| wake-up from power-down to 4.8 mV, trimmed and with both trim DACs at +31 and -31 | at most 1000 ns | 174 ns | 190 ns | 207 ns (slow) | 185 to 193 ns (trimmed) | extracted and schematic |
+| first held value after a power-down release, held 8 cycles (400 ns) after it | at most 4.8 mV | 0.88 mV | 1.07 mV | 1.50 mV (fast) | 0.76 to 1.22 mV (trimmed) | extracted and schematic |
+| THD, 2.6 Vpp 100 kHz at 3.0 V | at most -60 dBc | -71.8 dBc | -69.9 dBc | -66.3 dBc (slow_cold) | -70.5 to -66.9 dBc | extracted and schematic |
 | active power at 5 MS/s, 3.3 V | at most 2.5 mW | | 1.60 mW | | 1.55 to 1.65 mW | extracted and schematic |
 | power-down current at fast and 85 C (stretch) | at most 1 uA | | | 0.017 uA | | extracted and schematic |
-| model against transistors, acquisition time | at most 10% | 3.2% | 3.6% | 8.8% (slow_cold) | | model |
-| SFDR at 5 MS/s over 4096 samples (stretch) | at least 50 dB | 46.4 dB (slow, missed) | 54.3 dB | 59.0 dB | | model |
+| model against transistors, acquisition time | at most 10% | 2.7% | 3.0% | 5.8% (fast) | | model |
+| SFDR at 5 MS/s over 4096 samples (stretch) | at least 50 dB | 56.9 dB (slow) | 61.4 dB | 73.7 dB | | model |
 | trim DAC full-code current over its range | at least 95% | 96.0% (slow_cold) | 98.0% | 98.0% | | schematic |
 | logic bench failures, reset test unknown outputs | 0 | | 0, 0 | | | RTL with the model |
 | router violations, setup and hold slack of lomrail_seq | 0, at least 0 ns | | 0, 27.78 ns, 0.192 ns | | | routed netlist, slow and fast Liberty |
 
-The SFDR stretch figure is missed at slow (46.4 dB). In the model it is set at 2.38 MHz by the second pole, which moves with common mode (a phase margin of 59 deg near the rails against 69 deg at mid-supply).
+The SFDR stretch figure, missed at slow before the P shift bypass, the P pair and the switch point were changed (47.1 dB in run J of the circuit before), is met at every corner in run N.
 
 ## Acquisition time
 
@@ -187,7 +189,7 @@ The offset is monotonic in the code over the codes read. `make trim` runs the pr
 
 With pd high the bias is cut, the switch is held open and the sample pin is ignored. The supply current (vdd and vddd) over the last 1 us of power-down, with the input and the sample pin still moving, is 8.5 nA at typical and 27 C, 10.2 nA at typical and 85 C, 11.1 nA at fast and 27 C and 17.2 nA at fast and 85 C (bench pdcurrent).
 
-After pd falls the held value is valid again within the wake time of the specification table, which is measured on trimmed parts and with both trim DACs at +31 and at -31. Each DAC's current is back within about 180 ns of the release, inside the buffer's own wake. lomrail_seq waits 8 cycles (400 ns) before the first hold after a release, and that first held value is within 1.52 mV of its settled value.
+After pd falls the held value is valid again within the wake time of the specification table, which is measured on trimmed parts and with both trim DACs at +31 and at -31. Each DAC's current is back within about 180 ns of the release, inside the buffer's own wake. lomrail_seq waits 8 cycles (400 ns) before the first hold after a release, and that first held value is within 1.50 mV of its settled value (run N).
 
 ## Loop gain
 
@@ -205,15 +207,15 @@ The spectrum gives harmonics 2 to 10 of a trimmed part tracking a 2.6 Vpp 100 kH
 
 model/lomrail_model.sv models the macro pin for pin for system simulation in Icarus (`iverilog -g2012`), with its parameters in a text file named by `+lomrail_params=FILE`. model/lomrail_typical.params is the typical part, generated by `make model-params` from the block runs of the model bench, with the trim codes that trim it. The model covers the summed gm against common mode, each pair's offset and trim weighted by its share of gm, the UGF against common mode, slewing at rates that depend on the direction and the output level, settling with a fitted tail, the switch's RC and pedestal, and the wake after a power-down release. The README gives its equations.
 
-Against the transistors at each corner of run C, on 2.4 V steps in the bottom window (0.1 V to 2.5 V) and the top window (vdd - 2.5 V to vdd - 0.1 V), the acquisition time to 4.8 mV of the final value was:
+Against the transistors at each corner of run N, on 2.4 V steps in the bottom window (0.1 V to 2.5 V) and the top window (vdd - 2.5 V to vdd - 0.1 V), the acquisition time to 4.8 mV of the final value was:
 
 | step | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| bottom, up | 72.5 / 71.1 ns | 86.8 / 84.0 ns | 84.6 / 83.5 ns | 60.4 / 58.1 ns |
-| bottom, down | 64.4 / 66.7 ns | 74.0 / 75.8 ns | 67.3 / 73.2 ns | 55.2 / 57.4 ns |
-| top, up | 76.1 / 78.1 ns | 89.4 / 88.8 ns | 86.7 / 87.8 ns | 64.5 / 66.9 ns |
-| top, down | 60.1 / 58.2 ns | 71.4 / 71.8 ns | 67.9 / 68.1 ns | 49.8 / 46.9 ns |
-| largest difference | 3.6% | 3.2% | 8.8% | 5.9% |
+| bottom, up | 72.5 / 70.9 ns | 86.9 / 85.9 ns | 84.7 / 84.6 ns | 60.3 / 58.2 ns |
+| bottom, down | 75.6 / 77.8 ns | 87.1 / 90.1 ns | 83.5 / 85.8 ns | 64.6 / 65.2 ns |
+| top, up | 76.3 / 78.2 ns | 89.6 / 91.1 ns | 86.9 / 88.6 ns | 64.7 / 67.2 ns |
+| top, down | 70.4 / 69.1 ns | 84.0 / 84.8 ns | 80.6 / 80.9 ns | 58.0 / 54.7 ns |
+| largest difference | 3.0% | 3.4% | 2.7% | 5.8% |
 
 Each cell gives the transistors' time, then the model's. The model's parameters at each corner come from that corner's own block runs, and the committed typical set from the same runs at typical. To use the model in your bench, instance lomrail_model with the macro's pins, pass `+lomrail_params=model/lomrail_typical.params` (or a set that the model bench fitted at another corner, model_fitted.params in its run folder) and drive the trim pins with the codes that the file gives.
 
@@ -225,13 +227,13 @@ lomrail_seq (rtl/lomrail_seq.sv) drives sample and pd from a 20 MHz clock on vdd
 |---|---|
 | clock | 20 MHz, vddd |
 | track after a request, pd low on entry | 2 cycles (100 ns) |
-| track after a request, pd high on entry | 8 cycles (400 ns, about twice the slowest wake time of 208 ns, measured on trimmed parts and with both trim DACs at +31 and -31) |
+| track after a request, pd high on entry | 8 cycles (400 ns, about twice the slowest wake time of 207 ns in run N, measured on trimmed parts and with both trim DACs at +31 and -31) |
 | sample rate, continuous mode, start held high | 5 MS/s (4 cycles a conversion) |
 | logic bench failures, reset test unknown outputs | 0, 0 |
 | worst setup slack and hold slack, slow and fast Liberty with a 5% derate | 27.78 ns, 0.192 ns |
 | router violations | 0 |
 
-The flow figures come from `flow/run.sh` (the stock OpenROAD flow of the ihp-sg13g2 platform) in run C.
+The flow figures come from `flow/run.sh` (the stock OpenROAD flow of the ihp-sg13g2 platform) in run N.
 
 ## Area
 

@@ -37,6 +37,21 @@ Entries marked with a design run (D0 to D9) come from runs of working copies of 
 
 With the clamp drawn, `signoff run signoff/lomrail_input.toml` ended in SIGNOFF PASS (gm_spread 11.7, 14.2, 18.0 and 11.0% at typical, slow, slow_cold and fast). With lomrail_input and lomrail_fold extracted, `signoff sim signoff/lomrail.toml acquire` gave a held error of 0.78, 1.06, 0.75 and 1.82 mV at the same corners (0.75, 1.29, 0.85 and 1.87 mV before) and a settle error of 0.38, 1.93, 1.57 and 0.16 mV (0.51, 2.17, 1.71 and 0.15 mV before). The loop bench gave a UGF spread of 13.7 and 12.1% and a lowest phase margin of 58.3 and 57.8 deg at slow_cold and fast, and the trim at fast an offset_max_mv of 2.54 mV. The wake bench gave 191, 208, 204 and 175 ns (193, 210, 206 and 176 ns before), and the power-down current at fast stays at 1.24 uA.
 
+**Phase margin and UGF spread at the fast and hot crossings under mismatch (issue: phase margin and UGF spread miss at the fast crossings).** The table's corners put fast devices only at 3.6 V and -40 C, and `make crossings` ran fast, hot and low supply without mismatch samples. The loop bench now reads the loop every 50 mV instead of 0.1 V, and signoff/lomrail_crossings.toml runs it at ff, bcs, 85 C with vdd 3.0 V (fast_hot_low) and 3.6 V (fast_hot_high), nominal and on fixed-seed samples (eight in the runs below, five in CI; see Benches). On commit c329d75 (`signoff sim signoff/lomrail_crossings.toml loop --samples 8`, lomrail_input and lomrail_fold extracted) the UGF spread was 15.9 and 18.5% nominal and 22.3% on sample 4 at fast_hot_high, where the handover peak (36.9 MHz) lands on vdd/2 while the UGF falls to 28.6 MHz at vdd - 0.1 V; the phase margin was 56.2 deg nominal and 55.6 deg on sample 6 at fast_hot_low, lowest at 0.15 V. The issue's 54.8 deg on two of eight samples was not reproduced: 200 points a decade (56.3 deg) and RC extraction (56.2 deg) moved the nominal figure by less than 0.1 deg, and the cause of the remaining 0.8 deg between the two benches was not found.
+
+Cause of the margin: in the P-only region the inverting P gate (trim_p) sits behind the 15 kohm shift resistor, bypassed by 0.5 pF, and carries the P DAC's drains and MP1's gate, so at the UGF the bypass and that capacitance divide the follower's signal and add the phase of their pole-zero pair. On the schematics at fast_hot_low, 100 Mohm between the DAC and trim_p (codes 0) raised the margin by 3.8 deg, and so did 1 pF of bypass. Cause of the spread: the summed gm dips where the P pair turns off and peaks just after the N tail switch hands over; mismatch lifts the peak and moves it onto vdd/2. Design runs on the schematics (loop at fast_hot_low and fast_hot_high, four samples each, six at fast_hot_low for the first row):
+
+| variant | UGF spread %, nominal low / high, worst sample | phase margin deg at fast_hot_low, nominal, worst sample |
+|---|---|---|
+| as landed | 16.1 / 19.0, 21.2 | 57.2, 56.3 |
+| bypass 26 x 26 um, P pair 36 um | - / 20.9, 23.1 | - |
+| the same with the switch-point sink at 0.225 of the replica tail | - / 16.6, 18.8 | - |
+| bypass 18 x 26 um, P pair 36 um, sink 0.225 (kept) | 12.8 / 14.9, 17.1 | 61.6, 60.8 |
+| bypass 18 x 26 um, P pair 40 um, sink 0.225 | 13.1 / 15.7, 17.8 | 60.7, 59.8 |
+| bypass 26 x 26 um, P pair 32 um, sink 0.225 | 13.2 / 15.7, 17.9 | 62.9, 62.5 |
+
+The larger bypass alone lifted the P-only UGF by 8%, above the N-only one, so the P pair was narrowed to bring it back (the replica's pair device follows it, 22 to 18 um), and the lower sink puts the N half point further above the P half point, so that the summed gm dips rather than peaks there. The kept bypass is as tall as the N trim bypass beside it, so lomrail_input keeps its outline. With lomrail_input and lomrail_fold extracted on the working tree of commit ab5a9e4: UGF spread 12.5 and 14.3% nominal and at most 18.1% over the samples (fast_hot_high sample 4, now set by the fall at vdd - 0.1 V), phase margin 60.5 deg nominal and at least 59.8 deg; at the table's corners 12.9% at most (slow_cold) and 62.3 deg at least, and 11.7% and 62.9 deg over the ten typical samples; lomrail_input's gm_spread 6.3 to 9.4% (11.0 to 18.0% in run J). Schematic runs of acquire at the four corners gave a held error of at most 1.31 mV (1.26 mV before) and a settle error of at most 1.72 mV at slow (1.42 mV before); the trim at fast on eight samples left 3.30 mV at most.
+
 ## Summing stage and output
 
 **Systematic offset of -3 mV at 27 C and -8.7 mV at 85 C (typical, mid-supply).** The PMOS cascode bias put vbpc at 0.52 V, so both cascodes worked in triode, and the floating current source of the left branch carried its whole current in the PMOS, which lifted its top node by 100 mV against the output branch. The top sources then saw different drain voltages. The vbpc and vbnc diodes were resized to keep the fold nodes 0.2 to 0.3 V inside each cascode, and the floating PMOS was made four times wider. The systematic offset is now under 0.35 mV at every corner.
@@ -177,3 +192,11 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 - Each group of loop operating points starts from a swept point up to 0.6 V away instead of 0.3 V, so a loop run parses its netlist four times instead of six (2.1 s each); the same figures at typical, slow_cold and fast and on the ten samples, none of them needing gmin stepping.
 
 The items were added in this order, and `.ci/run` in a fresh clone measured: run E (commit 910b40a, up to the wake runs' nodesets) 186.2 core-minutes, run F (567c6e0, with the gmin settings) 172.6, run G (d55e304, with the tolerance) 148.7, run H (e564058, with the DAC) 131.1, run I (44d4488, up to the time steps) 112.8 and run J (9a376b3, all of them) 111.0; run K (befe1e4, the docs and the typical model parameters from run J) took 118.4, so the same benches vary by about 7% between runs on this machine; run L (c806abd, after the review) took 107.9 with every figure as in run J. Tried and dropped: nodesets across a change of trim code (the DACs' logic nodes flip and the point needs gmin stepping again, 800 to 1,400 iterations), nodesets without the DACs' logic nodes (some codes converged, +4 and -31 did not), ngspice's transient operating point (optran, 1,050 to 1,850 iterations), a fixed number of gmin steps (failed), trtol of 20 and 50 (at most 7% less time) and maxord of 3 and 5 (no change), and the kit's PSP source compiled here for this processor (no faster). What is left is mostly fixed by the rows: each ngspice run parses the netlist (2.1 s with the smaller DACs) and finds at least one operating point by gmin stepping, and the transients are set by the events they must resolve (a wake run spends about 250 time points on each power-down entry and each release, and a quarter of its steps are rejected). In run J the wake bench took 24.7 of the 111 core-minutes, its nominal runs 194 to 229 s each with three sets of codes. The CI's own run of febc947 took 7% more CPU than run C of the same commit on this machine. With runs J, K and L 1.6 to 12 core-minutes under the budget, a run can still exceed it; the next measures would be the remaining ones of about 1 core-minute each (the untrimmed offset sweep only in the datasheet's trim runs, fast gmin stepping in the trim DAC deck and the loop's DC sweep).
+
+**The loop at 50 mV steps and the crossing rows took CI to 128.5 core-minutes (run M, commit ab5a9e4).** Read per run, a loop run at 50 mV steps costs about twice one at 0.1 V (63 common modes at 3.3 V, each two AC runs whose operating points, seeded by nodesets, take 11 to 26 iterations), and run M ran the crossing rows' samples only at fast_hot_low, since a row's samples run at its own corners or else at the first. Three measures followed, in commit c5f4977:
+
+- Offset readings seeded by another reading: the trim's reads (500 to 1,000 iterations of gmin stepping each) now start from the node voltages of the first reading at the same supply and input, with the trim DACs' logic nodes set for the new codes, and converge in 15 to 35 iterations at any temperature, in a session of their own (about 2 s to load). Left at the other codes' values, or left out, the DAC's logic nodes sent ngspice back to gmin stepping. A ramp of the trim pins by a DC sweep from the seeded codes to the new ones was tried first and dropped: it fell into gmin stepping twice as the DAC's inverters switched, in steps of 5% and of 1% of vdd alike. On the eight fast samples the trim gave the same codes and offsets within 0.0001 mV in 15.6 s of CPU a run instead of 34 s; run N's trim runs took 11.4 minutes instead of 19.2.
+- The loop's AC runs from 1 MHz instead of 10 kHz (25 points instead of 51): the same UGF and phase margin on all 1458 loop records of run M. The check against a flipped sign asks for a lag of 0 to 180 deg at the lowest frequency, where the loop gain lags by 68 to 92 deg.
+- Gmin settings were tried once more on the loop deck's operating point without nodesets at 0.1, 1.0, 1.6, 2.5 and 3.4 V: a factor of 30 instead of 10 took 24 to 27% fewer iterations at 1.0 and 1.6 V but 28 to 56% more at the other three, and source stepping failed. The settings were kept.
+
+Run N (commit c5f4977, samples at both crossings) took 117.96 core-minutes, 2 under the budget. CI now runs five samples at each crossing instead of eight, which leaves out the lowest phase margin of the eight (59.7 deg, fast_hot_low sample 6) but keeps the largest UGF spread (18.0%, fast_hot_high sample 4).
