@@ -156,4 +156,4 @@ The landed design was measured at the four corners and read again against the re
      - At ff, 85 C a mismatch sample reaches 22.3% UGF spread (3.6 V); the phase margin falls to 55.6 deg (3.0 V).
      - moderate
      - 0.7 pF P-shift bypass, P pair 36 um, switch-point sink 0.225.
-     - ``signoff/lomrail_crossings.toml``: loop rows, 50 mV steps, eight samples.
+     - ``signoff/lomrail_crossings.toml``: loop rows, 50 mV steps, five samples.

@@ -74,9 +74,9 @@ T {Both P-pair halves
 at a quarter} 4200 200 0 0 0.25 0.25 {layer=4}
 T {Sinks 0.225 of the replica
 tail, so the N half point sits
-far enough above the P half
-point that the summed gm dips
-rather than peaks at the handover} 3830 690 0 0 0.25 0.25 {layer=4}
+70 to 110 mV above the P half
+point: the handover peak stays
+near the plateau at fast and hot} 3830 690 0 0 0.25 0.25 {layer=4}
 T {Holds vbsw against
 the tail kickback} 4270 500 0 0 0.25 0.25 {layer=4}
 T {Pulls vbsw low

@@ -2,7 +2,7 @@
 
 lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC in a battery-powered chip. It is built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. After a 2.4 V full-scale step the held value must be within 4.8 mV (0.2%) 100 ns after the step begins, anywhere in the input range.
 
-The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 69 to 107 mV above the P pair's at every corner and supply (`make design-input` on the circuit of commit c5f4977), and the summed gm dips slightly rather than peaks at the handover. A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release. The sign bit picks the side with one switch on each gate line, which holds the other side's line at its rail, and each magnitude bit needs only an inverter and a pass and a clamp device on each side.
+The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 69 to 107 mV above the P pair's at every corner and supply (`make design-input` on the circuit of commit c5f4977). A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release. The sign bit picks the side with one switch on each gate line, which holds the other side's line at its rail, and each magnitude bit needs only an inverter and a pass and a clamp device on each side.
 
 ```
  vin ──1k──┬──────────────────────────────┐
@@ -59,24 +59,25 @@ The wake and first_hold rows are measured on the trimmed part and, for the nomin
 
 ## CI time
 
-Run J took 17 min 8 s of wall time (the sum of its steps) and 111.0 core-minutes of CPU on this 8-core machine, within the 30 minutes and the 120 core-minutes that CI is held to. `signoff run signoff/lomrail.toml` took 14 min 37 s and 105.9 core-minutes, the two drawn-cell configurations 0.8 and 2.9 core-minutes, installing the Python packages 0.6 and the tests 0.7. The same machine took 322.3 core-minutes for run C (commit febc947) and 254.6 for commit ec192e6, which the machine of the earlier sessions had run in 91.6, so the benches run about 2.8 times slower here than there. What brought run C down to run J, what was tried and dropped, and where the time goes now is in the design notes (Benches). The margin is thin: run K, `.ci/run` in a fresh clone of the next commit (befe1e4, which changed only the docs and the typical model parameters), took 118.4 core-minutes, 7% more than run J, and the CI's own run of febc947 had taken 7% more CPU than run C of the same commit here. Run L, on commit c806abd after a review that merged three repeated helpers, took 107.9 core-minutes and 16 min 27 s and gave every figure of run J unchanged. The run times of single runs below were read from the times of each run's files in run J, with eight runs at once.
+Run O, `.ci/run` in a fresh clone of commit f6f7d6a (the circuit and benches of run N, five samples at each crossing, and the typical model parameters from run N), took 15 min 37 s of wall time (the sum of its steps) and 102.4 core-minutes of CPU on this 8-core machine, within the 30 minutes and the 120 core-minutes that CI is held to, and ended in SIGNOFF PASS on all four configurations with every figure of signoff/lomrail.toml as in run N. `signoff run signoff/lomrail.toml` took 11 min 49 s and 87.3 core-minutes, signoff/lomrail_crossings.toml 1 min 52 s and 11.1, the two drawn-cell configurations 0.5 and 2.5, installing the Python packages 0.4 and the tests 0.5. Run N, the same with eight samples at each crossing, took 117.96 core-minutes. The same benches have taken 7% more CPU in one run than in the next on this machine, and the CI's own machine has differed by as much again, so 120 is not far off; what was done to make room for the loop at 50 mV steps and the crossing rows, and what was tried and dropped, is in the design notes (Benches). The run times of single runs below were read from the times of each run's files in run O, with eight runs at once; the last column is run J, before the loop was read at 50 mV steps and before the offset readings were seeded.
 
-| bench | runs | shortest | longest | all runs | run C |
+| bench | runs | shortest | longest | all runs | run J |
 |---|---|---|---|---|---|
-| wake | 14 | 58 s | 229 s (fast) | 24.7 min | 64.1 min |
-| model | 4 | 198 s | 221 s (typical) | 13.9 min | 37.8 min |
-| trim | 30 | 19 s | 36 s | 12.7 min | 32.3 min |
-| power | 11 | 56 s | 65 s | 11.2 min | 21.3 min |
-| acquire | 14 | 31 s | 57 s (slow_cold) | 10.2 min | 35.6 min |
-| loop | 14 | 26 s | 42 s | 8.1 min | 94.2 min |
-| thd | 14 | 20 s | 45 s | 8.1 min | 15.3 min |
-| full | 4 | 114 s | 125 s (slow_cold) | 8.0 min | 15.1 min |
-| flow | 1 | 132 s | 132 s | 2.2 min | 2.0 min |
-| trim_dac | 4 | 28 s | 33 s | 2.0 min | 3.0 min |
-| pdcurrent | 1 | 73 s | 73 s | 1.2 min | 1.4 min |
-| logic | 1 | 11 s | 11 s | 0.2 min | 0.2 min |
+| wake | 14 | 44 s | 161 s (fast) | 18.1 min | 24.7 min |
+| loop | 14 | 60 s | 71 s (fast) | 14.8 min | 8.1 min |
+| loop (crossings) | 12 | 51 s | 63 s (fast_hot_high) | 11.1 min | |
+| trim | 30 | 16 s | 28 s | 11.4 min | 12.7 min |
+| acquire | 14 | 39 s | 51 s (slow_cold) | 10.7 min | 10.2 min |
+| model | 4 | 120 s | 135 s (slow_cold) | 8.5 min | 13.9 min |
+| power | 11 | 37 s | 46 s | 7.6 min | 11.2 min |
+| thd | 14 | 16 s | 34 s | 6.5 min | 8.1 min |
+| full | 4 | 67 s | 71 s (slow_cold) | 4.6 min | 8.0 min |
+| flow | 1 | 82 s | 82 s | 1.4 min | 2.2 min |
+| trim_dac | 4 | 15 s | 18 s | 1.1 min | 2.0 min |
+| pdcurrent | 1 | 42 s | 42 s | 0.7 min | 1.2 min |
+| logic | 1 | 6 s | 6 s | 0.1 min | 0.2 min |
 
-The planted faults' runs took 72 s of wall time. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 194 to 229 s, and its ten sample runs 59 to 70 s; every run is inside the 5 minutes that each run is budgeted.
+The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 144 to 161 s, and its ten sample runs 44 to 56 s; every run is inside the 5 minutes that each run is budgeted.
 
 ## Pins
 
@@ -113,7 +114,7 @@ Run the tests:
 
 `make model CORNER=slow` fits the real-number model at one corner and compares it with the transistors, `make model-params` refits the committed typical parameter set, and `make logic` and `make flow` run the sequencer's bench and its OpenROAD flow. `make datasheet` makes the runs behind the datasheet (about an hour on two cores) and `make plots` draws its plots from them, which needs matplotlib.
 
-`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. signoff/lomrail_crossings.toml holds the loop rows (UGF flatness and phase margin, nominal and on eight mismatch samples) at the two fast and hot crossings that the table's corners leave out: ff devices, bcs passives and 85 C at 3.0 V and at 3.6 V. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it installs make if it is missing and its Python packages (numpy, scipy, pytest, klayout) into a virtual environment in build/ci-venv, builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
+`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. signoff/lomrail_crossings.toml holds the loop rows (UGF flatness and phase margin, nominal and on five mismatch samples) at the two fast and hot crossings that the table's corners leave out: ff devices, bcs passives and 85 C at 3.0 V and at 3.6 V. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it installs make if it is missing and its Python packages (numpy, scipy, pytest, klayout) into a virtual environment in build/ci-venv, builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
 
 ## Trim
 

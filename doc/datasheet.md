@@ -65,18 +65,18 @@ Acquisition time is the time from the start of an input step until vhold stays w
 
 | step | direction | typical | slow | fast |
 |---|---|---|---|---|
-| 0.1 V | up | 23.6 ns | 29.3 ns | 19.0 ns |
-| 0.1 V | down | 24.1 ns | 30.0 ns | 19.3 ns |
-| 0.3 V | up | 34.8 ns | 42.9 ns | 28.1 ns |
-| 0.3 V | down | 34.5 ns | 43.2 ns | 27.4 ns |
-| 0.6 V | up | 43.6 ns | 53.3 ns | 35.4 ns |
-| 0.6 V | down | 40.4 ns | 50.2 ns | 32.0 ns |
-| 1.2 V | up | 55.3 ns | 66.7 ns | 45.3 ns |
-| 1.2 V | down | 45.6 ns | 54.9 ns | 37.6 ns |
-| 2.4 V | up | 74.4 ns | 88.7 ns | 62.2 ns |
-| 2.4 V | down | 63.0 ns | 73.1 ns | 53.4 ns |
+| 0.1 V | up | 22.0 ns | 27.0 ns | 17.9 ns |
+| 0.1 V | down | 22.5 ns | 27.6 ns | 18.2 ns |
+| 0.3 V | up | 33.6 ns | 41.4 ns | 27.1 ns |
+| 0.3 V | down | 35.5 ns | 43.6 ns | 28.7 ns |
+| 0.6 V | up | 42.6 ns | 52.0 ns | 34.6 ns |
+| 0.6 V | down | 46.2 ns | 55.8 ns | 37.5 ns |
+| 1.2 V | up | 54.4 ns | 65.6 ns | 44.6 ns |
+| 1.2 V | down | 54.6 ns | 65.6 ns | 45.1 ns |
+| 2.4 V | up | 73.6 ns | 87.7 ns | 61.6 ns |
+| 2.4 V | down | 73.7 ns | 86.1 ns | 62.2 ns |
 
-The slew rate of vhold over the 2.4 V step, from 10% to 90%, is 62.6, 54.0 and 71.7 V/us rising and 73.8, 67.2 and 82.7 V/us falling at typical, slow and fast. Rising steps settle more slowly above 0.6 V because the output slews more slowly upward.
+The slew rate of vhold over the 2.4 V step, from 10% to 90%, is 61.4, 53.1 and 70.3 V/us rising and 73.4, 66.8 and 82.3 V/us falling at typical, slow and fast. Falling steps slew faster than rising ones but settle about as late (73.7 against 73.6 ns for 2.4 V at typical).
 
 ![acquisition](acquisition_step.png)
 
@@ -88,18 +88,18 @@ The tracked error (vhold - vin, switch closed, untrimmed) comes from one DC swee
 
 | figure | typical |
 |---|---|
-| error at vin = 0 | +1.61 mV |
-| error at vin = 0.1 V | -1.02 mV |
+| error at vin = 0 | +1.66 mV |
+| error at vin = 0.1 V | -1.09 mV |
 | error at vin = vdd - 0.1 V | -0.07 mV |
 | error at vin = vdd | -1.47 mV |
-| gain error, least-squares line from 0.1 V to vdd - 0.1 V | +0.051% |
-| largest residual from that line | 0.49 mV |
+| gain error, least-squares line from 0.1 V to vdd - 0.1 V | +0.054% |
+| largest residual from that line | 0.53 mV |
 
-The error steps by about 1.1 mV where the P pair hands over to the N pair (1.2 to 1.6 V at typical), which is the untrimmed offset of the P pair. That step, not a slope, makes most of the gain error. With the input at either rail the error stays within 1.6 mV, but one output device is then in triode and the dynamic figures are not specified there.
+The error steps by about 1.1 mV where the P pair hands over to the N pair (1.2 to 1.55 V at typical), which is the untrimmed offset of the P pair. That step, not a slope, makes most of the gain error. With the input at either rail the error stays within 1.7 mV, but one output device is then in triode and the dynamic figures are not specified there.
 
 ![offset](offset_trim.png)
 
-The offset plot gives the tracked offset at 27 C over the input range before and after the production trim (codes P -1, N 0 at typical, trim bench). After the trim the nominal part stays within 0.43 mV over the range at 27 C and within 1.34 mV over -40 to 85 C and 3.0 to 3.6 V with the codes kept. The plot comes from the trim run before the DAC's followers were added, whose figures were 0.44 and 1.37 mV.
+The offset plot gives the tracked offset at 27 C over the input range before and after the production trim (codes P -1, N 0 at typical, trim bench). After the trim the nominal part stays within 0.43 mV over the range at 27 C and within 1.36 mV over -40 to 85 C and 3.0 to 3.6 V with the codes kept.
 
 ## Aperture delay
 
@@ -108,7 +108,7 @@ The aperture delay runs from the 50% point of the falling edge on the sample pin
 | figure | typical | slow | fast |
 |---|---|---|---|
 | rising ramp | 2.92 ns | 4.70 ns | 1.91 ns |
-| falling ramp | 2.70 ns | 4.53 ns | 1.65 ns |
+| falling ramp | 2.69 ns | 4.53 ns | 1.64 ns |
 | aperture delay | 2.81 ns | 4.62 ns | 1.78 ns |
 
 The delay is that of the control path: the sample pin goes through a vddd NAND with pd and two inverters, the level shifter and the phase drivers before the switch opens.
@@ -120,13 +120,13 @@ Droop is the drift of the held value from 0.5 us to 10.5 us after the hold comma
 | figure | typical (27 C) | slow (85 C) | fast (-40 C) |
 |---|---|---|---|
 | droop, 0.1 V held | +1.32 uV/us | +4.13 uV/us | +15.7 uV/us |
-| droop, vdd/2 held | +0.007 uV/us | +2.39 uV/us | +0.050 uV/us |
-| droop, vdd - 0.1 V held | -0.022 uV/us | +0.17 uV/us | +0.001 uV/us |
+| droop, vdd/2 held | +0.005 uV/us | +2.39 uV/us | +0.054 uV/us |
+| droop, vdd - 0.1 V held | -0.018 uV/us | +0.17 uV/us | -0.001 uV/us |
 | droop, 0.1 V held, input moved to vdd - 0.1 V | +1.34 uV/us | +4.48 uV/us | +15.7 uV/us |
-| droop, vdd - 0.1 V held, input moved to 0.1 V | -0.032 uV/us | -0.18 uV/us | 0.000 uV/us |
-| pedestal at 0.1 V | +1.24 mV | +1.19 mV | +1.13 mV |
-| pedestal at vdd/2 | +1.08 mV | +0.84 mV | +1.29 mV |
-| pedestal at vdd - 0.1 V | +0.47 mV | +0.26 mV | +0.70 mV |
+| droop, vdd - 0.1 V held, input moved to 0.1 V | -0.027 uV/us | -0.18 uV/us | 0.000 uV/us |
+| pedestal at 0.1 V | +1.21 mV | +1.18 mV | +1.08 mV |
+| pedestal at vdd/2 | +1.10 mV | +0.86 mV | +1.33 mV |
+| pedestal at vdd - 0.1 V | +0.58 mV | +0.34 mV | +0.84 mV |
 
 The worst droop, 15.7 uV/us, moves the held value by 1.6 nV over a 100 ns conversion. The droop covers only the leakage that the kit's models carry.
 
@@ -144,7 +144,7 @@ For comparison, the pedestal design bench (`make design-pedestal`) drives the sw
 
 ## Hold-mode feedthrough
 
-A 2.6 Vpp 1 MHz sine on the input during a long hold moves vhold by 0.076 uV peak to peak, -150.7 dB below the input, at typical (bench feedthrough). The switch is simulated from its schematic, so no wiring capacitance joins its two sides and the models carry no substrate or package coupling. The figure holds for the devices alone, and a drawn switch will couple more.
+A 2.6 Vpp 1 MHz sine on the input during a long hold moves vhold by 0.077 uV peak to peak, -150.6 dB below the input, at typical (bench feedthrough). The switch is simulated from its schematic, so no wiring capacitance joins its two sides and the models carry no substrate or package coupling. The figure holds for the devices alone, and a drawn switch will couple more.
 
 ## Noise
 
@@ -152,12 +152,12 @@ ngspice's devices make no noise in a transient run, so the noise is an estimate 
 
 | figure | typical |
 |---|---|
-| tracking output noise, 1 kHz to 1 GHz, source resistor silent | 293 uV rms |
-| the same with the 1 kohm source resistor | 295 uV rms |
+| tracking output noise, 1 kHz to 1 GHz, source resistor silent | 292 uV rms |
+| the same with the 1 kohm source resistor | 294 uV rms |
 | kT/C of 2 pF at 27 C | 45.5 uV rms |
-| sampled noise, estimate | 296 uV rms |
+| sampled noise, estimate | 295 uV rms |
 
-The bench checks that a lone rppd resistor makes its thermal noise (1.001 times 4kTR), so the poly resistors of the design are known to be noisy in `.noise`. The output spectrum is about 22 nV/rtHz from 300 kHz to 100 MHz, and flicker noise raises it to 270 nV/rtHz at 1 kHz.
+The bench checks that a lone rppd resistor makes its thermal noise (1.001 times 4kTR), so the poly resistors of the design are known to be noisy in `.noise`. The output spectrum is 21 to 26 nV/rtHz from 300 kHz to 100 MHz, and flicker noise raises it to 270 nV/rtHz at 1 kHz.
 
 ## Trim
 
@@ -165,29 +165,29 @@ Each pair's code was stepped with the other at 0, the P pair at vin = 0.1 V, whe
 
 | code | P pair offset | N pair offset |
 |---|---|---|
-| -31 | +33.31 mV | +20.54 mV |
-| -16 | +16.67 mV | +10.57 mV |
-| -8 | +7.82 mV | +5.25 mV |
-| -4 | +3.40 mV | +2.59 mV |
-| -1 | +0.08 mV | +0.59 mV |
-| 0 | -1.02 mV | -0.07 mV |
-| +1 | -2.19 mV | -0.71 mV |
-| +4 | -5.69 mV | -2.62 mV |
-| +8 | -10.35 mV | -5.17 mV |
-| +16 | -19.67 mV | -10.26 mV |
-| +31 | -37.09 mV | -19.81 mV |
+| -31 | +33.23 mV | +20.54 mV |
+| -16 | +16.60 mV | +10.57 mV |
+| -8 | +7.75 mV | +5.25 mV |
+| -4 | +3.33 mV | +2.59 mV |
+| -1 | +0.02 mV | +0.59 mV |
+| 0 | -1.09 mV | -0.07 mV |
+| +1 | -2.26 mV | -0.71 mV |
+| +4 | -5.76 mV | -2.62 mV |
+| +8 | -10.42 mV | -5.17 mV |
+| +16 | -19.74 mV | -10.26 mV |
+| +31 | -37.16 mV | -19.81 mV |
 
 | figure | P pair | N pair |
 |---|---|---|
-| step, least-squares line | -1.136 mV per code | -0.651 mV per code |
-| steps between the codes read | -1.167 to -1.105 mV | -0.665 to -0.637 mV |
+| step, least-squares line | -1.135 mV per code | -0.651 mV per code |
+| steps between the codes read | -1.167 to -1.104 mV | -0.665 to -0.637 mV |
 | range, code -31 to +31 | 70.4 mV | 40.4 mV |
 
 The offset is monotonic in the code over the codes read. `make trim` runs the production procedure: the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V, both at 27 C and the part's own supply, and the codes are kept over temperature and the 3.0 to 3.6 V range.
 
 ## Power-down
 
-With pd high the bias is cut, the switch is held open and the sample pin is ignored. The supply current (vdd and vddd) over the last 1 us of power-down, with the input and the sample pin still moving, is 8.5 nA at typical and 27 C, 10.2 nA at typical and 85 C, 11.1 nA at fast and 27 C and 17.2 nA at fast and 85 C (bench pdcurrent).
+With pd high the bias is cut, the switch is held open and the sample pin is ignored. The supply current (vdd and vddd) over the last 1 us of power-down, with the input and the sample pin still moving, is 8.7 nA at typical and 27 C, 10.1 nA at typical and 85 C, 11.0 nA at fast and 27 C and 16.9 nA at fast and 85 C (bench pdcurrent).
 
 After pd falls the held value is valid again within the wake time of the specification table, which is measured on trimmed parts and with both trim DACs at +31 and at -31. Each DAC's current is back within about 180 ns of the release, inside the buffer's own wake. lomrail_seq waits 8 cycles (400 ns) before the first hold after a release, and that first held value is within 1.50 mV of its settled value (run N).
 
@@ -195,13 +195,15 @@ After pd falls the held value is valid again within the wake time of the specifi
 
 ![UGF against common mode](ugf_common_mode.png)
 
-The unity-gain frequency of the buffer, tracking into the switch, the hold capacitor and the comparator, is plotted against the common mode at the four corners (loop bench on 14c2426). In run C it is 34.2, 26.2, 32.0 and 44.3 MHz at mid-supply at typical, slow, slow_cold and fast, and it stays within 10.8, 8.7, 14.6 and 12.4% of that value at common modes 0.1 V apart from 0.1 V to vdd - 0.1 V. The phase margin is at least 59.7, 60.5, 58.9 and 58.5 deg. The bumps near 1.1 to 1.7 V are the handover from the P pair to the N pair.
+The unity-gain frequency of the buffer, tracking into the switch, the hold capacitor and the comparator, is plotted against the common mode at the four corners, read every 50 mV (loop bench, datasheet run on the circuit of commit c5f4977). In run N it is 33.5, 25.9, 32.0 and 43.7 MHz at mid-supply at typical, slow, slow_cold and fast, and it stays within 8.9, 7.7, 12.9 and 11.3% of that value from 0.1 V to vdd - 0.1 V. The phase margin is at least 63.5, 64.0, 62.2 and 62.5 deg. The bump near 1.0 to 1.7 V is the handover from the P pair to the N pair: the summed gm dips where the P pair turns off and rises again just after the N pair's tail switch hands over. The largest deviation at every corner but slow_cold is the fall at vdd - 0.1 V, where the output PMOS leaves saturation.
+
+At the crossings of signoff/lomrail_crossings.toml (ff devices, bcs passives, 85 C, eight fixed-seed samples in run N) the UGF stays within 12.5% at 3.0 V and 14.3% at 3.6 V of its mid-supply value on the nominal part and within 18.0% on the samples (3.6 V, sample 4), and the phase margin is at least 60.4 deg nominal and 59.7 deg on the samples (3.0 V, sample 6), lowest near 0.15 V, where only the P pair conducts.
 
 ## Distortion
 
 ![THD spectrum](thd_spectrum.png)
 
-The spectrum gives harmonics 2 to 10 of a trimmed part tracking a 2.6 Vpp 100 kHz sine at vdd = 3.0 V and typical (thd bench). The THD is -67.4 dBc and the second harmonic is the largest at -69.6 dBc.
+The spectrum gives harmonics 2 to 10 of a trimmed part tracking a 2.6 Vpp 100 kHz sine at vdd = 3.0 V and typical (thd bench). The THD is -69.9 dBc and the largest harmonic lies at -73.2 dBc.
 
 ## Real-number model
 
@@ -237,20 +239,20 @@ The flow figures come from `flow/run.sh` (the stock OpenROAD flow of the ihp-sg1
 
 ## Area
 
-lomrail_input and lomrail_fold are drawn, and their areas are the bounding boxes of their layouts. Every other block is estimated from its devices in its schematic netlist: the sum of W x L of every gate and the body areas of the MIM capacitors and poly resistors, times a layout factor. The factor, 4.02, is the drawn area of the two drawn cells over their own device area, and the range applies the two cells' own factors (3.33 for lomrail_input, 12.9 for lomrail_fold). The hold capacitor is counted as its own plate with a 2 um ring, and the macro adds 25% for routing between the blocks, an allowance that no drawn top level has calibrated yet (`make area`).
+lomrail_input and lomrail_fold are drawn, and their areas are the bounding boxes of their layouts. Every other block is estimated from its devices in its schematic netlist: the sum of W x L of every gate and the body areas of the MIM capacitors and poly resistors, times a layout factor. The factor, 3.61, is the drawn area of the two drawn cells over their own device area, and the range applies the two cells' own factors (2.96 for lomrail_input, 12.9 for lomrail_fold). The hold capacitor is counted as its own plate with a 2 um ring, and the macro adds 25% for routing between the blocks, an allowance that no drawn top level has calibrated yet (`make area`).
 
 | block | copies | device area | area | range | from |
 |---|---|---|---|---|---|
-| lomrail_input | 1 | 2271 um2 | 7558 um2 | | drawn |
+| lomrail_input | 1 | 2551 um2 | 7558 um2 | | drawn |
 | lomrail_fold | 1 | 178 um2 | 2291 um2 | | drawn |
-| lomrail_bias | 1 | 1323 um2 | 5321 um2 | 4403 to 17058 um2 | estimate |
-| lomrail_output | 1 | 775 um2 | 3119 um2 | 2580 to 9998 um2 | estimate |
-| lomrail_trim_dac | 2 | 1533 um2 | 6167 um2 | 5102 to 19770 um2 | estimate |
-| lomrail_switch | 1 | 22 um2 | 89 um2 | 74 to 286 um2 | estimate |
-| lomrail_ctrl | 1 | 90 um2 | 362 um2 | 299 to 1160 um2 | estimate |
+| lomrail_bias | 1 | 1320 um2 | 4766 um2 | 3912 to 17027 um2 | estimate |
+| lomrail_output | 1 | 775 um2 | 2799 um2 | 2297 to 9998 um2 | estimate |
+| lomrail_trim_dac | 2 | 1533 um2 | 5534 um2 | 4542 to 19770 um2 | estimate |
+| lomrail_switch | 1 | 22 um2 | 80 um2 | 66 to 286 um2 | estimate |
+| lomrail_ctrl | 1 | 90 um2 | 325 um2 | 267 to 1160 um2 | estimate |
 | hold capacitor | 1 | 1332 um2 | 1640 um2 | | estimate |
-| all blocks | | | 32713 um2 | 29050 to 79530 um2 | sum of copies |
-| macro | | | 40892 um2 | 36313 to 99412 um2 | estimate, all blocks plus 25% |
+| all blocks | | | 30527 um2 | 27115 to 79499 um2 | sum of copies |
+| macro | | | 38158 um2 | 33894 to 99374 um2 | estimate, all blocks plus 25% |
 
 The macro is estimated at about 0.04 mm2. Only the two drawn cells are measured.
 
@@ -258,7 +260,7 @@ The macro is estimated at about 0.04 mm2. Only the two drawn cells are measured.
 
 ## Runs
 
-Each figure outside the specification table comes from one of the runs below, made on 2026-12-25 on commit 14c2426 (the datasheet runs were made on its working tree just before it was committed, with the same netlists) with no mismatch. lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and every other block from its schematic, so every figure is marked extracted for those two cells and schematic for the rest. The plots were drawn by `make plots` (lomrail/plots.py) from these runs, and the layout pictures by `make layout-plot` (layout/plot.py).
+Each figure outside the specification table comes from one of the runs below, made again on 2026-12-26 on the circuit and benches of commit c5f4977 (the P shift bypass, P pair and switch point of the present input stage) with no mismatch, with the commands of `make datasheet` at four cores (`-j 4`) instead of two. lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and every other block from its schematic, so every figure is marked extracted for those two cells and schematic for the rest. The plots were drawn by `make plots` (lomrail/plots.py) from these runs, and the layout pictures by `make layout-plot` (layout/plot.py).
 
 | figures | command | folder | corners |
 |---|---|---|---|
@@ -274,4 +276,4 @@ Each figure outside the specification table comes from one of the runs below, ma
 | UGF plot and loop figures | `signoff sim signoff/lomrail.toml loop --corner typical,slow,slow_cold,fast --samples 0` | build/datasheet-loop | four corners |
 | area | `make area` | build/layout, build/xschem | |
 
-The trim DAC was changed on commit febc947, and four of these runs were made again on that commit with the same commands: trim_range, trim, pdcurrent and `make area`. The figures of the Trim and Power-down sections come from those runs. The DAC's code logic was then cut to an inverter a bit with one switch on each gate line (design notes, Trim DAC), and `make area` was made again on that change, which gives the Area table. Every other figure outside the specification table, and every plot, comes from the runs on 14c2426 with the earlier DAC and was not made again, so those figures can differ slightly from the present circuit's (the DAC's output capacitance on the trim nodes is smaller now). `make datasheet` repeats all of these runs.
+`make datasheet` repeats all of these runs.
