@@ -50,7 +50,7 @@ Cause of the margin: in the P-only region the inverting P gate (trim_p) sits beh
 | bypass 18 x 26 um, P pair 40 um, sink 0.225 | 13.1 / 15.7, 17.8 | 60.7, 59.8 |
 | bypass 26 x 26 um, P pair 32 um, sink 0.225 | 13.2 / 15.7, 17.9 | 62.9, 62.5 |
 
-The larger bypass alone lifted the P-only UGF by 8%, above the N-only one, so the P pair was narrowed to bring it back (the replica's pair device follows it, 22 to 18 um), and the lower sink puts the N half point further above the P half point, so that the summed gm dips rather than peaks there. The kept bypass is as tall as the N trim bypass beside it, so lomrail_input keeps its outline. With lomrail_input and lomrail_fold extracted on the working tree of commit ab5a9e4: UGF spread 12.5 and 14.3% nominal and at most 18.1% over the samples (fast_hot_high sample 4, now set by the fall at vdd - 0.1 V), phase margin 60.5 deg nominal and at least 59.8 deg; at the table's corners 12.9% at most (slow_cold) and 62.3 deg at least, and 11.7% and 62.9 deg over the ten typical samples; lomrail_input's gm_spread 6.3 to 9.4% (11.0 to 18.0% in run J). Schematic runs of acquire at the four corners gave a held error of at most 1.31 mV (1.26 mV before) and a settle error of at most 1.72 mV at slow (1.42 mV before); the trim at fast on eight samples left 3.30 mV at most. The datasheet's acquisition bench (untrimmed, switch closed, steps centred on mid-supply) on the new circuit gives the 2.4 V fall at typical in 73.7 ns instead of 63.0 ns and the rise in 73.6 ns instead of 74.4 ns; the cause of the slower fall was not isolated. Run N keeps every held-value row within 1.62 mV and the settle error within 1.72 mV, and the SFDR stretch row, missed at slow before (47.1 dB in run J), is met at every corner (56.9 dB at slow).
+The larger bypass alone lifted the P-only UGF by 8%, above the N-only one, so the P pair was narrowed to bring it back (the replica's pair device follows it, 22 to 18 um), and the lower sink puts the N half point further above the P half point, so that the summed gm dips rather than peaks there. The kept bypass is as tall as the N trim bypass beside it, so lomrail_input keeps its outline. With lomrail_input and lomrail_fold extracted on the working tree of commit b7a9da0: UGF spread 12.5 and 14.3% nominal and at most 18.1% over the samples (fast_hot_high sample 4, now set by the fall at vdd - 0.1 V), phase margin 60.5 deg nominal and at least 59.8 deg; at the table's corners 12.9% at most (slow_cold) and 62.3 deg at least, and 11.7% and 62.9 deg over the ten typical samples; lomrail_input's gm_spread 6.3 to 9.4% (11.0 to 18.0% in run J). Schematic runs of acquire at the four corners gave a held error of at most 1.31 mV (1.26 mV before) and a settle error of at most 1.72 mV at slow (1.42 mV before); the trim at fast on eight samples left 3.30 mV at most. The datasheet's acquisition bench (untrimmed, switch closed, steps centred on mid-supply) on the new circuit gives the 2.4 V fall at typical in 73.7 ns instead of 63.0 ns and the rise in 73.6 ns instead of 74.4 ns; the cause of the slower fall was not isolated. Run N keeps every held-value row within 1.62 mV and the settle error within 1.72 mV, and the SFDR stretch row, missed at slow before (47.1 dB in run J), is met at every corner (56.9 dB at slow).
 
 ## Summing stage and output
 
@@ -193,7 +193,7 @@ With the kept DAC the same bench gave a wake time of 174 to 208 ns and a first h
 
 The items were added in this order, and `.ci/run` in a fresh clone measured: run E (commit 910b40a, up to the wake runs' nodesets) 186.2 core-minutes, run F (567c6e0, with the gmin settings) 172.6, run G (d55e304, with the tolerance) 148.7, run H (e564058, with the DAC) 131.1, run I (44d4488, up to the time steps) 112.8 and run J (9a376b3, all of them) 111.0; run K (befe1e4, the docs and the typical model parameters from run J) took 118.4, so the same benches vary by about 7% between runs on this machine; run L (c806abd, after the review) took 107.9 with every figure as in run J. Tried and dropped: nodesets across a change of trim code (the DACs' logic nodes flip and the point needs gmin stepping again, 800 to 1,400 iterations), nodesets without the DACs' logic nodes (some codes converged, +4 and -31 did not), ngspice's transient operating point (optran, 1,050 to 1,850 iterations), a fixed number of gmin steps (failed), trtol of 20 and 50 (at most 7% less time) and maxord of 3 and 5 (no change), and the kit's PSP source compiled here for this processor (no faster). What is left is mostly fixed by the rows: each ngspice run parses the netlist (2.1 s with the smaller DACs) and finds at least one operating point by gmin stepping, and the transients are set by the events they must resolve (a wake run spends about 250 time points on each power-down entry and each release, and a quarter of its steps are rejected). In run J the wake bench took 24.7 of the 111 core-minutes, its nominal runs 194 to 229 s each with three sets of codes. The CI's own run of febc947 took 7% more CPU than run C of the same commit on this machine. With runs J, K and L 1.6 to 12 core-minutes under the budget, a run can still exceed it; the next measures would be the remaining ones of about 1 core-minute each (the untrimmed offset sweep only in the datasheet's trim runs, fast gmin stepping in the trim DAC deck and the loop's DC sweep).
 
-**The loop at 50 mV steps and the crossing rows took CI to 128.5 core-minutes (run M, commit ab5a9e4).** Read per run, a loop run at 50 mV steps costs about twice one at 0.1 V (63 common modes at 3.3 V, each two AC runs whose operating points, seeded by nodesets, take 11 to 26 iterations), and run M ran the crossing rows' samples only at fast_hot_low, since a row's samples run at its own corners or else at the first. Three measures followed, in commit c5f4977:
+**The loop at 50 mV steps and the crossing rows took CI to 128.5 core-minutes (run M, commit b7a9da0).** Read per run, a loop run at 50 mV steps costs about twice one at 0.1 V (63 common modes at 3.3 V, each two AC runs whose operating points, seeded by nodesets, take 11 to 26 iterations), and run M ran the crossing rows' samples only at fast_hot_low, since a row's samples run at its own corners or else at the first. Three measures followed, in commit c5f4977:
 
 - Offset readings seeded by another reading: the trim's reads (500 to 1,000 iterations of gmin stepping each) now start from the node voltages of the first reading at the same supply and input, with the trim DACs' logic nodes set for the new codes, and converge in 15 to 35 iterations at any temperature, in a session of their own (about 2 s to load). Left at the other codes' values, or left out, the DAC's logic nodes sent ngspice back to gmin stepping. A ramp of the trim pins by a DC sweep from the seeded codes to the new ones was tried first and dropped: it fell into gmin stepping twice as the DAC's inverters switched, in steps of 5% and of 1% of vdd alike. On the eight fast samples the trim gave the same codes and offsets within 0.0001 mV in 15.6 s of CPU a run instead of 34 s; run N's trim runs took 11.4 minutes instead of 19.2.
 - The loop's AC runs from 1 MHz instead of 10 kHz (25 points instead of 51): the same UGF and phase margin on all 1458 loop records of run M. The check against a flipped sign asks for a lag of 0 to 180 deg at the lowest frequency, where the loop gain lags by 68 to 92 deg.
