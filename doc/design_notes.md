@@ -50,7 +50,7 @@ Cause of the margin: in the P-only region the inverting P gate (trim_p) sits beh
 | bypass 18 x 26 um, P pair 40 um, sink 0.225 | 13.1 / 15.7, 17.8 | 60.7, 59.8 |
 | bypass 26 x 26 um, P pair 32 um, sink 0.225 | 13.2 / 15.7, 17.9 | 62.9, 62.5 |
 
-The larger bypass alone lifted the P-only UGF by 8%, above the N-only one, so the P pair was narrowed to bring it back (the replica's pair device follows it, 22 to 18 um), and the lower sink puts the N half point further above the P half point, so that the summed gm dips rather than peaks there. The kept bypass is as tall as the N trim bypass beside it, so lomrail_input keeps its outline. With lomrail_input and lomrail_fold extracted on the working tree of commit b7a9da0: UGF spread 12.5 and 14.3% nominal and at most 18.1% over the samples (fast_hot_high sample 4, now set by the fall at vdd - 0.1 V), phase margin 60.5 deg nominal and at least 59.8 deg; at the table's corners 12.9% at most (slow_cold) and 62.3 deg at least, and 11.7% and 62.9 deg over the ten typical samples; lomrail_input's gm_spread 6.3 to 9.4% (11.0 to 18.0% in run J). Schematic runs of acquire at the four corners gave a held error of at most 1.31 mV (1.26 mV before) and a settle error of at most 1.72 mV at slow (1.42 mV before); the trim at fast on eight samples left 3.30 mV at most. The datasheet's acquisition bench (untrimmed, switch closed, steps centred on mid-supply) on the new circuit gives the 2.4 V fall at typical in 73.7 ns instead of 63.0 ns and the rise in 73.6 ns instead of 74.4 ns; the cause of the slower fall was not isolated. Run N keeps every held-value row within 1.62 mV and the settle error within 1.72 mV, and the SFDR stretch row, missed at slow before (47.1 dB in run J), is met at every corner (56.9 dB at slow).
+The larger bypass alone lifted the P-only UGF by 8%, above the N-only one, so the P pair was narrowed to bring it back (the replica's pair device follows it, 22 to 18 um), and the lower sink puts the N half point further above the P half point, which at fast_hot_high keeps the handover peak near the plateau (35.2 against 35.0 MHz on sample 4, extracted). The kept bypass is as tall as the N trim bypass beside it, so lomrail_input keeps its outline. With lomrail_input and lomrail_fold extracted on the working tree of commit b7a9da0: UGF spread 12.5 and 14.3% nominal and at most 18.1% over the samples (fast_hot_high sample 4, now set by the fall at vdd - 0.1 V), phase margin 60.5 deg nominal and at least 59.8 deg; at the table's corners 12.9% at most (slow_cold) and 62.3 deg at least, and 11.7% and 62.9 deg over the ten typical samples; lomrail_input's gm_spread 6.3 to 9.4% (11.0 to 18.0% in run J). Schematic runs of acquire at the four corners gave a held error of at most 1.31 mV (1.26 mV before) and a settle error of at most 1.72 mV at slow (1.42 mV before); the trim at fast on eight samples left 3.30 mV at most. The datasheet's acquisition bench (untrimmed, switch closed, steps centred on mid-supply) on the new circuit gives the 2.4 V fall at typical in 73.7 ns instead of 63.0 ns and the rise in 73.6 ns instead of 74.4 ns; the cause of the slower fall was not isolated. Run N keeps every held-value row within 1.62 mV and the settle error within 1.72 mV, and the SFDR stretch row, missed at slow before (47.1 dB in run J), is met at every corner (56.9 dB at slow).
 
 ## Summing stage and output
 
@@ -199,4 +199,4 @@ The items were added in this order, and `.ci/run` in a fresh clone measured: run
 - The loop's AC runs from 1 MHz instead of 10 kHz (25 points instead of 51): the same UGF and phase margin on all 1458 loop records of run M. The check against a flipped sign asks for a lag of 0 to 180 deg at the lowest frequency, where the loop gain lags by 68 to 92 deg.
 - Gmin settings were tried once more on the loop deck's operating point without nodesets at 0.1, 1.0, 1.6, 2.5 and 3.4 V: a factor of 30 instead of 10 took 24 to 27% fewer iterations at 1.0 and 1.6 V but 28 to 56% more at the other three, and source stepping failed. The settings were kept.
 
-Run N (commit c5f4977, samples at both crossings) took 117.96 core-minutes, 2 under the budget. CI now runs five samples at each crossing instead of eight, which leaves out the lowest phase margin of the eight (59.7 deg, fast_hot_low sample 6) but keeps the largest UGF spread (18.0%, fast_hot_high sample 4). Run O (commit f6f7d6a, five samples) took 102.4 core-minutes and 15 min 37 s, with every figure of signoff/lomrail.toml as in run N and the crossing rows on the five samples at 11.8 to 18.0% and 60.4 to 63.6 deg.
+Run N (commit c5f4977, samples at both crossings) took 117.96 core-minutes, 2 under the budget. CI now runs five samples at each crossing instead of eight, which leaves out the lowest phase margin of the eight (59.7 deg, fast_hot_low sample 6) but keeps the largest UGF spread (18.0%, fast_hot_high sample 4). Run O (commit f6f7d6a, five samples) took 102.4 core-minutes and 15 min 37 s, and run P (commit fc7dea1, documents only since) 95.3 core-minutes and 15 min 16 s with the same figures; run O gave every figure of signoff/lomrail.toml as in run N and the crossing rows on the five samples at 11.8 to 18.0% and 60.4 to 63.6 deg.
