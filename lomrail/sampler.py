@@ -250,20 +250,21 @@ class OffsetBench:
     def run(self, commands, expect=()):
         return run_fast_batch(self.session, commands, expect, self.name)
 
-    def _seed(self, vdd, vin):
-        return self.seeds.get((round(float(vdd), 6), round(float(vin), 6)))
+    @staticmethod
+    def _place(vdd, vin):
+        return round(float(vdd), 6), round(float(vin), 6)
 
-    def _run_seeded(self, seed, code_p, code_n, vdd, commands, expect=()):
-        """commands in a session seeded with seed's nodes for the codes; the
-        last such session is kept for the next commands with the same seed,
-        codes and supply (the walks at each temperature)."""
-        key = (id(seed), code_p, code_n, round(float(vdd), 6))
+    def _run_seeded(self, place, code_p, code_n, commands, expect=()):
+        """commands in a session seeded with the first reading at place,
+        (vdd, vin), for the codes; the last such session is kept for the next
+        commands at the same place and codes (the walks at each temperature)."""
+        key = (place, code_p, code_n)
         if self.last_seeded and self.last_seeded[0] != key:
             self.last_seeded[1].close()
             self.last_seeded = None
         if not self.last_seeded:
             self.seeded += 1
-            nodes = dac_logic(seed, code_p, code_n, vdd)
+            nodes = dac_logic(self.seeds[place], code_p, code_n, place[0])
             name = f"{self.name}_seeded_{self.seeded}"
             session = spice.Session(offset_deck(self.setup, self.path, nodes), self.folder, name, self.timeout)
             self.last_seeded = (key, session)
@@ -274,27 +275,28 @@ class OffsetBench:
     def read(self, vin, code_p, code_n, vdd, temp, raw=None):
         """Offset at one input; with raw given, the operating point's node
         voltages are also written there as an ASCII raw file."""
-        seed = self._seed(vdd, vin)
-        own = raw or (None if seed else f"{self.name}_start_{len(self.seeds)}.raw")
+        place = self._place(vdd, vin)
+        seeded = place in self.seeds
+        own = raw or (None if seeded else f"{self.name}_start_{len(self.seeds)}.raw")
         commands = condition_commands(code_p, code_n, vdd, temp)
         commands += [f"alter vsignal dc = {vin:.6g}", "op", "let offset = v(vhold) - v(vsig)", 'echo "offset = $&offset"']
         if own:
             commands += ["set filetype=ascii", f"write {own}", "set filetype=binary"]
-        if seed:
-            return self._run_seeded(seed, code_p, code_n, vdd, commands, expect=["offset"])["offset"]
+        if seeded:
+            return self._run_seeded(place, code_p, code_n, commands, expect=["offset"])["offset"]
 
         # the first reading here seeds the later ones
         offset = self.run(commands, expect=["offset"])["offset"]
-        self.seeds[(round(float(vdd), 6), round(float(vin), 6))] = spice.read_raw_nodes(self.folder / own)[0]
+        self.seeds[place] = spice.read_raw_nodes(self.folder / own)[0]
         return offset
 
     def sweep(self, levels, code_p, code_n, vdd, temp):
         """Offsets at levels, which must rise in equal steps."""
         self.sweeps += 1
         file = f"{self.name}_sweep_{self.sweeps}.txt"
-        seed = self._seed(vdd, levels[0])
-        if seed:
-            run = lambda commands: self._run_seeded(seed, code_p, code_n, vdd, commands)
+        place = self._place(vdd, levels[0])
+        if place in self.seeds:
+            run = lambda commands: self._run_seeded(place, code_p, code_n, commands)
         else:
             run = self.run
         return offset_sweep(run, self.folder, file, levels, condition_commands(code_p, code_n, vdd, temp))
@@ -311,9 +313,9 @@ class OffsetBench:
         commands = condition_commands(code_p, code_n, path[0][0], temp)
         commands += [f"alter vsignal dc = {path[0][1]:.9g}", f"dc vpath 0 {len(path) - 0.5} 1",
                      "let offset = v(vhold) - v(vsig)", f"wrdata {file} v(vdd) v(vsig) offset"]
-        seed = self._seed(*path[0])
-        if seed:
-            self._run_seeded(seed, code_p, code_n, path[0][0], commands)
+        place = self._place(*path[0])
+        if place in self.seeds:
+            self._run_seeded(place, code_p, code_n, commands)
         else:
             self.run(commands)
 

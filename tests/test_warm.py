@@ -119,15 +119,12 @@ def test_dac_logic_matches_the_dac_itself(tmp_path, code):
     nodes = {f"xbench.xdut.xtrimp.{name[len('xdac.'):]}": value
              for name, value in spice.read_raw_nodes(tmp_path / "dac.raw")[0].items() if name.startswith("xdac.")}
 
-    # the formula from a reading at another code gives this code's logic
-    other = dict(nodes)
-    for name in other:
-        if name.endswith(("code_b", "_enable", "_enable_b", "sign_b", "gate_on")) or "_gate" in name:
-            other[name] = 3.3 - other[name] if not name.endswith("gate_on") else other[name]
-    logic = sampler.dac_logic(other, code, 0, 3.3)
-    changed = [name for name in logic if logic[name] != other[name] or name.endswith(("code_b", "sign_b"))]
-    assert len(changed) >= 12
-    for name in changed:
+    # from the gate lines alone, the formula gives every logic node of this code
+    lines = {name: (value if name.endswith(("pgate", "ngate")) else -1.0) for name, value in nodes.items()}
+    logic = sampler.dac_logic(lines, code, 0, 3.3)
+    written = [name for name in logic if logic[name] != lines[name]]
+    assert len(written) == 7 + 3 * sampler.CODE_BITS
+    for name in written:
         assert logic[name] == pytest.approx(nodes[name], abs=0.05), name
 
 

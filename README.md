@@ -114,7 +114,7 @@ Run the tests:
 
 `make model CORNER=slow` fits the real-number model at one corner and compares it with the transistors, `make model-params` refits the committed typical parameter set, and `make logic` and `make flow` run the sequencer's bench and its OpenROAD flow. `make datasheet` makes the runs behind the datasheet (about an hour on two cores) and `make plots` draws its plots from them, which needs matplotlib.
 
-`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. signoff/lomrail_crossings.toml holds the loop rows (UGF flatness and phase margin, nominal and on five mismatch samples) at the two fast and hot crossings that the table's corners leave out: ff devices, bcs passives and 85 C at 3.0 V and at 3.6 V. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it installs make if it is missing and its Python packages (numpy, scipy, pytest, klayout) into a virtual environment in build/ci-venv, builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
+`make sim BENCH=acquire CORNER=slow` runs one bench at one corner, and `make signoff` runs every row of signoff/lomrail.toml at every corner. signoff/lomrail_crossings.toml holds the loop rows (UGF flatness and phase margin, nominal and on five mismatch samples) at the two fast and hot crossings that the table's corners leave out: ff devices, bcs passives and 85 C at 3.0 V and at 3.6 V. Both configurations take the cells, the drawn cells' layouts and the loop bench from signoff/common/sampler.toml. `make trim` trims a part at the typical corner (`CORNER=fast` for another) through `signoff sim` and prints the codes and the offsets. `bash .ci/run` does what CI does: it installs make if it is missing and its Python packages (numpy, scipy, pytest, klayout) into a virtual environment in build/ci-venv, builds everything, runs the tests and `signoff run` on every configuration in signoff/, prints signoff/pending, and prints the CPU time of each step against a budget of 120 core-minutes.
 
 ## Trim
 
