@@ -77,19 +77,20 @@ area: netlists layout
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# signoff/lomrail.toml simulates the drawn cells from their layouts
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # One bench at one corner, e.g. make sim BENCH=acquire CORNER=slow
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # Production trim at one corner, through signoff for its models and corner
-trim: netlists
+trim: netlists layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
 
 # Whole circuit at typical
-full: netlists
+full: netlists layout
 	signoff sim $(CONFIG) full --corner typical --samples 0
 
 # Model against the transistors at one corner, e.g. make model CORNER=slow
