@@ -59,7 +59,7 @@ The wake and first_hold rows are measured on the trimmed part and, for the nomin
 
 ## CI time
 
-Run O, `.ci/run` in a fresh clone of commit f6f7d6a (the circuit and benches of run N, five samples at each crossing, and the typical model parameters from run N), took 15 min 37 s of wall time (the sum of its steps) and 102.4 core-minutes of CPU on this 8-core machine, within the 30 minutes and the 120 core-minutes that CI is held to, and ended in SIGNOFF PASS on all four configurations with every figure of signoff/lomrail.toml as in run N. `signoff run signoff/lomrail.toml` took 11 min 49 s and 87.3 core-minutes, signoff/lomrail_crossings.toml 1 min 52 s and 11.1, the two drawn-cell configurations 0.5 and 2.5, installing the Python packages 0.4 and the tests 0.5. Run N, the same with eight samples at each crossing, took 117.96 core-minutes. Run P, `.ci/run` in a fresh clone of commit fc7dea1 (documents only since run O), took 95.3 core-minutes and 15 min 16 s and gave the same figures as run O. The same benches have taken 7% more CPU in one run than in the next on this machine, and the CI's own machine has differed by as much again, so 120 is not far off; what was done to make room for the loop at 50 mV steps and the crossing rows, and what was tried and dropped, is in the design notes (Benches). The run times of single runs below were read from the times of each run's files in run O, with eight runs at once; the last column is run J, before the loop was read at 50 mV steps and before the offset readings were seeded.
+Run O, `.ci/run` in a fresh clone of commit f6f7d6a (the circuit and benches of run N, five samples at each crossing, and the typical model parameters from run N), took 15 min 37 s of wall time (the sum of its steps) and 102.4 core-minutes of CPU on this 8-core machine, within the 30 minutes and the 120 core-minutes that CI is held to, and ended in SIGNOFF PASS on all four configurations with every figure of signoff/lomrail.toml as in run N. `signoff run signoff/lomrail.toml` took 11 min 49 s and 87.3 core-minutes, signoff/lomrail_crossings.toml 1 min 52 s and 11.1, the two drawn-cell configurations 0.5 and 2.5, installing the Python packages 0.4 and the tests 0.5. Run N, the same with eight samples at each crossing, took 117.96 core-minutes. Run P, `.ci/run` in a fresh clone of commit fc7dea1 (documents only since run O), took 95.3 core-minutes and 15 min 16 s and gave the same figures as run O. Run Q, on commit 85d2cbf after a review that moved the loop's shared configuration into signoff/common/sampler.toml and made the make targets build the layouts, took 104.2 core-minutes and 16 min 28 s, again with the same figures. The same benches have taken 7% more CPU in one run than in the next on this machine, and the CI's own machine has differed by as much again, so 120 is not far off; what was done to make room for the loop at 50 mV steps and the crossing rows, and what was tried and dropped, is in the design notes (Benches). The run times of single runs below were read from the times of each run's files in run O, with eight runs at once; the last column is run J, before the loop was read at 50 mV steps and before the offset readings were seeded.
 
 | bench | runs | shortest | longest | all runs | run J |
 |---|---|---|---|---|---|
