@@ -17,9 +17,10 @@ vcmpclk ctl_cmp 0 pulse(0 {vdd} 101n 0.2n 0.2n 97.8n 200n)
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 + 0 0 0 0 0 0 0 0 0 0 0 0 bench_sampler
 
-* gmin stepped as in the acquire deck; a relative tolerance of 2e-4 instead of
-* 1e-4 takes 19% fewer iterations and moved the power by 0.06 uW (typical)
-.option method=gear reltol=2e-4 klu rshunt=1e12 noopiter itl2=12 gminfactor=10
+* gmin stepped as in the acquire deck; the mean power needs no more than
+* ngspice's own relative tolerance (1e-3): against 2e-4 it takes 40% less CPU
+* and moved the power by 0.3 uW (typical)
+.option method=gear reltol=1e-3 klu rshunt=1e12 noopiter itl2=12 gminfactor=10
 .control
 set num_threads=1
 save v(vdd) v(vddd) v(vref) i(vdd) i(vddd) i(vref)

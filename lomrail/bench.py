@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import corners, loop, measure, post, sampler, spice, trim
+from . import corners, loop, measure, post, sampler, trim
 from .spice import SimulationError, progress, read_wrdata, run
 
 THD_FREQUENCY = 100e3
@@ -68,12 +68,12 @@ def wake(setup, arguments):
         # Settled values from operating points at the corner's temperature;
         # the one at the last level is where each wake run starts, so its
         # node voltages seed that run's operating point.
+        bench.prime(levels, setup.vdd, setup.temp, p_search["code"], n_search["code"])
         settled, starts = {}, {}
         for name, code_p, code_n in parts:
-            raw = f"wake_start_{name.replace(' ', '_')}.raw"
-            settled[name] = [level + bench.read(level, code_p, code_n, setup.vdd, setup.temp,
-                                                raw=raw if level == levels[-1] else None) for level in levels]
-            starts[name] = spice.read_raw_nodes(setup.folder / raw)[0]
+            readings = [bench.read_nodes(level, code_p, code_n, setup.vdd, setup.temp) for level in levels]
+            settled[name] = [level + offset for level, (offset, _) in zip(levels, readings)]
+            starts[name] = readings[-1][1]
 
     # each part through a tracked and a held release onto each end of the range
     schedule = sampler.wake_schedule(levels, setup.vdd, setup.vddd, hold_after)
@@ -102,7 +102,7 @@ def wake(setup, arguments):
 def loop_gain(setup, arguments):
     """UGF spread and worst phase margin over the common modes, tracking, codes 0."""
     levels = loop.common_modes(setup.vdd)
-    loop.loop_gains(setup, levels)
+    loop.loop_gains(setup, levels, sweep=loop.shared_sweep(setup))
     (setup.folder / "loop_cm.txt").write_text(" ".join(f"{level:.9g}" for level in levels) + "\n")
     return post.loop(setup.folder)
 

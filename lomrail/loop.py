@@ -14,12 +14,14 @@ first solution and are then released, so the operating point, and with it
 each loop gain, is the one that gmin stepping finds.
 """
 
+import hashlib
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, sampler, spice, trim
+from . import corners, measure, sampler, spice, trim
 from .spice import SimulationError, progress
 
 NODESET_REACH = 0.6
@@ -125,11 +127,53 @@ def injections(session, level, file):
     return data["frequency"].real, gain
 
 
-def loop_gains(setup, levels, name="loop"):
-    """Frequencies and loop gain at each level, in the order of levels."""
-    # sweep the evenly spaced levels; vdd - 0.1 V off that grid is in reach of its last point
+def swept(setup, name="loop"):
+    """The grid of common modes 0.1 V apart and the node voltages at each,
+    from one DC sweep; vdd - 0.1 V off that grid is in reach of its last point."""
     grid, _ = trim.sweep_levels(setup.vdd)
-    table = sweep_nodes(setup, grid, name)
+    return grid, sweep_nodes(setup, grid, name)
+
+
+def condition_key(setup):
+    """What decides the nominal operating points of a run: the models
+    without their mismatch, the netlists, the supply and the temperature."""
+    digest = hashlib.sha256()
+    for line in setup.header.read_text().splitlines():
+        if line.startswith("*") or line.lower().startswith(".option seed"):
+            continue
+        digest.update(line.replace("_mismatch", "").encode() + b"\n")
+    digest.update("\n".join(line for line in setup.netlist.read_text().splitlines() if not line.startswith("*")).encode())
+    digest.update(f"vdd={setup.vdd:.6f} temp={setup.temp:.3f}".encode())
+    return digest.hexdigest()[:24]
+
+
+def shared_sweep(setup, name="loop"):
+    """The swept operating points, made once for all parts and benches of a
+    run at the same corner (.../spec/loop_sweeps).
+
+    The first run to need them sweeps its own part; every other part at that
+    corner (a mismatch sample, or the nominal part) reads them, and its
+    operating points then start from another part's, a few millivolts
+    away, instead of from its own sweep. Nodesets only seed the first
+    solution, so each operating point is still the part's own.
+    """
+    folder = setup.shared("loop_sweeps")
+    key = condition_key(setup)
+    record = folder / f"{key}.json"
+    with corners.exclusive(folder / f"{key}.lock"):
+        if record.is_file():
+            data = json.loads(record.read_text())
+            progress(f"{name}: swept operating points ({key}) read from {record}, swept by {data['by']}")
+            return data["grid"], data["table"]
+        grid, table = swept(setup, name)
+        record.write_text(json.dumps({"grid": grid, "table": table, "by": str(setup.folder)}) + "\n")
+        return grid, table
+
+
+def loop_gains(setup, levels, name="loop", sweep=None):
+    """Frequencies and loop gain at each level, in the order of levels,
+    from the operating points of sweep (by default swept afresh)."""
+    grid, table = sweep or swept(setup, name)
     results = {}
     for group, (anchor, members) in enumerate(anchors(levels, grid)):
         progress(f"{name}: {len(members)} common modes from the operating point at {grid[anchor]:.2f} V")

@@ -1,5 +1,6 @@
 """Decks around the sampler fixture."""
 
+import math
 import re
 from pathlib import Path
 
@@ -242,6 +243,8 @@ class OffsetBench:
         self.timeout = timeout
         self.sweeps = 0
         self.seeds = {}
+        self.primed = {}
+        self.points = 0
         self.seeded = 0
         self.last_seeded = None
         self.session = spice.Session(offset_deck(setup, self.path), setup.folder, name, timeout)
@@ -272,10 +275,43 @@ class OffsetBench:
         session = self.last_seeded[1]
         return run_fast_batch(session, commands, expect, session.name, PLAIN_OPTIONS)
 
+    def prime(self, levels, vdd, temp, code_p=0, code_n=0, step=0.1):
+        """First readings at those of levels not yet seeded, from one DC
+        sweep between them in steps of about step: one operating point from
+        scratch instead of one for each level. Each level's node voltages
+        seed its later readings, and a reading there at the same codes and
+        temperature returns the swept offset."""
+        levels = sorted({float(level) for level in levels if self._place(vdd, level) not in self.seeds})
+        if len(levels) < 2:
+            return
+        low, high = levels[0], levels[-1]
+        count = max(1, round((high - low) / step))
+        spacing = (high - low) / count
+        indices = [round((level - low) / spacing) for level in levels]
+        if any(abs(low + index * spacing - level) > 1e-6 for index, level in zip(indices, levels)):
+            raise ValueError(f"levels {levels} are not on one grid of about {step} V")
+        self.sweeps += 1
+        raw = f"{self.name}_prime_{self.sweeps}.raw"
+        self.run([*condition_commands(code_p, code_n, vdd, temp), f"dc vsignal {low:.9g} {high + spacing / 2:.9g} {spacing:.9g}",
+                  "set filetype=ascii", f"write {raw}", "set filetype=binary"])
+        table = spice.read_raw_nodes(self.folder / raw)
+        if len(table) != count + 1:
+            raise spice.SimulationError(f"{raw}: {len(table)} points where the sweep asked {count + 1}")
+        for level, index in zip(levels, indices):
+            nodes = table[index]
+            if abs(nodes.get("vsig", math.nan) - level) > 1e-6:
+                raise spice.SimulationError(f"{raw}: vsig is not {level:g} V at its point")
+            place = self._place(vdd, level)
+            self.seeds[place] = nodes
+            self.primed[(place, code_p, code_n, round(float(temp), 6))] = nodes
+
     def read(self, vin, code_p, code_n, vdd, temp, raw=None):
         """Offset at one input; with raw given, the operating point's node
         voltages are also written there as an ASCII raw file."""
         place = self._place(vdd, vin)
+        swept = self.primed.get((place, code_p, code_n, round(float(temp), 6)))
+        if swept is not None and raw is None:
+            return swept["vhold"] - swept["vsig"]
         seeded = place in self.seeds
         own = raw or (None if seeded else f"{self.name}_start_{len(self.seeds)}.raw")
         commands = condition_commands(code_p, code_n, vdd, temp)
@@ -289,6 +325,16 @@ class OffsetBench:
         offset = self.run(commands, expect=["offset"])["offset"]
         self.seeds[place] = spice.read_raw_nodes(self.folder / own)[0]
         return offset
+
+    def read_nodes(self, vin, code_p, code_n, vdd, temp):
+        """Offset at one input and the node voltages of its operating point."""
+        swept = self.primed.get((self._place(vdd, vin), code_p, code_n, round(float(temp), 6)))
+        if swept is not None:
+            return swept["vhold"] - swept["vsig"], swept
+        self.points += 1
+        raw = f"{self.name}_point_{self.points}.raw"
+        offset = self.read(vin, code_p, code_n, vdd, temp, raw=raw)
+        return offset, spice.read_raw_nodes(self.folder / raw)[0]
 
     def sweep(self, levels, code_p, code_n, vdd, temp):
         """Offsets at levels, which must rise in equal steps."""

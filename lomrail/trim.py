@@ -117,6 +117,7 @@ def search_code(read, limit=sampler.CODE_MAX, probe=PROBE_STEP, slope=None):
 def trim_part(bench, vdd):
     """Trim P at the low end, then N at the high end with P kept."""
     low, high = MARGIN, vdd - MARGIN
+    bench.prime([low, high], vdd, TRIM_TEMP)
 
     # trim P at the low end with N at zero
     def read_p(code):

@@ -364,6 +364,11 @@ class FakeBench:
         self.reads = []
         self.sweeps = []
         self.walks = []
+        self.primes = []
+
+    def prime(self, levels, vdd, temp, code_p=0, code_n=0):
+        # the real bench only starts its first readings at levels from one sweep
+        self.primes.append(dict(levels=list(levels), vdd=vdd, temp=temp, code_p=code_p, code_n=code_n))
 
     def read(self, vin, code_p, code_n, vdd, temp):
         self.reads.append(dict(vin=vin, code_p=code_p, code_n=code_n, vdd=vdd, temp=temp))

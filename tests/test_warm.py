@@ -83,6 +83,49 @@ def test_later_readings_start_from_the_first_one_at_their_input(tmp_path):
     assert other == pytest.approx(toy_offset(3.3, 1.2, 0, 0, 27), abs=2e-8)
 
 
+def test_parts_at_one_corner_share_one_sweep(tmp_path, monkeypatch):
+    print("loop: the swept operating points are made once for every part and bench at a corner")
+    nominal = ".lib cornerMOShv.lib mos_tt\n.temp 27\n.param vdd=3.3\n"
+    sample = "* typical sample 4\n.lib cornerMOShv.lib mos_tt_mismatch\n.option seed=4\n.temp 27\n.param vdd=3.3\n"
+    calls = []
+
+    def fake_swept(setup, name="loop"):
+        calls.append(setup.folder.name)
+        return [0.1, 0.2], [{"vsig": 0.1}, {"vsig": 0.2}]
+
+    monkeypatch.setattr(loop, "swept", fake_swept)
+    spec = tmp_path / "spec"
+    first = toy_setup(spec / "loop" / "typical_sample_4", sample)
+    others = [toy_setup(spec / "loop" / "typical", nominal), toy_setup(spec / "model" / "typical", nominal)]
+    hot = toy_setup(spec / "loop" / "typical_hot", nominal.replace("27", "85"))
+    assert loop.condition_key(first) == loop.condition_key(others[0]) != loop.condition_key(hot)
+    sweeps = [loop.shared_sweep(setup) for setup in (first, *others, hot)]
+    assert calls == ["typical_sample_4", "typical_hot"]
+    assert sweeps[0] == sweeps[1] == sweeps[2] == ([0.1, 0.2], [{"vsig": 0.1}, {"vsig": 0.2}])
+
+
+def test_primed_readings_come_from_one_sweep(tmp_path):
+    print("offset bench: first readings at two inputs from one DC sweep, which seeds the later ones")
+    with sampler.OffsetBench(toy_setup(tmp_path), "toy") as bench:
+        bench.prime([0.1, 3.2], 3.3, 27, 2, -1)
+        assert sorted(bench.seeds) == [(3.3, 0.1), (3.3, 3.2)]
+        low = bench.read(0.1, 2, -1, 3.3, 27)
+        high, nodes = bench.read_nodes(3.2, 2, -1, 3.3, 27)
+        assert bench.seeded == 0 and bench.points == 0, "the primed readings need no session of their own"
+        assert nodes["vhold"] - nodes["vsig"] == high
+
+        # other codes or another temperature start from the seed in a session of their own
+        other = bench.read(0.1, 0, 0, 3.3, 85)
+        assert bench.seeded == 1
+        bench.prime([0.1, 3.2], 3.3, 27)
+        assert bench.sweeps == 1, "seeded levels are not swept again"
+        with pytest.raises(ValueError):
+            bench.prime([0.1, 0.25, 3.2], 3.0, 27)
+    assert low == pytest.approx(toy_offset(3.3, 0.1, 2, -1, 27), abs=2e-8)
+    assert high == pytest.approx(toy_offset(3.3, 3.2, 2, -1, 27), abs=2e-8)
+    assert other == pytest.approx(toy_offset(3.3, 0.1, 0, 0, 85), abs=2e-8)
+
+
 DAC_DECK = """* trim DAC alone at one code
 .lib {kit}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib {kit}/libs.tech/ngspice/models/cornerCAP.lib cap_typ
