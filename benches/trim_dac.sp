@@ -45,9 +45,10 @@ op
 let vddv = v(vdd)
 echo "trim_dac: vdd $&vddv V"
 
-* step every signed code at vdd/2
+* step every signed code at vdd/2; each op starts from scratch, so altering
+* the sources gives what changing the parameters and re-parsing gave
 let half = vddv/2
-alterparam level = $&half
+alter vout dc = $&half
 let index = 0
 while index < 63
   let code = index - 31
@@ -61,13 +62,18 @@ while index < 63
   let rest = rest - 4*b2
   let b1 = floor(rest/2)
   let b0 = rest - 2*b1
-  alterparam sign = $&sign
-  alterparam bit4 = $&b4
-  alterparam bit3 = $&b3
-  alterparam bit2 = $&b2
-  alterparam bit1 = $&b1
-  alterparam bit0 = $&b0
-  reset
+  let v5 = vddv*sign
+  let v4 = vddv*b4
+  let v3 = vddv*b3
+  let v2 = vddv*b2
+  let v1 = vddv*b1
+  let v0 = vddv*b0
+  alter vcode5 dc = $&v5
+  alter vcode4 dc = $&v4
+  alter vcode3 dc = $&v3
+  alter vcode2 dc = $&v2
+  alter vcode1 dc = $&v1
+  alter vcode0 dc = $&v0
   op
   let current[index] = i(vout)
   let index = index + 1
@@ -103,13 +109,12 @@ echo "dnl_max_lsb = $&dnl_max"
 echo "step_min_lsb = $&step_min_lsb"
 
 * full-code current and supply at vdd/2
-alterparam sign = 1
-alterparam bit4 = 1
-alterparam bit3 = 1
-alterparam bit2 = 1
-alterparam bit1 = 1
-alterparam bit0 = 1
-reset
+alter vcode5 dc = $&vddv
+alter vcode4 dc = $&vddv
+alter vcode3 dc = $&vddv
+alter vcode2 dc = $&vddv
+alter vcode1 dc = $&vddv
+alter vcode0 dc = $&vddv
 op
 let supply_ua = -i(vsupply)*1e6
 echo "supply_ua = $&supply_ua"
@@ -121,8 +126,7 @@ let source_pct = 100*vecmin(i(vout))/nominal
 echo "source_compliance_pct = $&source_pct"
 
 * sink compliance, 0.8 V to vdd - 0.5 V
-alterparam sign = 0
-reset
+alter vcode5 dc = 0
 let top = vddv - 0.5
 dc vout 0.8 $&top 0.01
 let sink_pct = -100*vecmax(i(vout))/nominal
@@ -131,14 +135,14 @@ let compliance = min(source_pct, sink_pct)
 echo "compliance_pct = $&compliance"
 
 * power-down leakage, both signs at full code
-alterparam pd = 1
-alterparam sign = 1
-alterparam level = $&half
-reset
+alter vpd dc = $&vddv
+alter vpdb dc = 0
+alter iref dc = 0
+alter vcode5 dc = $&vddv
+alter vout dc = $&half
 op
 let leak_source = abs(i(vout))
-alterparam sign = 0
-reset
+alter vcode5 dc = 0
 op
 let leak_sink = abs(i(vout))
 let off_leak_na = max(leak_source, leak_sink)*1e9

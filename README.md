@@ -59,25 +59,25 @@ The wake and first_hold rows are measured on the trimmed part and, for the nomin
 
 ## CI time
 
-Run O, `.ci/run` in a fresh clone of commit f6f7d6a (the circuit and benches of run N, five samples at each crossing, and the typical model parameters from run N), took 15 min 37 s of wall time (the sum of its steps) and 102.4 core-minutes of CPU on this 8-core machine, within the 30 minutes and the 120 core-minutes that CI is held to, and ended in SIGNOFF PASS on all four configurations with every figure of signoff/lomrail.toml as in run N. `signoff run signoff/lomrail.toml` took 11 min 49 s and 87.3 core-minutes, signoff/lomrail_crossings.toml 1 min 52 s and 11.1, the two drawn-cell configurations 0.5 and 2.5, installing the Python packages 0.4 and the tests 0.5. Run N, the same with eight samples at each crossing, took 117.96 core-minutes. Run P, `.ci/run` in a fresh clone of commit fc7dea1 (documents only since run O), took 95.3 core-minutes and 15 min 16 s and gave the same figures as run O. Run Q, on commit 85d2cbf after a review that moved the loop's shared configuration into signoff/common/sampler.toml and made the make targets build the layouts, took 104.2 core-minutes and 16 min 28 s, again with the same figures. The same benches have taken 7% more CPU in one run than in the next on this machine, and the CI's own machine has differed by as much again, so 120 is not far off; what was done to make room for the loop at 50 mV steps and the crossing rows, and what was tried and dropped, is in the design notes (Benches). The run times of single runs below were read from the times of each run's files in run O, with eight runs at once; the last column is run J, before the loop was read at 50 mV steps and before the offset readings were seeded.
+CI's own run of commit 890deea (the circuit and benches of run N) took 120.18 core-minutes and failed its budget of 120, although the same benches had taken 95.3 (run P) and 104.2 core-minutes (run Q) on this 8-core machine: the CPU time of the same run differs by some 30% from machine to machine and from hour to hour. The benches were then made cheaper without moving a documented figure (design notes, Benches). Run R, `.ci/run` in a fresh clone of commit d1a03ab, took 101.78 core-minutes and 16 min 32 s of wall time (the sum of its steps), within the 30 minutes and the 120 core-minutes that CI is held to, and ended in SIGNOFF PASS on all four configurations with every figure of signoff/lomrail.toml as in run N to the digits the documents give (the power 1.5979 mW against 1.5976). `signoff run signoff/lomrail.toml` took 11 min 41 s and 82.98 core-minutes, signoff/lomrail_crossings.toml 2 min 23 s and 13.46, the two drawn-cell configurations 0.7 and 3.4, installing the Python packages 0.5 and the tests 0.6. The trim DAC deck's change (11 s a corner instead of 25 s, the same figures) came after run R. The run times of single runs below were read from the times of each run's files in run R, with eight runs at once; the last column is run O, before these measures.
 
-| bench | runs | shortest | longest | all runs | run J |
+| bench | runs | shortest | longest | all runs | run O |
 |---|---|---|---|---|---|
-| wake | 14 | 44 s | 161 s (fast) | 18.1 min | 24.7 min |
-| loop | 14 | 60 s | 71 s (fast) | 14.8 min | 8.1 min |
-| loop (crossings) | 12 | 51 s | 63 s (fast_hot_high) | 11.1 min | |
-| trim | 30 | 16 s | 28 s | 11.4 min | 12.7 min |
-| acquire | 14 | 39 s | 51 s (slow_cold) | 10.7 min | 10.2 min |
-| model | 4 | 120 s | 135 s (slow_cold) | 8.5 min | 13.9 min |
-| power | 11 | 37 s | 46 s | 7.6 min | 11.2 min |
-| thd | 14 | 16 s | 34 s | 6.5 min | 8.1 min |
-| full | 4 | 67 s | 71 s (slow_cold) | 4.6 min | 8.0 min |
-| flow | 1 | 82 s | 82 s | 1.4 min | 2.2 min |
-| trim_dac | 4 | 15 s | 18 s | 1.1 min | 2.0 min |
-| pdcurrent | 1 | 42 s | 42 s | 0.7 min | 1.2 min |
-| logic | 1 | 6 s | 6 s | 0.1 min | 0.2 min |
+| wake | 14 | 37 s | 139 s (fast) | 15.1 min | 18.1 min |
+| loop | 14 | 44 s | 55 s (fast) | 10.8 min | 14.8 min |
+| loop (crossings) | 12 | 62 s | 79 s (fast_hot_high sample 1) | 13.8 min | 11.1 min |
+| trim | 30 | 11 s | 22 s | 7.4 min | 11.4 min |
+| acquire | 14 | 38 s | 52 s (slow_cold) | 9.8 min | 10.7 min |
+| model | 4 | 181 s | 199 s (slow_cold) | 12.7 min | 8.5 min |
+| power | 11 | 27 s | 33 s | 5.4 min | 7.6 min |
+| thd | 14 | 14 s | 30 s | 5.6 min | 6.5 min |
+| full | 4 | 102 s | 112 s (fast) | 7.1 min | 4.6 min |
+| flow | 1 | 131 s | 131 s | 2.2 min | 1.4 min |
+| trim_dac | 4 | 22 s | 27 s | 1.6 min | 1.1 min |
+| pdcurrent | 1 | 87 s | 87 s | 1.5 min | 0.7 min |
+| logic | 1 | 8 s | 8 s | 0.1 min | 0.1 min |
 
-The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 144 to 161 s, and its ten sample runs 44 to 56 s; every run is inside the 5 minutes that each run is budgeted.
+The full, flow and pdcurrent runs, which no measure touched, took 52 to 107% longer in run R than in run O, and the model runs 50% longer although their wake fit takes about 8 s less: the machine's speed moved that much within the run. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 117 to 139 s, and its ten sample runs 37 to 43 s; every run is inside the 5 minutes that each run is budgeted.
 
 ## Pins
 
@@ -118,7 +118,7 @@ Run the tests:
 
 ## Trim
 
-The trim is the production procedure and the same code trims every part before the wake, thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and then the code that the typical step predicts (1.14 mV a code for P, 0.67 mV for N), then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code, so a search takes 3 or 4 operating points, most often 3. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together. Only the first reading at each supply and input is a full operating point; every later reading, sweep and walk that starts there runs in an ngspice session whose deck seeds it with that reading's node voltages, the trim DACs' logic nodes set for its own codes, so a trim takes two full operating points and about ten seeded ones. A part is trimmed once a run: the first of the trim, wake, thd and full benches to need a part's codes leaves them beside the run folders (spec/trim_codes, keyed by the part's models, mismatch draw, supply and netlists), and the others read them. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
+The trim is the production procedure and the same code trims every part before the wake, thd and full benches. At the corner's supply and 27 C it reads the offset (vhold - vin at DC, tracking) and sets the P code at vin = 0.1 V, then the N code at vin = vdd - 0.1 V with the P code kept. Each search reads code 0 and then the code that the typical step predicts (1.14 mV a code for P, 0.67 mV for N), then steps by secant (or bisection when the secant stalls) until two neighbouring codes bracket zero, and keeps the better one. The offset is close to linear in the code, so a search takes 3 or 4 operating points, most often 3. With the codes kept, the offset is then read at -40, 27 and 85 C, at 0.1 V, vdd/2 and vdd - 0.1 V, and at supplies of 3.0 V, the corner's own and 3.6 V, because a shipped part keeps one code over its battery range. These readings come from one DC sweep per temperature that walks the supply and the input together. The first readings at 0.1 V and vdd - 0.1 V come from one DC sweep between them, a single full operating point; every later reading, sweep and walk that starts at a supply and input already read runs in an ngspice session whose deck seeds it with that reading's node voltages, the trim DACs' logic nodes set for its own codes, so a trim takes one full operating point and about ten seeded ones. A part is trimmed once a run: the first of the trim, wake, thd and full benches to need a part's codes leaves them beside the run folders (spec/trim_codes, keyed by the part's models, mismatch draw, supply and netlists), and the others read them. `offset_max_mv` is the worst of these readings. `offset_sweep_max_mv` is the trimmed offset swept from 0.1 V to vdd - 0.1 V in 0.1 V steps at 27 C.
 
 ## Benches
 
@@ -127,7 +127,7 @@ The benches are plain ngspice decks in benches/ except trim, thd, full and wake,
 | bench | figure | what it does |
 |---|---|---|
 | acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
-| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire from 1 MHz to 300 MHz, common mode 0.1 V to exactly vdd - 0.1 V in 50 mV steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes gives the node voltages that start the operating points of each group of common modes within 0.6 V as nodesets, released once they have converged |
+| loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire from 1 MHz to 300 MHz, common mode 0.1 V to exactly vdd - 0.1 V in 50 mV steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes, made once a run for all parts at the corner (spec/loop_sweeps), gives the node voltages that start the operating points of each group of common modes within 0.6 V as nodesets, released once they have converged |
 | wake | wake_time_ns, first_hold_error_mv | trim, then releases of pd onto 0.1 V and vdd - 0.1 V after 0.3 us of power-down, the hold node starting at the other end, with sample rising as pd falls: once tracked for 1.2 us, and once held WAKE cycles after the release and read 20 ns later, each against the operating point at the final input with the codes kept; the nominal part also with both DACs at +31 and at -31 |
 | power | power_mw | mean power of vdd, vddd and the bias mirror over eight whole 5 MS/s periods |
 | pdcurrent | pd_current_ua | supply current in power-down |

@@ -200,3 +200,19 @@ The items were added in this order, and `.ci/run` in a fresh clone measured: run
 - Gmin settings were tried once more on the loop deck's operating point without nodesets at 0.1, 1.0, 1.6, 2.5 and 3.4 V: a factor of 30 instead of 10 took 24 to 27% fewer iterations at 1.0 and 1.6 V but 28 to 56% more at the other three, and source stepping failed. The settings were kept.
 
 Run N (commit c5f4977, samples at both crossings) took 117.96 core-minutes, 2 under the budget. CI now runs five samples at each crossing instead of eight, which leaves out the lowest phase margin of the eight (59.7 deg, fast_hot_low sample 6) but keeps the largest UGF spread (18.0%, fast_hot_high sample 4). Run O (commit f6f7d6a, five samples) took 102.4 core-minutes and 15 min 37 s, and run P (commit fc7dea1, documents only since) 95.3 core-minutes and 15 min 16 s with the same figures; run O gave every figure of signoff/lomrail.toml as in run N and the crossing rows on the five samples at 11.8 to 18.0% and 60.4 to 63.6 deg.
+
+**CI's own run of commit 890deea failed its CPU budget (120.18 core-minutes against 120).** Every configuration passed; runs P and Q of the same benches had taken 95.3 and 104.2 core-minutes here, so the machine's speed, not the work, moved by some 30%. A profile of `signoff run signoff/lomrail.toml` with a wrapper around ngspice (92 core-minutes, 85 of them in 439 ngspice processes) gave the costs that the benches are made of: about 1.4 s to load the netlist (the kit expands its PSP parameter library once for each of the 371 MOS instances), 2.5 to 3.5 s for an operating point by gmin stepping (400 to 700 iterations), about 0.15 s for an operating point seeded by nodesets (11 to 13 iterations, most of it ngspice zeroing the row of each of the 233 nodeset nodes against all 2989 equations at each iteration before the nodesets are released), and the transients' time points. Measures, each checked against run P's or run R's figures before it was taken (commits d1a03ab and the next):
+
+- The power deck at ngspice's own relative tolerance (1e-3 instead of 2e-4): 29 s instead of 49 s at typical, the power 1.5979 mW instead of 1.5976.
+- The trim's and the wake bench's first readings at 0.1 V and vdd - 0.1 V from one DC sweep between them (one operating point by gmin stepping instead of two); the trim codes, offsets, wake times and first held values of typical and two samples as before within 0.001 mV and 0.001 ns.
+- One DC sweep of the loop's common modes for all parts at a corner, kept in the run's spec/loop_sweeps and keyed by the models without their mismatch, the netlists, the supply and the temperature; a mismatch sample's operating points start from another part's node voltages and converge to its own (UGF spread of typical sample 1 9.0943% against 9.0941%). The model bench keeps its own sweep (below).
+- The model's wake fit runs the model only to the end of the window it compares: the same fit, 11.5 s instead of 20 s a corner.
+- The trim DAC deck changes its code and power-down sources with alter instead of parameters and a reset (which parsed the netlist again 67 times): 11 s a corner instead of 25 s, every figure the same except the power-down supply current at slow_cold, 54.8 fA against 54.9 fA.
+
+Run R (commit d1a03ab, all but the last) took 101.78 core-minutes with every figure of signoff/lomrail.toml as in run N to the digits the documents give, on an hour when the full, flow and pdcurrent runs, which no measure touched, ran 52 to 107% slower than in run O. Tried and dropped:
+
+- The acquire bench as a command bench whose steps start from the loop's swept operating points: 7 s less a run, but the held values moved by up to 0.39 mV (fast: 0.99 instead of 1.38 mV) while the tracked errors stayed within 0.001 mV. The shunt of 1 Tohm that the seeded decks put on every node is what moves them, as the plain acquire deck with that shunt alone shows (0.9925 against 1.3786 mV at fast): the comparator fixture's tail and outputs (2.24 V and 3.52 V without the shunt, 1.28 V and 3.26 V with it) and the internal nodes of two gates in lomrail_ctrl have no DC path while unclocked, so their operating point is whatever the solver lands on; which of them reaches the held value was not isolated (the comparator's kickback when it is clocked 1 ns after the hold command is the likely path). The acquire deck is left as it was; the held value's dependence on the fixture's unclocked state is a finding for the bench, not a fault of the macro, and is not mended here.
+- Seeding the model bench's step and pedestal runs from the loop sweep (about 25 s less a corner): the step waveforms moved by microvolts and the tail fit, which has more than one minimum, moved acq_error at typical from 2.97% to 3.49% and, with another part's sweep as the seed, to 6.41%.
+- Looser tolerances for the acquire deck (trtol 14, reltol 4e-4, trapezoidal integration): 13 to 19% less time at typical, but held values moved by up to 0.056 mV.
+- Fewer nodesets in the loop's seeded decks (without the thermal nodes, the source-driven nodes or the deepest nodes): at most 7% less time a seeded operating point, and without the DACs' or the control's nodes 600 and more iterations.
+- A different gmin factor and iteration limit for the acquire deck's operating points (factors 2 to 5, 20 to 100 iterations): from 382 to 1,052 iterations against 684 for the first operating point (0.1 V, typical), the only one tried; not pursued, since the count jumps that much between neighbouring settings.
