@@ -1,6 +1,8 @@
 """Run setup from the sign-off environment."""
 
 import fcntl
+import hashlib
+import json
 import os
 from contextlib import contextmanager
 from dataclasses import dataclass
@@ -43,6 +45,35 @@ def exclusive(lock):
     with open(lock, "w") as handle:
         fcntl.flock(handle, fcntl.LOCK_EX)
         yield
+
+
+def shared_record(setup, kind, key, make):
+    """A JSON record made once for all benches of a run (.../spec/kind/key.json).
+
+    The first run to ask makes it with make(), which returns a dict; a later
+    run with the same key reads it, and one that asks while it is being made
+    waits for it. Returns the dict and whether it was read."""
+    folder = setup.shared(kind)
+    record = folder / f"{key}.json"
+    with exclusive(folder / f"{key}.lock"):
+        if record.is_file():
+            return json.loads(record.read_text()), True
+        data = make()
+        record.write_text(json.dumps(data, indent=1) + "\n")
+        return data, False
+
+
+def circuit_digest(setup, header_line=lambda line: line):
+    """sha256 of the header and the netlist without their comments; each
+    header line goes through header_line, and one that returns None is
+    left out."""
+    digest = hashlib.sha256()
+    for line in setup.header.read_text().splitlines():
+        line = None if line.startswith("*") else header_line(line)
+        if line is not None:
+            digest.update(line.encode() + b"\n")
+    digest.update("\n".join(line for line in setup.netlist.read_text().splitlines() if not line.startswith("*")).encode())
+    return digest
 
 
 def from_signoff(environment=None, root=None):

@@ -14,8 +14,6 @@ first solution and are then released, so the operating point, and with it
 each loop gain, is the one that gmin stepping finds.
 """
 
-import hashlib
-import json
 import math
 from pathlib import Path
 
@@ -137,12 +135,8 @@ def swept(setup, name="loop"):
 def condition_key(setup):
     """What decides the nominal operating points of a run: the models
     without their mismatch, the netlists, the supply and the temperature."""
-    digest = hashlib.sha256()
-    for line in setup.header.read_text().splitlines():
-        if line.startswith("*") or line.lower().startswith(".option seed"):
-            continue
-        digest.update(line.replace("_mismatch", "").encode() + b"\n")
-    digest.update("\n".join(line for line in setup.netlist.read_text().splitlines() if not line.startswith("*")).encode())
+    digest = corners.circuit_digest(
+        setup, lambda line: None if line.lower().startswith(".option seed") else line.replace("_mismatch", ""))
     digest.update(f"vdd={setup.vdd:.6f} temp={setup.temp:.3f}".encode())
     return digest.hexdigest()[:24]
 
@@ -157,17 +151,15 @@ def shared_sweep(setup, name="loop"):
     away, instead of from its own sweep. Nodesets only seed the first
     solution, so each operating point is still the part's own.
     """
-    folder = setup.shared("loop_sweeps")
-    key = condition_key(setup)
-    record = folder / f"{key}.json"
-    with corners.exclusive(folder / f"{key}.lock"):
-        if record.is_file():
-            data = json.loads(record.read_text())
-            progress(f"{name}: swept operating points ({key}) read from {record}, swept by {data['by']}")
-            return data["grid"], data["table"]
+    def make():
         grid, table = swept(setup, name)
-        record.write_text(json.dumps({"grid": grid, "table": table, "by": str(setup.folder)}) + "\n")
-        return grid, table
+        return {"grid": grid, "table": table, "by": str(setup.folder)}
+
+    key = condition_key(setup)
+    data, read = corners.shared_record(setup, "loop_sweeps", key, make)
+    if read:
+        progress(f"{name}: swept operating points ({key}) read from spec/loop_sweeps, swept by {data['by']}")
+    return data["grid"], data["table"]
 
 
 def loop_gains(setup, levels, name="loop", sweep=None):

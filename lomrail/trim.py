@@ -1,8 +1,6 @@
 """Offset trim of the two input pairs."""
 
 import argparse
-import hashlib
-import json
 import math
 import sys
 from dataclasses import dataclass, field
@@ -148,12 +146,7 @@ def part_key(setup):
     The header's comments and temperature line are left out (the trim sets
     27 C itself), as are the netlist's comments, which name the bench.
     """
-    digest = hashlib.sha256()
-    header = [line for line in setup.header.read_text().splitlines()
-              if not line.startswith("*") and not line.lower().startswith(".temp")]
-    netlist = [line for line in setup.netlist.read_text().splitlines() if not line.startswith("*")]
-    digest.update("\n".join(header).encode())
-    digest.update("\n".join(netlist).encode())
+    digest = corners.circuit_digest(setup, lambda line: None if line.lower().startswith(".temp") else line)
     fixtures = setup.root / "benches" / "fixtures"
     for path in (setup.root / "spice" / "lomrail.spice", *sorted(fixtures.glob("*.spice")),
                  Path(__file__), Path(sampler.__file__)):
@@ -175,18 +168,15 @@ def shared_trim(setup, trim):
     while it is being trimmed waits for it. Each search comes back as a
     dict of code, offset, in_range and the number of readings it took.
     """
-    folder = setup.shared("trim_codes")
-    key = part_key(setup)
-    record = folder / f"{key}.json"
-    with corners.exclusive(folder / f"{key}.lock"):
-        if record.is_file():
-            searches = json.loads(record.read_text())
-            progress(f"trim: codes of this part ({key}) read from {record}, trimmed by {searches['by']}")
-            return searches["p"], searches["n"]
+    def make():
         p_search, n_search = trim()
-        searches = {"p": search_record(p_search), "n": search_record(n_search), "by": str(setup.folder)}
-        record.write_text(json.dumps(searches, indent=1) + "\n")
-        return searches["p"], searches["n"]
+        return {"p": search_record(p_search), "n": search_record(n_search), "by": str(setup.folder)}
+
+    key = part_key(setup)
+    searches, read = corners.shared_record(setup, "trim_codes", key, make)
+    if read:
+        progress(f"trim: codes of this part ({key}) read from spec/trim_codes, trimmed by {searches['by']}")
+    return searches["p"], searches["n"]
 
 
 def report_search(pair, search):
