@@ -22,13 +22,13 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
 
 ## Results
 
-Every figure below comes from run N: `.ci/run` in a fresh clone of commit c5f4977 on 2026-12-26, with an empty HOME on 8 cores. All four configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, signoff/lomrail_crossings.toml with the loop rows at the fast and hot crossings, and the two drawn-cell configurations, and the run stayed within its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner. The loop rows read the loop gain at common modes 50 mV apart.
+Every figure below comes from run N: `.ci/run` in a fresh clone of commit c5f4977 on 2026-12-26, with an empty HOME on 8 cores. All four configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, signoff/lomrail_crossings.toml with the loop rows at the fast and hot crossings, and the two drawn-cell configurations, and the run stayed within its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner. The loop rows read the loop gain at common modes 50 mV apart. held_value is vhold 20 ns after the hold command less its settled tracked value (the operating point at the step's final input, same part, both trim codes at 0), with the comparator clocked 1 ns after the hold command, before the switch opens at fast, typical and slow; the offset row gives the settled value's difference from the input, which a held value against the input carries as well. function and held_through_input_move judge each held value of a trimmed part against its input, and first_hold against its settled tracked value with the codes kept. The datasheet's Specification section gives each bench's comparator clock and what the held value depends on.
 
 | row | limit | typical | slow | slow_cold | fast | samples | netlists |
 |---|---|---|---|---|---|---|---|
-| function_typical | at most 4.8 mV | 1.20 | | | | | input and fold extracted |
-| function | at most 4.8 mV | 1.20 | 1.62 | 1.01 | 1.35 | | input and fold extracted |
-| held_value | at most 4.8 mV | 0.81 | 1.26 | 1.11 | 1.38 | 0.75 to 0.95 | input and fold extracted |
+| function_typical (against the input) | at most 4.8 mV | 1.20 | | | | | input and fold extracted |
+| function (against the input) | at most 4.8 mV | 1.20 | 1.62 | 1.01 | 1.35 | | input and fold extracted |
+| held_value (against the settled tracked value) | at most 4.8 mV | 0.81 | 1.26 | 1.11 | 1.38 | 0.75 to 0.95 | input and fold extracted |
 | offset | at most 4 mV | | | | | 0.95 to 2.75 (typical), 0.83 to 2.75 (slow), 1.34 to 3.33 (fast) | input and fold extracted |
 | ugf_flatness | at most 20% | 8.9 | 7.7 | 12.9 | 11.3 | 6.8 to 11.7 | input and fold extracted |
 | phase_margin | at least 55 deg | 63.5 | 64.0 | 62.2 | 62.5 | 62.8 to 64.6 | input and fold extracted |
@@ -126,14 +126,14 @@ The benches are plain ngspice decks in benches/ except trim, thd, full and wake,
 
 | bench | figure | what it does |
 |---|---|---|
-| acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
+| acquire | held_error_mv, settle_error_mv | six 2.4 V steps (bottom, middle, top of the range, both directions), each a 127 ns transient from the operating point at its first level; hold 100 ns after the step begins and the comparator clocked 1 ns after the hold command; the held value 20 ns later, and the tracked value at the hold command, against the switch-closed operating point at the step's final input |
 | loop | ugf_dev_pct, pm_min_deg | loop gain by voltage and current injection in the feedback wire from 1 MHz to 300 MHz, common mode 0.1 V to exactly vdd - 0.1 V in 50 mV steps, switch closed, and vds - vdsat of both output devices; one DC sweep over the common modes, made once a run for all parts at the corner (spec/loop_sweeps), gives the node voltages that start the operating points of each group of common modes within 0.6 V as nodesets, released once they have converged |
-| wake | wake_time_ns, first_hold_error_mv | trim, then releases of pd onto 0.1 V and vdd - 0.1 V after 0.3 us of power-down, the hold node starting at the other end, with sample rising as pd falls: once tracked for 1.2 us, and once held WAKE cycles after the release and read 20 ns later, each against the operating point at the final input with the codes kept; the nominal part also with both DACs at +31 and at -31 |
+| wake | wake_time_ns, first_hold_error_mv | trim, then releases of pd onto 0.1 V and vdd - 0.1 V after 0.3 us of power-down, the hold node starting at the other end, with sample rising as pd falls: once tracked for 1.2 us, and once held WAKE cycles after the release, the comparator clocked 5 ns after the hold command, and read 20 ns later, each against the operating point at the final input with the codes kept; the nominal part also with both DACs at +31 and at -31 |
 | power | power_mw | mean power of vdd, vddd and the bias mirror over eight whole 5 MS/s periods |
 | pdcurrent | pd_current_ua | supply current in power-down |
 | trim | offset_max_mv | the production trim, then the offset checks |
 | thd | thd_dbc | trim, then a 2.6 Vpp 100 kHz sine tracked for one whole period after 1 us |
-| full | held_error_max_mv | trim, then 14 samples at 5 MS/s over a staircase from 0.1 V to vdd - 0.1 V, with two 2.4 V input moves during hold |
+| full | held_error_max_mv | trim, then 14 samples at 5 MS/s over a staircase from 0.1 V to vdd - 0.1 V, with two 2.4 V input moves during hold; the comparator clocked 0.4 ns after each hold command, and each held value read 98 ns after it against its input |
 | trim_dac | compliance_pct | the DAC's step, compliance and monotonicity |
 | model | acq_error_pct, sfdr_db | block runs at the corner, the model's fit, the model against the transistors on four 2.4 V steps, and two 4096-sample records |
 | logic | failures, reset_unknown_outputs | the sequencer with the model in Icarus, and its reset test (no corners) |
@@ -184,7 +184,7 @@ lomrail_seq (rtl/lomrail_seq.sv) drives sample and pd from the converter's 20 MH
 
 Both modes pass through the one wake state, and pd is released only on entry to it. Its length follows pd, not the mode, so a continuous request after reset or after a duty-cycled conversion gets the full wake. pd is asserted again only on the edge that takes done, so no power-down edge falls in a conversion. Reset leaves the sequencer idle with pd asserted and sample low, even before the first clock edge.
 
-WAKE is 8 cycles (400 ns). The wake bench measures the wake on trimmed parts and, on the nominal part, with both trim DACs at +31 and at -31. The worst wake time in the results table is 207 ns at slow, the trimmed mismatch samples at typical lie from 185 to 193 ns, and the crossings fast_hot_low, slow_bcs and fast_wcs of benches/crossings.toml gave 172 to 200 ns (`signoff sim benches/crossings.toml wake` on the circuit of febc947). 400 ns is about twice the worst figure, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later. The wake bench holds at exactly that point, and the first held value lies within 1.50 mV of its settled value (the first_hold rows).
+WAKE is 8 cycles (400 ns). The wake bench measures the wake on trimmed parts and, on the nominal part, with both trim DACs at +31 and at -31. The worst wake time in the results table is 207 ns at slow, the trimmed mismatch samples at typical lie from 185 to 193 ns, and the crossings fast_hot_low, slow_bcs and fast_wcs of benches/crossings.toml gave 172 to 200 ns on trimmed parts (`signoff sim benches/crossings.toml wake` on the circuit of febc947, before the input stage's change in b7a9da0; not run again since). 400 ns is about twice the worst figure, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later. The wake bench holds at exactly that point, and the first held value lies within 1.50 mV of its settled value (the first_hold rows).
 
 TRACK is 2 cycles (100 ns). This is the shortest track that meets the held-value figure, because the acquire bench holds exactly 100 ns after a 2.4 V step begins. In continuous mode the track also includes the idle cycle after done, so with start held high and done returned in the first hold cycle a conversion takes 4 cycles (5 MS/s), with 150 ns of track and 50 ns of hold.
 

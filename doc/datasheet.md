@@ -36,9 +36,9 @@ Each row of the specification was measured in run N, `.ci/run` in a fresh clone 
 
 | figure | limit | min | typical | max | mismatch samples | source |
 |---|---|---|---|---|---|---|
-| held value 100 ns after a 2.4 V step begins | at most 4.8 mV | 0.81 mV | 0.81 mV | 1.38 mV (fast) | 0.75 to 0.95 mV | extracted and schematic |
-| held value over a 5 MS/s staircase, whole circuit | at most 4.8 mV | 1.01 mV | 1.20 mV | 1.62 mV (slow) | | extracted and schematic |
-| held value with the input moving 2.4 V during hold | at most 4.8 mV | 0.79 mV | 1.09 mV | 1.53 mV (slow) | | extracted and schematic |
+| held value 100 ns after a 2.4 V step begins, against its settled tracked value, untrimmed, comparator clocked 1 ns after the hold command | at most 4.8 mV | 0.81 mV | 0.81 mV | 1.38 mV (fast) | 0.75 to 0.95 mV | extracted and schematic |
+| held value over a 5 MS/s staircase, whole circuit, trimmed, against the input | at most 4.8 mV | 1.01 mV | 1.20 mV | 1.62 mV (slow) | | extracted and schematic |
+| held value with the input moving 2.4 V during hold, trimmed, against the input | at most 4.8 mV | 0.79 mV | 1.09 mV | 1.53 mV (slow) | | extracted and schematic |
 | tracked error at the hold command | at most 2.8 mV | 0.21 mV | 0.58 mV | 1.72 mV (slow) | | extracted and schematic |
 | offset after trim, -40 to 85 C, 3.0 to 3.6 V, 0.1 V to vdd - 0.1 V | at most 4 mV | 0.83 mV | 0.95 to 2.75 mV | 3.33 mV (fast) | all 30 samples | extracted and schematic |
 | UGF deviation from its mid-supply value, at common modes 50 mV apart | at most 20% | 7.7% | 8.9% | 12.9% (slow_cold) | 6.8 to 11.7% | extracted and schematic |
@@ -47,7 +47,7 @@ Each row of the specification was measured in run N, `.ci/run` in a fresh clone 
 | phase margin | at least 55 deg | 62.2 deg (slow_cold) | 63.5 deg | 64.0 deg | 62.8 to 64.6 deg | extracted and schematic |
 | phase margin at the crossings | at least 55 deg | 60.4 deg (3.0 V) | | 62.1 deg (3.6 V) | 59.7 to 63.6 deg | extracted and schematic |
 | wake-up from power-down to 4.8 mV, trimmed and with both trim DACs at +31 and -31 | at most 1000 ns | 174 ns | 190 ns | 207 ns (slow) | 185 to 193 ns (trimmed) | extracted and schematic |
-| first held value after a power-down release, held 8 cycles (400 ns) after it | at most 4.8 mV | 0.88 mV | 1.07 mV | 1.50 mV (fast) | 0.76 to 1.22 mV (trimmed) | extracted and schematic |
+| first held value after a power-down release, held 8 cycles (400 ns) after it, against its settled tracked value | at most 4.8 mV | 0.88 mV | 1.07 mV | 1.50 mV (fast) | 0.76 to 1.22 mV (trimmed) | extracted and schematic |
 | THD, 2.6 Vpp 100 kHz at 3.0 V | at most -60 dBc | -71.8 dBc | -69.9 dBc | -66.3 dBc (slow_cold) | -70.5 to -66.9 dBc | extracted and schematic |
 | active power at 5 MS/s, 3.3 V | at most 2.5 mW | | 1.60 mW | | 1.55 to 1.65 mW | extracted and schematic |
 | power-down current at fast and 85 C (stretch) | at most 1 uA | | | 0.017 uA | | extracted and schematic |
@@ -56,6 +56,8 @@ Each row of the specification was measured in run N, `.ci/run` in a fresh clone 
 | trim DAC full-code current over its range | at least 95% | 96.0% (slow_cold) | 98.0% | 98.0% | | schematic |
 | logic bench failures, reset test unknown outputs | 0 | | 0, 0 | | | RTL with the model |
 | router violations, setup and hold slack of lomrail_seq | 0, at least 0 ns | | 0, 27.78 ns, 0.192 ns | | | routed netlist, slow and fast Liberty |
+
+The held value of the first row is vhold 20 ns after the hold command less its settled tracked value: the operating point at the step's final input with the switch closed, on the same part with the same trim codes (both at 0 in this bench). It leaves out the part's offset, the settled value's difference from the input, which the offset row gives after trim (up to 3.33 mV); against the input a trimmed part's held value carries both. The staircase and input-move rows judge each held value of a trimmed part against its input, read 98 ns after its hold command. The bench of the first row clocks the comparator 1 ns after the hold command, before the switch opens (the aperture delay is 1.8 to 4.6 ns at fast, typical and slow), so the buffer still drives the hold node when the comparator's kickback arrives; the staircase clocks it 0.4 ns after each hold command, and the first-held-value row 5 ns after. A converter's comparator is first clocked after the switch has opened, and its kickback then stays on the held value. That case is not measured on the macro; on the switch and its control alone, clocked 7 ns after the hold, the kickback is -0.21 to -1.54 mV at typical (Droop and pedestal). While unclocked, the comparator fixture's tail and outputs have no DC path, so the voltages that each step starts from are the solver's choice: the acquire deck with a 1 Tohm shunt on every node gives 0.99 mV instead of 1.38 mV at fast (on the circuit of c5f4977, design notes, Benches).
 
 The SFDR stretch figure, missed at slow before the P shift bypass, the P pair and the switch point were changed (47.1 dB in run J of the circuit before), is met at every corner in run N.
 

@@ -216,3 +216,5 @@ Run R (commit d1a03ab, all but the last) took 101.78 core-minutes with every fig
 - Looser tolerances for the acquire deck (trtol 14, reltol 4e-4, trapezoidal integration): 13 to 19% less time at typical, but held values moved by up to 0.056 mV.
 - Fewer nodesets in the loop's seeded decks (without the thermal nodes, the source-driven nodes or the deepest nodes): at most 7% less time a seeded operating point, and without the DACs' or the control's nodes 600 and more iterations.
 - A different gmin factor and iteration limit for the acquire deck's operating points (factors 2 to 5, 20 to 100 iterations): from 382 to 1,052 iterations against 684 for the first operating point (0.1 V, typical), the only one tried; not pursued, since the count jumps that much between neighbouring settings.
+
+**The held-value rows did not say what they are measured against or when the comparator is clocked.** held_value is vhold 20 ns after the hold command less its settled tracked value on the untrimmed part, while the function rows beside it judge trimmed parts against the input, so a reader could take 0.8 to 1.4 mV for the error against the input, which also carries the trimmed offset (up to 3.33 mV, run N). The acquire bench clocks its comparator 1 ns after the hold command, before the switch opens (aperture delay 1.8 to 4.6 ns at fast, typical and slow), the full bench 0.4 ns after and the wake bench 5 ns after. A converter's comparator is first clocked after the switch has opened, and its kickback then stays on the held value; none of the macro's benches measures that case (on the switch and its control alone, the pedestal design bench reads -0.21 to -1.54 mV of kickback at typical). The README's results and bench table and the datasheet's specification table now name each row's reference and each bench's clock, and the datasheet gives the fixture finding above (0.99 against 1.38 mV at fast). No bench, deck or figure changed. Open: the held value with the comparator first clocked after the switch opens, and a defined unclocked state for the fixture.
