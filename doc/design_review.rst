@@ -158,7 +158,7 @@ The landed design was measured at the four corners and read again against the re
      - 0.7 pF P-shift bypass, P pair 36 um, switch-point sink 0.225.
      - ``signoff/lomrail_crossings.toml``: loop rows, 50 mV steps, five samples.
    * - R20
-     - The held-value rows named neither their reference (the settled tracked value, not the input) nor the comparator's clock (1 ns after the hold command, before the switch opens).
+     - The held-value rows named neither their reference (settled tracked value, not input) nor the comparator's clock (1 ns after the hold command, before the switch opens).
      - moderate
      - Rows and bench table name both.
      - README, Results; datasheet, Specification.
