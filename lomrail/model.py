@@ -335,13 +335,14 @@ def fit_wake(model, params, wave, codes):
     """Wake delay and bias ramp that bring the model's release onto the transistors', both with the codes given."""
     t, vin, vhold = wave["time"], wave["vin"], wave["vhold"]
     release = blocks.WAKE_RELEASE
-    after = (t >= release) & (t <= release + 300e-9)
+    compared = release + 300e-9
+    after = (t >= release) & (t <= compared)
 
     # the transistor run's stimulus: power-down, the input moved, release;
     # the model runs only to the end of the compared window
     high, low = float(vin[0]), float(vin[-1])
     edge, control = blocks.STEP_EDGE * 1e9, 0.2
-    end = min(float(t[-1]), release + 300e-9 + 1e-9) * 1e9
+    end = min(float(t[-1]), compared + 1e-9) * 1e9
     rows = [(0.0, high, 1, 0), (blocks.WAKE_ENTRY * 1e9, high, 1, 0), (blocks.WAKE_ENTRY * 1e9 + control, high, 1, 1),
             (blocks.WAKE_MOVE * 1e9, high, 1, 1), (blocks.WAKE_MOVE * 1e9 + edge, low, 1, 1),
             (release * 1e9, low, 1, 1), (release * 1e9 + control, low, 1, 0), (end, low, 1, 0)]

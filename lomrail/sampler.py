@@ -257,6 +257,9 @@ class OffsetBench:
     def _place(vdd, vin):
         return round(float(vdd), 6), round(float(vin), 6)
 
+    def _primed_key(self, vin, code_p, code_n, vdd, temp):
+        return self._place(vdd, vin), code_p, code_n, round(float(temp), 6)
+
     def _run_seeded(self, place, code_p, code_n, commands, expect=()):
         """commands in a session seeded with the first reading at place,
         (vdd, vin), for the codes; the last such session is kept for the next
@@ -303,13 +306,13 @@ class OffsetBench:
                 raise spice.SimulationError(f"{raw}: vsig is not {level:g} V at its point")
             place = self._place(vdd, level)
             self.seeds[place] = nodes
-            self.primed[(place, code_p, code_n, round(float(temp), 6))] = nodes
+            self.primed[self._primed_key(level, code_p, code_n, vdd, temp)] = nodes
 
     def read(self, vin, code_p, code_n, vdd, temp, raw=None):
         """Offset at one input; with raw given, the operating point's node
         voltages are also written there as an ASCII raw file."""
         place = self._place(vdd, vin)
-        swept = self.primed.get((place, code_p, code_n, round(float(temp), 6)))
+        swept = self.primed.get(self._primed_key(vin, code_p, code_n, vdd, temp))
         if swept is not None and raw is None:
             return swept["vhold"] - swept["vsig"]
         seeded = place in self.seeds
@@ -328,7 +331,7 @@ class OffsetBench:
 
     def read_nodes(self, vin, code_p, code_n, vdd, temp):
         """Offset at one input and the node voltages of its operating point."""
-        swept = self.primed.get((self._place(vdd, vin), code_p, code_n, round(float(temp), 6)))
+        swept = self.primed.get(self._primed_key(vin, code_p, code_n, vdd, temp))
         if swept is not None:
             return swept["vhold"] - swept["vsig"], swept
         self.points += 1
