@@ -37,7 +37,7 @@ Entries marked with a design run (D0 to D9) come from runs of working copies of 
 
 With the clamp drawn, `signoff run signoff/lomrail_input.toml` ended in SIGNOFF PASS (gm_spread 11.7, 14.2, 18.0 and 11.0% at typical, slow, slow_cold and fast). With lomrail_input and lomrail_fold extracted, `signoff sim signoff/lomrail.toml acquire` gave a held error of 0.78, 1.06, 0.75 and 1.82 mV at the same corners (0.75, 1.29, 0.85 and 1.87 mV before) and a settle error of 0.38, 1.93, 1.57 and 0.16 mV (0.51, 2.17, 1.71 and 0.15 mV before). The loop bench gave a UGF spread of 13.7 and 12.1% and a lowest phase margin of 58.3 and 57.8 deg at slow_cold and fast, and the trim at fast an offset_max_mv of 2.54 mV. The wake bench gave 191, 208, 204 and 175 ns (193, 210, 206 and 176 ns before), and the power-down current at fast stays at 1.24 uA.
 
-**Phase margin and UGF spread at the fast and hot crossings under mismatch (issue: phase margin and UGF spread miss at the fast crossings).** The table's corners put fast devices only at 3.6 V and -40 C, and `make crossings` ran fast, hot and low supply without mismatch samples. The loop bench now reads the loop every 50 mV instead of 0.1 V, and signoff/lomrail_crossings.toml runs it at ff, bcs, 85 C with vdd 3.0 V (fast_hot_low) and 3.6 V (fast_hot_high), nominal and on fixed-seed samples (eight in the runs below, five in CI; see Benches). On commit c329d75 (`signoff sim signoff/lomrail_crossings.toml loop --samples 8`, lomrail_input and lomrail_fold extracted) the UGF spread was 15.9 and 18.5% nominal and 22.3% on sample 4 at fast_hot_high, where the handover peak (36.9 MHz) lands on vdd/2 while the UGF falls to 28.6 MHz at vdd - 0.1 V; the phase margin was 56.2 deg nominal and 55.6 deg on sample 6 at fast_hot_low, lowest at 0.15 V. The issue's 54.8 deg on two of eight samples was not reproduced: 200 points a decade (56.3 deg) and RC extraction (56.2 deg) moved the nominal figure by less than 0.1 deg, and the cause of the remaining 0.8 deg between the two benches was not found.
+**Phase margin and UGF spread at the fast and hot crossings under mismatch.** The table's corners put fast devices only at 3.6 V and -40 C, and `make crossings` ran fast, hot and low supply without mismatch samples. The loop bench now reads the loop every 50 mV instead of 0.1 V, and signoff/lomrail_crossings.toml runs it at ff, bcs, 85 C with vdd 3.0 V (fast_hot_low) and 3.6 V (fast_hot_high), nominal and on fixed-seed samples (eight in the runs below, five in CI; see Benches). On commit c329d75 (`signoff sim signoff/lomrail_crossings.toml loop --samples 8`, lomrail_input and lomrail_fold extracted) the UGF spread was 15.9 and 18.5% nominal and 22.3% on sample 4 at fast_hot_high, where the handover peak (36.9 MHz) lands on vdd/2 while the UGF falls to 28.6 MHz at vdd - 0.1 V; the phase margin was 56.2 deg nominal and 55.6 deg on sample 6 at fast_hot_low, lowest at 0.15 V. The issue's 54.8 deg on two of eight samples was not reproduced: 200 points a decade (56.3 deg) and RC extraction (56.2 deg) moved the nominal figure by less than 0.1 deg, and the cause of the remaining 0.8 deg between the two benches was not found.
 
 Cause of the margin: in the P-only region the inverting P gate (trim_p) sits behind the 15 kohm shift resistor, bypassed by 0.5 pF, and carries the P DAC's drains and MP1's gate, so at the UGF the bypass and that capacitance divide the follower's signal and add the phase of their pole-zero pair. On the schematics at fast_hot_low, 100 Mohm between the DAC and trim_p (codes 0) raised the margin by 3.8 deg, and so did 1 pF of bypass. Cause of the spread: the summed gm dips where the P pair turns off and peaks just after the N tail switch hands over; mismatch lifts the peak and moves it onto vdd/2. Design runs on the schematics (loop at fast_hot_low and fast_hot_high, four samples each, six at fast_hot_low for the first row):
 
@@ -217,4 +217,4 @@ Run R (commit d1a03ab, all but the last) took 101.78 core-minutes with every fig
 - Fewer nodesets in the loop's seeded decks (without the thermal nodes, the source-driven nodes or the deepest nodes): at most 7% less time a seeded operating point, and without the DACs' or the control's nodes 600 and more iterations.
 - A different gmin factor and iteration limit for the acquire deck's operating points (factors 2 to 5, 20 to 100 iterations): from 382 to 1,052 iterations against 684 for the first operating point (0.1 V, typical), the only one tried; not pursued, since the count jumps that much between neighbouring settings.
 
-**The held-value rows did not say what they are measured against or when the comparator is clocked.** held_value is vhold 20 ns after the hold command less its settled tracked value on the untrimmed part, while the function rows beside it judge trimmed parts against the input, so a reader could take 0.8 to 1.4 mV for the error against the input, which also carries the trimmed offset (up to 3.33 mV, run N). The acquire bench clocks its comparator 1 ns after the hold command, before the switch opens (aperture delay 1.8 to 4.6 ns at fast, typical and slow), the full bench 0.4 ns after and the wake bench 5 ns after. A converter's comparator is first clocked after the switch has opened, and its kickback then stays on the held value; none of the macro's benches measures that case (on the switch and its control alone, the pedestal design bench reads -0.21 to -1.54 mV of kickback at typical). The README's results and bench table and the datasheet's specification table now name each row's reference and each bench's clock, and the datasheet gives the fixture finding above (0.99 against 1.38 mV at fast). No bench, deck or figure changed. Open: the held value with the comparator first clocked after the switch opens, and a defined unclocked state for the fixture.
+**The held-value rows did not say what they are measured against or when the comparator is clocked.** held_value is vhold 20 ns after the hold command less its settled tracked value on the untrimmed part, while the function rows beside it judge trimmed parts against the input, so a reader could take 0.75 to 1.38 mV (run N) for the error against the input, which also carries the trimmed offset (up to 3.33 mV, run N). The acquire bench clocks its comparator 1 ns after the hold command, before the switch opens (aperture delay 1.8 to 4.6 ns at fast, typical and slow), the full bench 0.4 ns after and the wake bench 5 ns after. A converter's comparator is first clocked after the switch has opened, and its kickback then stays on the held value; none of the macro's benches measures that case (on the switch and its control alone, the pedestal design bench reads -0.21 to -1.54 mV of kickback at typical). The README's results and bench table and the datasheet's specification table now name each row's reference and each bench's clock, and the datasheet gives the fixture finding above (0.99 against 1.38 mV at fast). No bench, deck or figure changed. Open: the held value with the comparator first clocked after the switch opens, and a defined unclocked state for the fixture.
