@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
    * - R10
      - An error in a fold source appears at the input multiplied by I/gm, 2.7 mV sigma, and sizing the sources for matching slows the wake.
      - moderate
-     - Fold sources degenerated with 5 kohm (top) and 4 kohm (bottom) kit resistors.
+     - Fold sources degenerated with 2.5 kohm (top) and 4 kohm (bottom) kit resistors.
      - Trim codes short of full scale in every sample of the trim bench; ``wake.wake_time_ns``.
    * - R11
      - The trim bench sets its own temperatures, so slow and slow_cold gave the same runs.

@@ -39,7 +39,7 @@ set column {-7.5 -4.5 -1.5 1.5 4.5 7.5}
 rect metal1 -16 0 16 2
 rect hvpsubdiff -15.5 0.4 15.5 1.6
 rect hvpsubdiffcont -15.3 0.6 15.3 1.4
-rect metal1 -16 69.6 16 71.6
+rect metal1 -16 64.85 16 66.85
 
 # Bottom degeneration XRB1 (A) and XRB2 (B), two 7.5 um halves each
 foreach c $column index {1 2 3 4 5 6} {
@@ -164,7 +164,7 @@ via1 1.49 27.5
 # N-well of both PMOS rows, with taps on both sides
 rect nwell -13.7 31.9 13.7 56.4
 foreach side {-1 1} {
-    rect metal1 [expr {$side * 12.1}] 32.6 [expr {$side * 12.9}] 70.1
+    rect metal1 [expr {$side * 12.1}] 32.6 [expr {$side * 12.9}] 65.35
     rect hvnsubdiff [expr {$side * 12.0}] 32.6 [expr {$side * 13.0}] 55.6
     rect hvnsubdiffcont [expr {$side * 12.2}] 32.8 [expr {$side * 12.8}] 55.4
 }
@@ -250,24 +250,24 @@ rect metal2 -1.7 51.75 1.0 52.05
 via1 -0.81 51.9
 via1 0.81 51.9
 via2 -1.5 51.9
-rect metal3 -1.65 51.75 -1.35 68.42
+rect metal3 -1.65 51.75 -1.35 63.67
 rect metal2 -4.0 52.75 4.7 53.05
 via1 -3.81 52.9
 via1 3.81 52.9
 via2 4.5 52.9
-rect metal3 4.35 52.75 4.65 68.42
+rect metal3 4.35 52.75 4.65 63.67
 
-# Top degeneration XRT1 (A) and XRT2 (B), two 9.5 um halves each
+# Top degeneration XRT1 (A) and XRT2 (B), two 4.75 um halves each
 foreach c $column index {1 2 3 4 5 6} {
-    device xrt$index [expr {$c - 0.5}] 58.1 rppd {*}$res l 9.5
+    device xrt$index [expr {$c - 0.5}] 58.1 rppd {*}$res l 4.75
 }
 
 # vdd ends of A, B and the dummies up to the rail; the nta and ntb ends come down on Metal3
 foreach c {-7.5 -4.5 1.5 7.5} {
-    rect metal1 [expr {$c - 0.48}] 68.125 [expr {$c + 0.48}] 70.1
+    rect metal1 [expr {$c - 0.48}] 63.375 [expr {$c + 0.48}] 65.35
 }
-via2 -1.5 68.27
-via2 4.5 68.27
+via2 -1.5 63.52
+via2 4.5 63.52
 
 # Links between the halves
 rect metal2 -1.93 58.105 1.93 58.475
@@ -278,12 +278,12 @@ rect metal2 -4.65 57.1 4.65 57.4
 # Dummies shorted end to end
 foreach c {-7.5 7.5} {
     via2 $c 58.29
-    via2 $c 68.27
-    rect metal3 [expr {$c - 0.15}] 58.14 [expr {$c + 0.15}] 68.42
+    via2 $c 63.52
+    rect metal3 [expr {$c - 0.15}] 58.14 [expr {$c + 0.15}] 63.67
 }
 
 # Ports in the schematic's order
-pin vdd 1 metal1 -16 69.6 -15 71.6
+pin vdd 1 metal1 -16 64.85 -15 66.85
 pin vss 2 metal1 -16 0 -15 2
 pin ntop_a 3 metal2 -16 46.25 -15.7 46.55
 pin ntop_b 4 metal2 -16 47.25 -15.7 47.55
@@ -298,7 +298,7 @@ pin vbab_p 12 metal2 -16 41.36 -15.7 41.66
 pin vbab_n 13 metal2 -16 20.4 -15.7 20.7
 
 # Magic writes no EXTBlock over rppd, so give each resistor array one as a mask hint
-property MASKHINTS_EXTBLOCK "-8.18 2.82 8.18 11.54 -8.18 57.92 8.18 68.64"
+property MASKHINTS_EXTBLOCK "-8.18 2.82 8.18 11.54 -8.18 57.92 8.18 63.89"
 
 gds write lomrail_fold
 quit -noprompt

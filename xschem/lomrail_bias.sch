@@ -26,8 +26,8 @@ T {One NMOS unit for the
 fold-source reference} 850 580 0 0 0.25 0.25 {layer=4}
 T {Pulls vbpf high
 in power-down} 1120 380 0 0 0.25 0.25 {layer=4}
-T {Long diode, about 0.3 V of
-headroom for the fold sources} 1290 310 0 0 0.25 0.25 {layer=4}
+T {Cascode bias, leaves 0.17 V or
+more on each fold source and cascode} 1290 310 0 0 0.25 0.25 {layer=4}
 T {One NMOS unit for the
 PMOS cascode bias} 1290 580 0 0 0.25 0.25 {layer=4}
 T {Pulls vbpc high
@@ -303,12 +303,12 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 300 480 0 0 {name=MC1 model=sg13_hv_nmos w=1u l=0
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 660 0 0 {name=MN1 model=sg13_hv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 660 240 0 1 {name=MP0 model=sg13_hv_pmos w=8u l=2u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 240 0 0 {name=MC3 model=sg13_hv_pmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1080 100 0 0 {name=RF model=rppd w=1u l=95u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1080 100 0 0 {name=RF model=rppd w=1u l=47.5u m=1 b=0 body=vss spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 660 0 0 {name=MN2 model=sg13_hv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 240 0 1 {name=MP1 model=sg13_hv_pmos w=4u l=1u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 240 0 0 {name=MC4 model=sg13_hv_pmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 660 0 0 {name=MN3 model=sg13_hv_nmos w=4u l=2u ng=1 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1540 240 0 1 {name=MP2 model=sg13_hv_pmos w=1u l=1u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1540 240 0 1 {name=MP2 model=sg13_hv_pmos w=1.5u l=1u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 240 0 0 {name=MC5 model=sg13_hv_pmos w=1u l=0.5u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1980 660 0 1 {name=MN4 model=sg13_hv_nmos w=1.5u l=3u ng=1 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 240 0 1 {name=MP3 model=sg13_hv_pmos w=8u l=2u ng=1 m=1 spiceprefix=X}

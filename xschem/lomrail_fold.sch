@@ -6,8 +6,8 @@ V {}
 S {}
 E {}
 T {Folded-cascode summing stage} -480 -320 0 0 0.6 0.6 {}
-T {5 kohm degeneration, 0.25 V drop,
-so the sources add little offset} -480 60 0 0 0.25 0.25 {layer=4}
+T {2.5 kohm degeneration, 0.12 V drop,
+leaves the cascodes headroom at 85 C} -480 60 0 0 0.25 0.25 {layer=4}
 T {50 uA, five times the bias replica} -480 160 0 0 0.25 0.25 {layer=4}
 T {Wide for a small Vsg} -480 300 0 0 0.25 0.25 {layer=4}
 T {Same size as the class-AB PMOS} -480 430 0 0 0.25 0.25 {layer=4}
@@ -95,8 +95,8 @@ C {ipin.sym} -360 -200 0 0 {name=p10 lab=vbpc}
 C {ipin.sym} -360 -160 0 0 {name=p11 lab=vbnc}
 C {ipin.sym} -360 -120 0 0 {name=p12 lab=vbab_p}
 C {ipin.sym} -360 -80 0 0 {name=p13 lab=vbab_n}
-C {sg13g2_pr/rppd.sym} 0 80 0 1 {name=RT1 model=rppd w=1u l=19u m=1 b=0 body=vss spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 640 80 0 0 {name=RT2 model=rppd w=1u l=19u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 80 0 1 {name=RT1 model=rppd w=1u l=9.5u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 80 0 0 {name=RT2 model=rppd w=1u l=9.5u m=1 b=0 body=vss spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 20 180 0 1 {name=MT1 model=sg13_hv_pmos w=20u l=1u ng=2 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 180 0 0 {name=MT2 model=sg13_hv_pmos w=20u l=1u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 140 1 0 {name=l1 sig_type=std_logic lab=vbpf}

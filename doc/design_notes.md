@@ -56,6 +56,23 @@ The larger bypass alone lifted the P-only UGF by 8%, above the N-only one, so th
 
 **Systematic offset of -3 mV at 27 C and -8.7 mV at 85 C (typical, mid-supply).** The PMOS cascode bias put vbpc at 0.52 V, so both cascodes worked in triode, and the floating current source of the left branch carried its whole current in the PMOS, which lifted its top node by 100 mV against the output branch. The top sources then saw different drain voltages. The vbpc and vbnc diodes were resized to keep the fold nodes 0.2 to 0.3 V inside each cascode, and the floating PMOS was made four times wider. The systematic offset is now under 0.35 mV at every corner.
 
+**The trimmed offset rose by about 2 mV from 27 to 85 C where only the P pair conducts (fast).** The offset row at fast on 24 samples (`signoff sim signoff/lomrail.toml trim --corner fast`, lomrail_input and lomrail_fold extracted, on commit f927251) read 1.30 to 4.12 mV, the worst on sample 21, trimmed at 27 C and 3.6 V and read at 85 C and 3.0 V. The nominal part at codes 0 read -0.88, -0.65 and +1.56 mV at 0.1 V at -40, 27 and 85 C. On the schematics the two level shifters matched within 7 uV over that range and the P DAC drew 0.24 nA at code 0 (4 uV across its 15 kohm resistor), so the whole drift was the P pair's own differential input, which it needed to make up a difference of the fold's top currents. With the output at 0.1 V the class-AB loop holds the output PMOS near its least current, so its gate (ga_p) rises as the threshold falls, to 3.04 V at fast and 85 C on 3.6 V. The cascode sources fell with temperature at the same time, because the 1/1 um vbpc diode ran in strong inversion. MTC2 was left with 99 mV from source to drain and MTC1, whose drain is the class-AB replica node 65 mV lower, with 143 mV, so both cascodes were in triode and the two branches' top currents differed by 0.59 uA instead of 0.12 uA at 27 C. The sources above them had only 0.18 to 0.26 V behind their 0.245 V degeneration drop, so a wider diode alone moved the squeeze onto them.
+
+The top degeneration is now 2.5 kohm, with the replica resistor in lomrail_bias halved to match, and the vbpc diode is 1.5 um wide, so the 0.12 V given back is shared between each source and its cascode. Each now keeps at least 0.17 V from source to drain on the schematics at fast, typical and slow, 3.0 and 3.6 V, -40, 27 and 85 C and 0.1 V to vdd - 0.1 V of common mode, and the fold's currents move by less than 2.5%. In the fold's layout the top resistor halves are 4.75 um long, and the cell is 4.75 um shorter (2139 instead of 2291 um2). Design runs on the schematics, nominal part at fast and 3.6 V, codes 0, offset at 0.1 V at 85 C less that at 25 C, and the top source current (MT1) at 85 C:
+
+| top degeneration, vbpc diode | offset drift | MT1 current |
+|---|---|---|
+| 5 kohm, 1 um (as landed) | +2.29 mV | 49.1 uA |
+| 5 kohm, 1.5 um | +0.62 mV | 45.6 uA |
+| 5 kohm, 2 um | +0.19 mV | 42.2 uA |
+| 2.5 kohm, 1 um | +0.85 mV | 50.3 uA |
+| 2.5 kohm, 1.5 um (kept) | +0.32 mV | 48.7 uA |
+| 2.5 kohm, 2 um | +0.12 mV | 46.4 uA |
+| 3.75 kohm, 1.5 um | +0.51 mV | 47.4 uA |
+| 3.75 kohm, 2 um | +0.17 mV | 44.4 uA |
+
+The 2 um diodes take the drift out further but leave the sources in deeper triode, with 5 to 14% less current, and the cascode branches lose 10 to 25%. With the kept circuit and both drawn cells extracted (`signoff sim signoff/lomrail.toml trim`), the 24 samples at fast read 0.47 to 2.15 mV (sample 14 the worst, sample 21 1.46 mV with the same codes as before, P -11 and N -4), and the ten samples at typical, slow and fast 0.54 to 2.13 mV (slow sample 5), against 3.33 mV before. The half-step trim residue and each sample's own drift now set the figure. The weaker degeneration raises the untrimmed offset at fast to 11.00 mV at most (10.41 mV before), well inside the trim range. `make stress` at fast counts 172 devices above 3.6 V (171 before), the one added being the fold's XMB1 at 3.601 V gate to bulk for 0.9 ns, and the worst pair 4.302 V (4.298 V before). A first layout of the change, with the resistors shortened in place and the cell left at its height, was extracted with its devices in another order, which gives every mismatch sample other draws. Its power deck at fast sample 9 stopped with too small a time step at 814 ns. The kept layout keeps the former draws (each of the 24 samples at fast trims within one code of its former codes, against up to 11 codes on the first layout), and its power deck runs on all ten samples at fast; CI runs the power rows at typical only.
+
 **Phase margin fell to 53.5 deg at 0.8 V common mode (typical)** after the output devices were widened to 300/105 um for a smaller saturation voltage. The Miller capacitors were raised to 0.4 pF each and the nulling resistors to 1.2 kohm. The wider output devices were then dropped again (200/70 um at about 130 uA), because their gate load slowed the recovery from the rail in the acquire bench and bought only 10 mV of saturation margin.
 
 **Output devices leave saturation at 0.1 V and vdd - 0.1 V.** At those common modes vds - vdsat of the NMOS (bottom) and PMOS (top) output device is -30 to -50 mV at typical, and the UGF drops by about 20%. Wider output devices move this only a little, because the saturation voltage is already near its weak-inversion floor. The devices still sit 30 to 60 mV inside triode at the two ends. The loop's sensitivity to it was reduced instead, as the next entries record.
