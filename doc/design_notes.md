@@ -71,7 +71,7 @@ The top degeneration is now 2.5 kohm, with the replica resistor in lomrail_bias 
 | 3.75 kohm, 1.5 um | +0.51 mV | 47.4 uA |
 | 3.75 kohm, 2 um | +0.17 mV | 44.4 uA |
 
-The 2 um diodes take the drift out further but leave the sources in deeper triode, with 5 to 14% less current, and the cascode branches lose 10 to 25%. With the kept circuit and both drawn cells extracted (`signoff sim signoff/lomrail.toml trim`), the 24 samples at fast read 0.47 to 2.15 mV (sample 14 the worst, sample 21 1.46 mV with the same codes as before, P -11 and N -4), and the ten samples at typical, slow and fast 0.54 to 2.13 mV (slow sample 5), against 3.33 mV before. The half-step trim residue and each sample's own drift now set the figure. The weaker degeneration raises the untrimmed offset at fast to 11.00 mV at most (10.41 mV before), well inside the trim range. `make stress` at fast counts 172 devices above 3.6 V (171 before), the one added being the fold's XMB1 at 3.601 V gate to bulk for 0.9 ns, and the worst pair 4.302 V (4.298 V before). A first layout of the change, with the resistors shortened in place and the cell left at its height, was extracted with its devices in another order, which gives every mismatch sample other draws. Its power deck at fast sample 9 stopped with too small a time step at 814 ns. The kept layout keeps the former draws (each of the 24 samples at fast trims within one code of its former codes, against up to 11 codes on the first layout), and its power deck runs on all ten samples at fast; CI runs the power rows at typical only.
+The 2 um diodes take the drift out further but leave the sources in deeper triode, with 5 to 14% less current, and the cascode branches lose 10 to 25%. With the kept circuit and both drawn cells extracted (`signoff sim signoff/lomrail.toml trim`), the 24 samples at fast read 0.47 to 2.15 mV (sample 14 the worst, sample 21 1.46 mV with the same codes as before, P -11 and N -4), and the ten samples at typical, slow and fast 0.54 to 2.13 mV (slow sample 5), against 3.33 mV before. The half-step trim residue and each sample's own drift now set the figure. The weaker degeneration raises the untrimmed offset at fast to 11.00 mV at most (10.41 mV before), well inside the trim range. `make stress` at fast counts 172 devices above 3.6 V (171 before), the one added being the fold's XMB1 at 3.601 V gate to bulk for 0.9 ns, and the worst pair 4.302 V (4.298 V before). The stress row in signoff/pending now sorts the devices by each one's longest time above 3.6 V. That count gives 74, 69, 12 and 16 devices under 1 ns, from 1 to 20 ns, from 20 to 100 ns and above 100 ns on the former circuit, where the row gave 79, 64, 12 and 16 by a count that was not written down. A first layout of the change, with the resistors shortened in place and the cell left at its height, was extracted with its devices in another order, which gives every mismatch sample other draws. Its power deck at fast sample 9 stopped with too small a time step at 814 ns. The kept layout keeps the former draws (each of the 24 samples at fast trims within one code of its former codes, against up to 11 codes on the first layout), and its power deck runs on all ten samples at fast; CI runs the power rows at typical only.
 
 **Phase margin fell to 53.5 deg at 0.8 V common mode (typical)** after the output devices were widened to 300/105 um for a smaller saturation voltage. The Miller capacitors were raised to 0.4 pF each and the nulling resistors to 1.2 kohm. The wider output devices were then dropped again (200/70 um at about 130 uA), because their gate load slowed the recovery from the rail in the acquire bench and bought only 10 mV of saturation margin.
 
