@@ -16,7 +16,9 @@ vcmpclk ctl_cmp 0 0
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 + 0 0 0 0 0 0 0 0 0 0 0 0 bench_sampler
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* The step from the ground rail to 0.05 V needs more than the default 100
+* iterations at slow_cold.
+.option method=gear reltol=1e-4 rshunt=1e12 itl2=200
 .control
 set num_threads=1
 set wr_singlescale

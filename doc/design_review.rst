@@ -162,3 +162,8 @@ The landed design was measured at the four corners and read again against the re
      - moderate
      - Rows and bench table name both.
      - README, Results; datasheet, Specification.
+   * - R21
+     - At ff and 85 C the fold's top cascodes leave saturation with the output low; the trimmed offset reached 4.12 mV (sample 21, 3.0 V).
+     - moderate
+     - Top degeneration 2.5 kohm, vbpc diode 1.5 um.
+     - ``offset_fast_samples``: 24 samples at fast.

@@ -2,7 +2,7 @@
 
 lomrail is a rail-to-rail sample-and-hold macro for the input of an 8-bit SAR ADC in a battery-powered chip. It is built from IHP SG13G2 sg13_hv devices for a 3.0 to 3.6 V supply and -40 to 85 C. A unity-gain buffer drives a 2 pF cap_cmim hold capacitor through a transmission gate, and the comparator of the converter reads the hold node. After a 2.4 V full-scale step the held value must be within 4.8 mV (0.2%) 100 ns after the step begins, anywhere in the input range.
 
-The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 69 to 107 mV above the P pair's at every corner and supply (`make design-input` on the circuit of commit c5f4977). A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release. The sign bit picks the side with one switch on each gate line, which holds the other side's line at its rail, and each magnitude bit needs only an inverter and a pass and a clamp device on each side.
+The buffer keeps a constant transconductance from rail to rail. A PMOS source follower and a bypassed 15 kohm resistor shift each P-pair input up by 1.0 to 1.3 V, so the P pair turns off where the N pair turns on and the two transition regions overlap. The shift current comes from a replica stack of an NMOS and a PMOS diode, so the shift follows vdd and both thresholds. A tail switch holds the N pair off below the overlap point and keeps the fold's branch current constant. Its gate (vbsw) comes from a quarter-scale replica of one P-path half, so the N pair's half point sits 69 to 107 mV above the P pair's at every corner and supply (`make design-input` on the circuit of commit b386134). A PMOS clamp on each follower source, set by a replica of the shift source's saturation edge, keeps the shifters from clipping at high input, so the shift current and the bypass charge stay within 2% up to vdd - 0.1 V. The two pairs feed a folded-cascode summing stage and a Monticelli class-AB output whose compensation capacitors return to the fold's cascode sources. Each pair has its own signed 6-bit current DAC, which trims the offset as a voltage on that pair's inverting-side gate. In each DAC a source follower drives each of the two mirror gate lines from its mirror device's drain, and power-down leaves the followers fully on, so the trim current returns within the buffer's own wake after a release. The sign bit picks the side with one switch on each gate line, which holds the other side's line at its rail, and each magnitude bit needs only an inverter and a pass and a clamp device on each side.
 
 ```
  vin ──1k──┬──────────────────────────────┐
@@ -22,40 +22,41 @@ The buffer keeps a constant transconductance from rail to rail. A PMOS source fo
 
 ## Results
 
-Every figure below comes from run N: `.ci/run` in a fresh clone of commit c5f4977 on 2026-12-26, with an empty HOME on 8 cores. All four configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, signoff/lomrail_crossings.toml with the loop rows at the fast and hot crossings, and the two drawn-cell configurations, and the run stayed within its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast). The model rows are the model's, and the logic and flow rows have no corner. The loop rows read the loop gain at common modes 50 mV apart. held_value is vhold 20 ns after the hold command less its settled tracked value (the operating point at the step's final input, same part, both trim codes at 0), with the comparator clocked 1 ns after the hold command, before the switch opens at fast, typical and slow; the offset row gives the settled value's difference from the input, which a held value against the input carries as well. function and held_through_input_move judge each held value of a trimmed part against its input, and first_hold against its settled tracked value with the codes kept. The datasheet's Specification section gives each bench's comparator clock and what the held value depends on.
+Every figure below comes from run Y: `.ci/run` in a fresh clone of commit c231ea7 on 2026-12-26, with an empty HOME on 8 cores. All four configurations ended in SIGNOFF PASS: signoff/lomrail.toml with every specification row, signoff/lomrail_crossings.toml with the loop rows at the fast and hot crossings, and the two drawn-cell configurations, and the run stayed within its CPU budget (see CI time). lomrail_input and lomrail_fold were simulated from their extracted layouts (capacitance only) and the other blocks from their schematics, so signoff marks the sampler's rows as met on the schematic. The samples column is the range over ten fixed-seed mismatch samples at typical (for the offset row, at typical, slow and fast, and for offset_fast_samples, 24 samples at fast). The model rows are the model's, and the logic and flow rows have no corner. The loop rows read the loop gain at common modes 50 mV apart. held_value is vhold 20 ns after the hold command less its settled tracked value (the operating point at the step's final input, same part, both trim codes at 0), with the comparator clocked 1 ns after the hold command, before the switch opens at fast, typical and slow; the offset row gives the settled value's difference from the input, which a held value against the input carries as well. function and held_through_input_move judge each held value of a trimmed part against its input, and first_hold against its settled tracked value with the codes kept. The datasheet's Specification section gives each bench's comparator clock and what the held value depends on.
 
 | row | limit | typical | slow | slow_cold | fast | samples | netlists |
 |---|---|---|---|---|---|---|---|
-| function_typical (against the input) | at most 4.8 mV | 1.20 | | | | | input and fold extracted |
-| function (against the input) | at most 4.8 mV | 1.20 | 1.62 | 1.01 | 1.35 | | input and fold extracted |
-| held_value (against the settled tracked value) | at most 4.8 mV | 0.81 | 1.26 | 1.11 | 1.38 | 0.75 to 0.95 | input and fold extracted |
-| offset | at most 4 mV | | | | | 0.95 to 2.75 (typical), 0.83 to 2.75 (slow), 1.34 to 3.33 (fast) | input and fold extracted |
-| ugf_flatness | at most 20% | 8.9 | 7.7 | 12.9 | 11.3 | 6.8 to 11.7 | input and fold extracted |
-| phase_margin | at least 55 deg | 63.5 | 64.0 | 62.2 | 62.5 | 62.8 to 64.6 | input and fold extracted |
-| wake | at most 1000 ns | 190 | 207 | 202 | 174 | 185 to 193 | input and fold extracted |
-| thd (3.0 V) | at most -60 dBc | -69.9 | -67.2 | -66.3 | -71.8 | -70.5 to -66.9 | input and fold extracted |
+| function_typical (against the input) | at most 4.8 mV | 1.14 | | | | | input and fold extracted |
+| function (against the input) | at most 4.8 mV | 1.14 | 0.98 | 0.86 | 1.35 | | input and fold extracted |
+| held_value (against the settled tracked value) | at most 4.8 mV | 0.81 | 1.29 | 1.14 | 1.37 | 0.75 to 0.96 | input and fold extracted |
+| offset | at most 4 mV | | | | | 0.69 to 1.53 (typical), 0.60 to 2.13 (slow), 0.54 to 1.57 (fast) | input and fold extracted |
+| ugf_flatness | at most 20% | 8.9 | 7.5 | 12.1 | 11.2 | 6.8 to 11.7 | input and fold extracted |
+| phase_margin | at least 55 deg | 63.2 | 63.8 | 61.7 | 62.3 | 62.5 to 64.3 | input and fold extracted |
+| wake | at most 1000 ns | 190 | 206 | 202 | 174 | 184 to 192 | input and fold extracted |
+| thd (3.0 V) | at most -60 dBc | -69.9 | -67.3 | -66.5 | -71.9 | -70.5 to -66.7 | input and fold extracted |
 | power | at most 2.5 mW | 1.60 | | | | 1.55 to 1.65 | input and fold extracted |
-| model_agreement | at most 10% | 3.0 | 3.4 | 2.7 | 5.8 | | model against input and fold extracted |
+| model_agreement | at most 10% | 3.7 | 3.0 | 2.2 | 6.9 | | model against input and fold extracted |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | RTL with the model |
 | flow_violations | 0 | 0 | | | | | routed netlist |
 | flow_setup, flow_hold | at least 0 ns | 27.78, 0.192 | | | | | routed netlist, slow and fast Liberty |
-| sfdr (stretch) | at least 50 dB | 61.4 | 56.9 | 59.6 | 73.7 | | model |
+| sfdr (stretch) | at least 50 dB | 61.3 | 57.9 | 62.9 | 74.2 | | model |
 | pd_current (stretch, 85 C) | at most 1 uA | | | | 0.017 | | input and fold extracted |
-| first_hold (project) | at most 4.8 mV | 1.07 | 0.88 | 1.03 | 1.50 | 0.76 to 1.22 | input and fold extracted |
-| held_through_input_move (project) | at most 4.8 mV | 1.09 | 1.53 | 0.79 | 1.01 | | input and fold extracted |
+| first_hold (project) | at most 4.8 mV | 1.06 | 0.88 | 1.01 | 1.49 | 0.76 to 1.21 | input and fold extracted |
+| held_through_input_move (project) | at most 4.8 mV | 0.97 | 0.86 | 0.64 | 0.99 | | input and fold extracted |
 | trim_dac_headroom (project) | at least 95% | 98.0 | 96.4 | 96.0 | 97.4 | | schematic |
-| settle_error (project) | at most 2.8 mV | 0.58 | 1.72 | 1.39 | 0.21 | | input and fold extracted |
-| gm_spread (lomrail_input) | at most 20% | 6.3 | 8.7 | 9.4 | 6.9 | | extracted |
-| fold_balance (lomrail_fold) | at most 2% | 0.97 | 0.92 | 1.17 | 0.90 | | extracted |
+| settle_error (project) | at most 2.8 mV | 0.58 | 1.74 | 1.39 | 0.21 | | input and fold extracted |
+| offset_fast_samples (project) | at most 4 mV | | | | | 0.47 to 2.15 (fast) | input and fold extracted |
+| gm_spread (lomrail_input) | at most 20% | 6.2 | 8.6 | 9.4 | 6.9 | | extracted |
+| fold_balance (lomrail_fold) | at most 2% | 0.99 | 1.06 | 1.25 | 0.89 | | extracted |
 
-The loop rows of signoff/lomrail_crossings.toml, at ff devices, bcs passives and 85 C, nominal and on fixed-seed mismatch samples. Run N ran eight samples at each crossing; CI now runs five (samples 1 to 5), which hold the worst UGF spread but not the lowest margin (sample 6 at fast_hot_low).
+The loop rows of signoff/lomrail_crossings.toml, at ff devices, bcs passives and 85 C, nominal and on fixed-seed mismatch samples. CI runs five samples at each crossing (samples 1 to 5). Run N, on the circuit before the fold's change, ran eight, and its lowest margin was on sample 6, which CI leaves out.
 
-| row | limit | fast_hot_low (3.0 V, vddd 1.08 V) | fast_hot_high (3.6 V, vddd 1.32 V) | eight samples at each crossing | netlists |
+| row | limit | fast_hot_low (3.0 V, vddd 1.08 V) | fast_hot_high (3.6 V, vddd 1.32 V) | five samples at each crossing | netlists |
 |---|---|---|---|---|---|
-| ugf_flatness_crossings | at most 20% | 12.5 | 14.3 | 9.5 to 18.0 (fast_hot_high sample 4) | input and fold extracted |
-| phase_margin_crossings | at least 55 deg | 60.4 | 62.1 | 59.7 (fast_hot_low sample 6) to 63.6 | input and fold extracted |
+| ugf_flatness_crossings | at most 20% | 11.6 | 13.2 | 11.0 to 17.1 (fast_hot_high sample 4) | input and fold extracted |
+| phase_margin_crossings | at least 55 deg | 61.1 | 62.7 | 61.1 (fast_hot_low sample 4) to 63.7 | input and fold extracted |
 
-The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 33.5, 25.9, 32.0 and 43.7 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.7 to 25.2 mV at the four corners), the wake length taken from duty by logic_bench (42 failures), the switch-point replica sized for one pair half by gm_spread (22.4% at slow_cold), and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2291 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The trimmed offset at fast (3.33 mV on one sample) is the row with the least margin, and the UGF spread at fast_hot_high under mismatch (18.0%) the next.
+The wake and first_hold rows are measured on the trimmed part and, for the nominal part at each corner, with both trim DACs at +31 and at -31 as well. The UGF at mid-supply was 33.5, 26.1, 32.2 and 43.9 MHz at typical, slow, slow_cold and fast. Every planted fault was caught: the doubled compensation capacitors by held_value (4.7 to 26.1 mV at the four corners), the wake length taken from duty by logic_bench (39 failures), the switch-point replica sized for one pair half by gm_spread (22.4% at slow_cold), and the fold's missing substrate ties by `make rules`. lomrail_input covers 7558 um2 and lomrail_fold 2139 um2, and the datasheet in doc/ gives the estimated area of the whole macro, about 0.04 mm2. The UGF spread at fast_hot_high under mismatch (17.1%) is the row with the least margin, and the model's agreement at fast (6.9%) the next. The trimmed offset, which had the least before the fold's change in b386134 (4.12 mV on fast sample 21 of the 24), is now at most 2.15 mV.
 
 ## CI time
 
@@ -78,6 +79,8 @@ CI's own run of commit 890deea (the circuit and benches of run N) took 120.18 co
 | logic | 1 | 8 s | 8 s | 0.1 min | 0.1 min |
 
 The full, flow and pdcurrent runs, which no measure touched, took 52 to 107% longer in run R than in run O, and the model runs 50% longer although their wake fit takes about 8 s less: the machine's speed moved that much within the run. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 117 to 139 s, and its ten sample runs 37 to 43 s; every run is inside the 5 minutes that each run is budgeted.
+
+Run Y, `.ci/run` in a fresh clone of commit c231ea7, took 77.17 core-minutes and about 11 min 45 s (the sum of its steps), and ended in SIGNOFF PASS on all four configurations. `signoff run signoff/lomrail.toml` took 64.49 core-minutes and 8 min 35 s, signoff/lomrail_crossings.toml 9.77 and 1 min 43 s, the two drawn-cell configurations 0.49 and 1.58, installing the Python packages 0.31 and the tests 0.44. Its 44 trim runs took 10.6 minutes in all, and the 14 runs that offset_fast_samples adds at fast (11 to 20 s each) about 3.6 of them. The machine was faster in that hour than in run R.
 
 ## Pins
 
@@ -159,7 +162,7 @@ The model follows the circuit's equations:
 
 The model bench (`make model CORNER=slow`, or the model row of `signoff run`) makes all of these runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the parameters, and then runs the same 2.4 V steps on the model and on the transistors: up and down in the bottom window (0.1 V to 2.5 V) and in the top window (vdd - 2.5 V to vdd - 0.1 V). The acquisition time is the time from the step's start until vhold stays within 4.8 mV of its final value. `acq_error_pct` is the largest difference between the model's and the transistors' acquisition times, as a share of the transistors'. The bench then trims the model's own offsets and records 4096 held samples at 5 MS/s of a 2.6 Vpp sine on bins 83 (101.3 kHz) and 1951 (2.38 MHz), and `sfdr_db` is the lower of the two SFDR figures. The model's runs use one Verilator build of the driver (model/lomrail_model_drive.sv) for each time step, shared by the corners of a sign-off run; it gives the same waveforms as Icarus, which the tests check on a step and a sine record. Stimuli that move pd or sample (the wake fit) run in Icarus, since around those edges the two simulators order the model's event blocks and its time step differently.
 
-In run N the worst step is the top-window fall at fast, where the model reads 54.7 ns against the transistors' 58.0 ns (-5.8%). The fit of the tail and the second pole ends in one of several nearby minima, so this figure moves by a few percent with small changes in the block runs; the design notes give an example.
+In run Y the worst step is the top-window rise at fast, where the model reads 69.3 ns against the transistors' 64.8 ns (+6.9%). The fit of the tail and the second pole ends in one of several nearby minima, so this figure moves by a few percent with small changes in the block runs; the design notes give an example.
 
 ## Sequencer
 
@@ -184,7 +187,7 @@ lomrail_seq (rtl/lomrail_seq.sv) drives sample and pd from the converter's 20 MH
 
 Both modes pass through the one wake state, and pd is released only on entry to it. Its length follows pd, not the mode, so a continuous request after reset or after a duty-cycled conversion gets the full wake. pd is asserted again only on the edge that takes done, so no power-down edge falls in a conversion. Reset leaves the sequencer idle with pd asserted and sample low, even before the first clock edge.
 
-WAKE is 8 cycles (400 ns). The wake bench measures the wake on trimmed parts and, on the nominal part, with both trim DACs at +31 and at -31. The worst wake time in the results table is 207 ns at slow, the trimmed mismatch samples at typical lie from 185 to 193 ns, and the crossings fast_hot_low, slow_bcs and fast_wcs of benches/crossings.toml gave 172 to 200 ns on trimmed parts (`signoff sim benches/crossings.toml wake` on the circuit of febc947, before the input stage's change in b7a9da0; not run again since). 400 ns is about twice the worst figure, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later. The wake bench holds at exactly that point, and the first held value lies within 1.50 mV of its settled value (the first_hold rows).
+WAKE is 8 cycles (400 ns). The wake bench measures the wake on trimmed parts and, on the nominal part, with both trim DACs at +31 and at -31. The worst wake time in the results table is 206 ns at slow, the trimmed mismatch samples at typical lie from 184 to 192 ns, and the crossings fast_hot_low, slow_bcs and fast_wcs of benches/crossings.toml gave 172 to 200 ns on trimmed parts (`signoff sim benches/crossings.toml wake` on the circuit of febc947, before the input stage's change in b7a9da0; not run again since). 400 ns is about twice the worst figure, and it is 40% of the 1000 ns that the specification allows for the wake. The input may step when pd is released, and the sample is then held 400 ns later. The wake bench holds at exactly that point, and the first held value lies within 1.49 mV of its settled value (the first_hold rows).
 
 TRACK is 2 cycles (100 ns). This is the shortest track that meets the held-value figure, because the acquire bench holds exactly 100 ns after a 2.4 V step begins. In continuous mode the track also includes the idle cycle after done, so with start held high and done returned in the first hold cycle a conversion takes 4 cycles (5 MS/s), with 150 ns of track and 50 ns of hold.
 

@@ -56,9 +56,9 @@ The larger bypass alone lifted the P-only UGF by 8%, above the N-only one, so th
 
 **Systematic offset of -3 mV at 27 C and -8.7 mV at 85 C (typical, mid-supply).** The PMOS cascode bias put vbpc at 0.52 V, so both cascodes worked in triode, and the floating current source of the left branch carried its whole current in the PMOS, which lifted its top node by 100 mV against the output branch. The top sources then saw different drain voltages. The vbpc and vbnc diodes were resized to keep the fold nodes 0.2 to 0.3 V inside each cascode, and the floating PMOS was made four times wider. The systematic offset is now under 0.35 mV at every corner.
 
-**The trimmed offset rose by about 2 mV from 27 to 85 C where only the P pair conducts (fast).** The offset row at fast on 24 samples (`signoff sim signoff/lomrail.toml trim --corner fast`, lomrail_input and lomrail_fold extracted, on commit f927251) read 1.30 to 4.12 mV, the worst on sample 21, trimmed at 27 C and 3.6 V and read at 85 C and 3.0 V. The nominal part at codes 0 read -0.88, -0.65 and +1.56 mV at 0.1 V at -40, 27 and 85 C. On the schematics the two level shifters matched within 7 uV over that range and the P DAC drew 0.24 nA at code 0 (4 uV across its 15 kohm resistor), so the whole drift was the P pair's own differential input, which it needed to make up a difference of the fold's top currents. With the output at 0.1 V the class-AB loop holds the output PMOS near its least current, so its gate (ga_p) rises as the threshold falls, to 3.04 V at fast and 85 C on 3.6 V. The cascode sources fell with temperature at the same time, because the 1/1 um vbpc diode ran in strong inversion. MTC2 was left with 99 mV from source to drain and MTC1, whose drain is the class-AB replica node 65 mV lower, with 143 mV, so both cascodes were in triode and the two branches' top currents differed by 0.59 uA instead of 0.12 uA at 27 C. The sources above them had only 0.18 to 0.26 V behind their 0.245 V degeneration drop, so a wider diode alone moved the squeeze onto them.
+**The trimmed offset rose by about 2 mV from 27 to 85 C where only the P pair conducts (fast).** The offset row at fast on 24 samples (`signoff sim signoff/lomrail.toml trim --corner fast`, lomrail_input and lomrail_fold extracted, on commit f927251) read 1.30 to 4.12 mV, the worst on sample 21, trimmed at 27 C and 3.6 V and read at 85 C and 3.0 V. The nominal part at codes 0 read -0.89, -0.65 and +1.62 mV at 0.1 V at -40, 27 and 85 C (schematics). The two level shifters matched within 7 uV over that range (schematics) and the P DAC drew 0.24 nA at code 0 at 80 C (4 uV across its 15 kohm resistor), so the whole drift was the P pair's own differential input, which it needed to make up a difference of the fold's top currents. With the output at 0.1 V the class-AB loop holds the output PMOS near its least current, so its gate (ga_p) rises as the threshold falls, to 3.04 V at fast and 85 C on 3.6 V. The cascode sources fell with temperature at the same time, because the 1/1 um vbpc diode ran in strong inversion. MTC2 was left with 99 mV from source to drain and MTC1, whose drain is the class-AB replica node 65 mV lower, with 143 mV, so both cascodes were in triode and the two branches' top currents differed by 0.59 uA instead of 0.12 uA at 27 C. The sources above them had only 0.15 to 0.26 V behind their 0.245 V degeneration drop, so a wider diode alone moved the squeeze onto them.
 
-The top degeneration is now 2.5 kohm, with the replica resistor in lomrail_bias halved to match, and the vbpc diode is 1.5 um wide, so the 0.12 V given back is shared between each source and its cascode. Each now keeps at least 0.17 V from source to drain on the schematics at fast, typical and slow, 3.0 and 3.6 V, -40, 27 and 85 C and 0.1 V to vdd - 0.1 V of common mode, and the fold's currents move by less than 2.5%. In the fold's layout the top resistor halves are 4.75 um long, and the cell is 4.75 um shorter (2139 instead of 2291 um2). Design runs on the schematics, nominal part at fast and 3.6 V, codes 0, offset at 0.1 V at 85 C less that at 25 C, and the top source current (MT1) at 85 C:
+The top degeneration is now 2.5 kohm, with the replica resistor in lomrail_bias halved to match, and the vbpc diode is 1.5 um wide, so the 0.12 V given back is shared between each source and its cascode. Each now keeps at least 0.17 V from source to drain on the schematics at fast and slow at 3.0 and 3.6 V and at typical at 3.3 V, at -40, 27 and 85 C and from 0.1 V to vdd - 0.1 V of common mode, and the fold's currents move by less than 2.5%. In the fold's layout the top resistor halves are 4.75 um long, and the cell is 4.75 um shorter (2139 instead of 2291 um2). Design runs on the schematics, nominal part at fast and 3.6 V, codes 0, offset at 0.1 V at 85 C less that at 25 C, and the top source current (MT1) at 85 C:
 
 | top degeneration, vbpc diode | offset drift | MT1 current |
 |---|---|---|
@@ -132,7 +132,7 @@ Each block's shortest bench was run once at the crossings that the specified ran
 
 The gm spread is the input stage's own (gm of one device of each pair) from `input_gm`; vbsw sat 56 to 85 mV above the P half point at all four, and the N tail kept at least 0.114 V of saturation margin. The phase margin is lowest with fast devices hot at 3.0 V and with slow devices and fast passives, both near 56.3 deg. The same runs on commit acac0aa, before the clamps, gave the same picture (lowest PM 56.7 deg).
 
-**The input stage's DC sweep lost its operating point at 0.05 V input at slow_cold after the clamps were added.** Gmin stepping, source stepping and the transient operating point all failed at that point of `input_gm`, below the specified range (the node named was the bench's own input behind its 1 kohm source). The cause inside the new devices was not found. A 1 Tohm shunt on every node (`rshunt`, as in the loop deck) lets the sweep through with the same figures as before the clamps (separation 56.6 mV, tail margin 0.114 V).
+**The input stage's DC sweep lost its operating point at 0.05 V input at slow_cold after the clamps were added.** Gmin stepping, source stepping and the transient operating point all failed at that point of `input_gm`, below the specified range (the node named was the bench's own input behind its 1 kohm source). The cause inside the new devices was not found. A 1 Tohm shunt on every node (`rshunt`, as in the loop deck) lets the sweep through with the same figures as before the clamps (separation 56.6 mV, tail margin 0.114 V). After the fold's change in b386134 the step from 0 to 0.05 V failed again at slow_cold with the shunt in place, and 200 iterations a sweep point (itl2, 100 by default) let it through. `make design-input` then gives a separation of 68.6 to 107.4 mV over the corners and supplies and a tail margin of 0.116 V at slow_cold, against 68.6 to 107.6 mV and 0.116 V on the former circuit.
 
 ## Bias and power-down
 
