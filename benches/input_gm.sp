@@ -16,7 +16,7 @@ vcmpclk ctl_cmp 0 0
 xbench vsig ctl_sample ctl_pd ctl_cmp vhold vdd vddd vref vcmp
 + 0 0 0 0 0 0 0 0 0 0 0 0 bench_sampler
 
-* The step from the ground rail to 0.05 V needs more than the default 100
+* The step from the ground rail to 0.05 V needs more than the default 50
 * iterations at slow_cold.
 .option method=gear reltol=1e-4 rshunt=1e12 itl2=200
 .control

@@ -132,7 +132,7 @@ Each block's shortest bench was run once at the crossings that the specified ran
 
 The gm spread is the input stage's own (gm of one device of each pair) from `input_gm`; vbsw sat 56 to 85 mV above the P half point at all four, and the N tail kept at least 0.114 V of saturation margin. The phase margin is lowest with fast devices hot at 3.0 V and with slow devices and fast passives, both near 56.3 deg. The same runs on commit acac0aa, before the clamps, gave the same picture (lowest PM 56.7 deg).
 
-**The input stage's DC sweep lost its operating point at 0.05 V input at slow_cold after the clamps were added.** Gmin stepping, source stepping and the transient operating point all failed at that point of `input_gm`, below the specified range (the node named was the bench's own input behind its 1 kohm source). The cause inside the new devices was not found. A 1 Tohm shunt on every node (`rshunt`, as in the loop deck) lets the sweep through with the same figures as before the clamps (separation 56.6 mV, tail margin 0.114 V). After the fold's change in b386134 the step from 0 to 0.05 V failed again at slow_cold with the shunt in place, and 200 iterations a sweep point (itl2, 100 by default) let it through. `make design-input` then gives a separation of 68.6 to 107.4 mV over the corners and supplies and a tail margin of 0.116 V at slow_cold, against 68.6 to 107.6 mV and 0.116 V on the former circuit.
+**The input stage's DC sweep lost its operating point at 0.05 V input at slow_cold after the clamps were added.** Gmin stepping, source stepping and the transient operating point all failed at that point of `input_gm`, below the specified range (the node named was the bench's own input behind its 1 kohm source). The cause inside the new devices was not found. A 1 Tohm shunt on every node (`rshunt`, as in the loop deck) lets the sweep through with the same figures as before the clamps (separation 56.6 mV, tail margin 0.114 V). After the fold's change in b386134 the step from 0 to 0.05 V failed again at slow_cold with the shunt in place, and 200 iterations a sweep point (itl2, 50 by default) let it through. `make design-input` then gives a separation of 68.6 to 107.4 mV over the corners and supplies and a tail margin of 0.116 V at slow_cold, against 68.6 to 107.6 mV and 0.116 V on the former circuit.
 
 ## Bias and power-down
 
