@@ -80,7 +80,7 @@ CI's own run of commit 890deea (the circuit and benches of run N) took 120.18 co
 
 The full, flow and pdcurrent runs, which no measure touched, took 52 to 107% longer in run R than in run O, and the model runs 50% longer although their wake fit takes about 8 s less: the machine's speed moved that much within the run. The wake bench's four nominal runs carry three sets of codes each (trimmed, +31 and -31) and take 117 to 139 s, and its ten sample runs 37 to 43 s; every run is inside the 5 minutes that each run is budgeted.
 
-Run Y, `.ci/run` in a fresh clone of commit c231ea7, took 77.17 core-minutes and about 11 min 45 s (the sum of its steps), and ended in SIGNOFF PASS on all four configurations. `signoff run signoff/lomrail.toml` took 64.49 core-minutes and 8 min 35 s, signoff/lomrail_crossings.toml 9.77 and 1 min 43 s, the two drawn-cell configurations 0.49 and 1.58, installing the Python packages 0.31 and the tests 0.44. Its 44 trim runs took 10.6 minutes in all, and the 14 runs that offset_fast_samples adds at fast (11 to 20 s each) about 3.6 of them. The machine was faster in that hour than in run R.
+Run Y, `.ci/run` in a fresh clone of commit c231ea7, took 77.17 core-minutes and about 11 min 45 s (the sum of its steps), and ended in SIGNOFF PASS on all four configurations. `signoff run signoff/lomrail.toml` took 64.49 core-minutes and 8 min 35 s, signoff/lomrail_crossings.toml 9.77 and 1 min 43 s, the two drawn-cell configurations 0.49 and 1.58, installing the Python packages 0.31 and the tests 0.44. Its 44 trim runs took 10.6 minutes in all, and the 14 runs that offset_fast_samples adds at fast (11 to 20 s each) about 3.6 of them. The machine was faster in that hour than in run R. Run Z, the same in a fresh clone of commit fe31bc5 (documents and one design bench changed after run Y), took 78.42 core-minutes and about 12 min 15 s, ended in SIGNOFF PASS on all four configurations and gave every figure of run Y.
 
 ## Pins
 
