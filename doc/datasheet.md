@@ -58,7 +58,7 @@ Each row of the specification was measured in run Y, `.ci/run` in a fresh clone 
 | logic bench failures, reset test unknown outputs | 0 | | 0, 0 | | | RTL with the model |
 | router violations, setup and hold slack of lomrail_seq | 0, at least 0 ns | | 0, 27.78 ns, 0.192 ns | | | routed netlist, slow and fast Liberty |
 
-The held value of the first row is vhold 20 ns after the hold command less its settled tracked value: the operating point at the step's final input with the switch closed, on the same part with the same trim codes (both at 0 in this bench). It leaves out the part's offset, the settled value's difference from the input, which the offset row gives after trim (up to 2.15 mV); against the input a trimmed part's held value carries both. The staircase and input-move rows judge each held value of a trimmed part against its input, read 98 ns after its hold command. The bench of the first row clocks the comparator 1 ns after the hold command, before the switch opens (the aperture delay is 1.8 to 4.6 ns at fast, typical and slow), so the buffer still drives the hold node when the comparator's kickback arrives; the staircase clocks it 0.4 ns after each hold command, and the first-held-value row 5 ns after. A converter's comparator is first clocked after the switch has opened, and its kickback then stays on the held value. That case is not measured on the macro; on the switch and its control alone, clocked 7 ns after the hold, the kickback is -0.21 to -1.54 mV at typical (Droop and pedestal). While unclocked, the comparator fixture's tail and outputs have no DC path, so the voltages that each step starts from are the solver's choice: the acquire deck with a 1 Tohm shunt on every node gives 0.99 mV instead of 1.38 mV at fast (on the circuit of c5f4977, design notes, Benches).
+The held value of the first row is vhold 20 ns after the hold command less its settled tracked value: the operating point at the step's final input with the switch closed, on the same part with the same trim codes (both at 0 in this bench). It leaves out the part's offset, the settled value's difference from the input, which the two offset rows give after trim (up to 2.15 mV); against the input a trimmed part's held value carries both. The staircase and input-move rows judge each held value of a trimmed part against its input, read 98 ns after its hold command. The bench of the first row clocks the comparator 1 ns after the hold command, before the switch opens (the aperture delay is 1.8 to 4.6 ns at fast, typical and slow), so the buffer still drives the hold node when the comparator's kickback arrives; the staircase clocks it 0.4 ns after each hold command, and the first-held-value row 5 ns after. A converter's comparator is first clocked after the switch has opened, and its kickback then stays on the held value. That case is not measured on the macro; on the switch and its control alone, clocked 7 ns after the hold, the kickback is -0.21 to -1.54 mV at typical (Droop and pedestal). While unclocked, the comparator fixture's tail and outputs have no DC path, so the voltages that each step starts from are the solver's choice: the acquire deck with a 1 Tohm shunt on every node gives 0.99 mV instead of 1.38 mV at fast (on the circuit of c5f4977, design notes, Benches).
 
 The SFDR stretch figure, missed at slow before the P shift bypass, the P pair and the switch point were changed (47.1 dB in run J of the circuit before), is met at every corner in run Y.
 
